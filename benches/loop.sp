@@ -1,15 +1,14 @@
-* charge loop margin, opened at CSA_OUT
+* charge loop margin, opened at the core output
 .param cdet=450f ileak=100p
 
 vsupply vdd 0 {vdd}
 xbias vdd 0 ib_in ib_fc ib_bst ib_fb ib_sh vbl bias
-xforward vdd 0 in csa_drive ib_in ib_fc ib_bst csa_fwd
-xfeedback vdd 0 in csa_out pz ib_fb csa_fb
+xcore vdd 0 in csa_drive pz ib_in ib_fc ib_bst ib_fb csa_out csa_core_open
 xshaper vdd 0 csa_out pz out ib_sh vbl trim shaper
 cload out 0 100f
 
 * LOOP BREAK
-* The forward stage drives csa_drive, while the feedback stage and the shaper input sit on csa_out.
+* The forward stage drives csa_drive. Cf, the feedback pair and the shaper input sit on csa_out.
 vloop csa_out csa_drive dc 0 ac 1
 iloop 0 csa_out dc 0 ac 0
 
@@ -33,6 +32,7 @@ cw_vbl vbl 0 8f
 cw_pz pz 0 4f
 
 .control
+optran 1 1 1 0 0 0
 set num_threads=1
 ac dec 50 10 10g
 let tv = -v(csa_drive) / v(csa_out)

@@ -1,4 +1,4 @@
-"""Phase margin of a loop inside a cell, opened at one node for Middlebrook's two injections."""
+"""Phase margin of a loop inside a cell, opened at one net for Middlebrook's two injections."""
 import os
 import re
 import subprocess
@@ -7,79 +7,30 @@ from dataclasses import dataclass
 
 import middlebrook
 
-SWEEP = "dec 50 10 10g"
+ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 INJECTION_FILE = middlebrook.INJECTION_FILE
+MOS_MODEL = re.compile(r"^sg13_(lv|hv)_[np]mos$", re.I)
+CAPACITOR_MODELS = {"cap_cmim", "cap_rfcmim"}
+TERMINALS = {"r": 2, "c": 2, "l": 2, "v": 2, "i": 2, "d": 2, "e": 4, "g": 4, "m": 4}
 
 
 @dataclass
-class LoopBreak:
+class Loop:
+    deck: str            # harness deck in benches/, which instantiates {cell}_open
     cell: str
-    node: str
-    feedback: dict  # device name to the position of the node among its terminals, from 0
-    harness: str    # deck lines around the opened cell, instance named {cell}_open
-    driver: str     # top-level net on the driving side
-    returned: str   # top-level net on the feedback side
+    net: str             # path through instances, such as xforward/VCAS
+    across: tuple = ()   # nets whose two-terminal passives to the opened net close the loop
+    fixtures: tuple = ()  # cells the harness takes from spice/ where the netlist lacks them
 
 
-# SHAPER LOOP
-# OUT is opened between the OTA output stage and the two feedback paths, C2 and the G2 gate.
-SHAPER_HARNESS = """\
-vsupply vdd 0 {vdd}
-xbias vdd 0 ib_in ib_fc ib_bst ib_fb ib_sh vbl bias
-xshaper vdd 0 csa_out pz out ib_sh vbl trim out_fb shaper_open
-cload out 0 100f
-
-* CSA OUTPUT
-* The charge amplifier is replaced by its resting level behind 10 kOhm, near its closed-loop
-* output impedance. The replica output on PZ carries nA and is left out.
-vcsa csa_rest 0 0.25
-rcsa csa_rest csa_out 10k
-
-* TRIM DAC
-itrim vdd trim 1u
-rtrim vdd trim 1g
-
-* WIRE LOAD
-cw_ib_sh ib_sh 0 8f
-cw_vbl vbl 0 8f
-cw_pz pz 0 4f
-"""
-
-# BOOST LOOP
-# VCAS is opened between the booster output (xb1, xb2, xcc) and the cascode gate.
-BOOST_HARNESS = """\
-vsupply vdd 0 {vdd}
-xbias vdd 0 ib_in ib_fc ib_bst ib_fb ib_sh vbl bias
-xforward vdd 0 in csa_out ib_in ib_fc ib_bst vcas vcas_fb csa_fwd_open
-xshaper vdd 0 csa_out pz out ib_sh vbl trim shaper
-cload out 0 100f
-
-* DC SERVO
-* Bench only. An integrator from CSA_OUT back to IN holds CSA_OUT within 1 mV of 0.25 V in
-* place of the feedback stage. Its loop crosses unity below 1 kHz, so the charge loop is open at
-* the booster frequencies and IN is an AC ground.
-vservo_ref servo_ref 0 0.25
-gservo 0 servo csa_out servo_ref 1u
-cservo servo 0 1u
-rservo servo 0 1g
-eservo in 0 servo 0 1
-
-* TRIM DAC
-itrim vdd trim 1u
-rtrim vdd trim 1g
-
-* WIRE LOAD
-cw_ib_in ib_in 0 8f
-cw_ib_fc ib_fc 0 8f
-cw_ib_bst ib_bst 0 8f
-cw_ib_sh ib_sh 0 8f
-cw_vbl vbl 0 8f
-cw_pz pz 0 4f
-"""
-
-BREAKS = {
-    "shaper_loop": LoopBreak("shaper", "OUT", {"xc2": 0, "xg2b": 1}, SHAPER_HARNESS, "out", "out_fb"),
-    "boost": LoopBreak("csa_fwd", "VCAS", {"xt2": 1}, BOOST_HARNESS, "vcas", "vcas_fb"),
+# The feedback side of a net is every MOS gate on it and every resistor or capacitor from it
+# to a net in `across`. Drains, sources and everything else stay on the driving side, so the
+# same break holds on a schematic and on an extraction, whose device names differ.
+LOOPS = {
+    "loop": Loop("benches/loop.sp", "csa_core", "OUT", ("IN",)),
+    "core_loop": Loop("benches/loop.sp", "csa_core", "OUT", ("IN",), ("shaper", "bias")),
+    "boost": Loop("benches/boost.sp", "csa_core", "xforward/VCAS"),
+    "shaper_loop": Loop("benches/shaper_loop.sp", "shaper", "OUT", ("VG",)),
 }
 
 FAILED = re.compile(r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|interrupted due to error|"
@@ -91,6 +42,7 @@ def fail(message):
     raise SystemExit(f"loop_break: {message}")
 
 
+# NETLIST
 def logical_lines(text):
     """Netlist lines with '+' continuations joined."""
     lines = []
@@ -106,102 +58,252 @@ def tokens(line):
     return line.split("$")[0].split(";")[0].split()
 
 
-def find_cell(lines, cell):
-    """Lines of the .subckt and .ends of a cell."""
-    start = None
-    for index, line in enumerate(lines):
+@dataclass
+class Cell:
+    name: str
+    ports: list
+    params: list
+    body: list  # token lists, comments dropped
+
+
+def read_cells(text):
+    """Every .subckt of a netlist by lower-case name."""
+    cells = {}
+    current = None
+    for line in logical_lines(text):
         words = tokens(line)
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
-            start = index
-        elif start is not None and words and words[0].lower() == ".ends":
-            return start, index
-    fail(f"no subcircuit {cell} in the netlist" if start is None else f"{cell} has no .ends")
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if current is not None:
+                fail(f"{current.name} has no .ends")
+            current = Cell(words[1], [w for w in words[2:] if "=" not in w],
+                           [w for w in words[2:] if "=" in w], [])
+        elif keyword == ".ends":
+            if current is None:
+                fail(".ends without .subckt")
+            cells[current.name.lower()] = current
+            current = None
+        elif current is not None:
+            current.body.append(words)
+    if current is not None:
+        fail(f"{current.name} has no .ends")
+    return cells
 
 
-def open_cell(text, cell, node, feedback):
-    """The subcircuit {cell}_open, with the node split and both sides as extra ports."""
-    lines = logical_lines(text)
-    start, end = find_cell(lines, cell)
-    header = tokens(lines[start])
-    ports = [word for word in header[2:] if "=" not in word]
-    params = [word for word in header[2:] if "=" in word]
-    returned = f"{node}_FB"
-    body = [tokens(line) for line in lines[start + 1:end]]
-    devices = {words[0].lower(): words for words in body if words and not words[0].startswith(("*", "."))}
-
-    nets = {word.lower() for words in devices.values() for word in words[1:]} | {p.lower() for p in ports}
-    if node.lower() not in nets:
-        fail(f"node {node} is not in {cell}")
-    if returned.lower() in nets:
-        fail(f"{returned} is already a net of {cell}")
-
-    for device, position in feedback.items():
-        words = devices.get(device.lower())
-        if words is None:
-            fail(f"device {device} is not in {cell}")
-        if len(words) <= position + 1 or words[position + 1].lower() != node.lower():
-            fail(f"{device} does not have {node} at terminal {position}")
-        words[position + 1] = returned
-
-    moved = {device.lower() for device in feedback}
-    if not any(node.lower() in (word.lower() for word in words[1:])
-               for name, words in devices.items() if name not in moved) \
-            and node.lower() not in (p.lower() for p in ports):
-        fail(f"nothing is left on the driving side of {node} in {cell}")
-
-    extra = ([] if node.lower() in (p.lower() for p in ports) else [node]) + [returned]
-    opened = [" ".join([".subckt", f"{cell}_open"] + ports + extra + params)]
-    opened += [" ".join(words) for words in body if words]
-    opened.append(f".ends {cell}_open")
-    return "\n".join(opened) + "\n", ports + extra
+def terminals(words, cells):
+    """(positions of the net words, model or None) of one device line."""
+    kind = words[0][0].lower()
+    positional = [index for index, word in enumerate(words) if index > 0 and "=" not in word]
+    if kind == "x":
+        if len(positional) < 2:
+            fail(f"{words[0]} has no model")
+        return positional[:-1], words[positional[-1]]
+    if kind == "m":
+        return positional[:4], words[positional[4]] if len(positional) > 4 else None
+    count = TERMINALS.get(kind)
+    if count is None:
+        fail(f"{words[0]}: no rule for this kind of element")
+    return positional[:count], None
 
 
-def control(driver, returned):
-    """Both injections at one operating point, then Tv and Ti written for the margin."""
-    return f"""\
-vloop {returned} {driver} dc 0 ac 1
-iloop 0 {returned} dc 0 ac 0
-
-.control
-optran 1 1 1 0 0 0
-set num_threads=1
-ac {SWEEP}
-let tv = -v({driver}) / v({returned})
-alter vloop acmag=0
-alter iloop acmag=1
-ac {SWEEP}
-let ti = i(vloop) / (1 - i(vloop))
-let tv_voltage = ac1.tv
-set wr_singlescale
-wrdata {INJECTION_FILE} tv_voltage ti
-.endc
-.end
-"""
+def is_gate(words, model, slot):
+    kind = words[0][0].lower()
+    return slot == 1 and (kind == "m" or (kind == "x" and model and MOS_MODEL.match(model)))
 
 
-def measure(loop, folder, header, netlist):
+def is_passive(words, model):
+    kind = words[0][0].lower()
+    return kind in "rc" or (kind == "x" and model is not None and model.lower() in CAPACITOR_MODELS)
+
+
+def nets_of(cell, cells):
+    found = {port.lower() for port in cell.ports}
+    for words in cell.body:
+        if not words[0].startswith("."):
+            found |= {words[i].lower() for i in terminals(words, cells)[0]}
+    return found
+
+
+# OPENING
+def open_net(cells, name, net, across, opened):
+    """Split `net` of cell `name`: the feedback side moves to a new net, net_FB.
+
+    Returns how the split fell ("none", "all" or "split") and the cell {name}_open, which
+    has net_FB as its last port. Opened children that it uses are added to `opened`.
+    """
+    cell = cells[name.lower()]
+    low = net.lower()
+    returned = f"{net}_FB"
+    if returned.lower() in nets_of(cell, cells):
+        fail(f"{returned} is already a net of {cell.name}")
+    across = {a.lower() for a in across}
+    moved = stayed = 0
+    body = []
+    for words in cell.body:
+        words = list(words)
+        if words[0].startswith("."):
+            body.append(words)
+            continue
+        places, model = terminals(words, cells)
+        on_net = [slot for slot, index in enumerate(places) if words[index].lower() == low]
+        child = cells.get(model.lower()) if words[0][0].lower() == "x" and model else None
+        if child is not None and on_net:
+            if len(on_net) > 1:
+                fail(f"{words[0]} has more than one pin on {net}")
+            slot = on_net[0]
+            child_across = [child.ports[s] for s, i in enumerate(places) if words[i].lower() in across]
+            way, child_open = open_net(cells, child.name, child.ports[slot], child_across, opened)
+            if way == "all":
+                words[places[slot]] = returned
+                moved += 1
+            elif way == "split":
+                opened[child_open.name] = child_open
+                words[places[-1] + 1] = child_open.name
+                words.insert(places[-1] + 1, returned)
+                moved += 1
+                stayed += 1
+            else:
+                stayed += 1
+        for slot in ([] if child is not None else on_net):
+            index = places[slot]
+            others = {words[i].lower() for i in places if i != index}
+            if is_gate(words, model, slot) or (is_passive(words, model) and others & across):
+                words[index] = returned
+                moved += 1
+            else:
+                stayed += 1
+        body.append(words)
+    way = "none" if moved == 0 else "all" if stayed == 0 else "split"
+    return way, Cell(f"{cell.name}_open", cell.ports + [returned], cell.params, body)
+
+
+def open_cell(text, name, path, across=()):
+    """The netlist text of {name}_open, opened at `path`, and its port list.
+
+    The opened cell has the original ports, then the net itself where it is inner, then
+    its feedback side. An inner net is named by its flat name, such as xforward_VCAS, both
+    on a hierarchical schematic and on a flat extraction.
+    """
+    cells = read_cells(text)
+    if name.lower() not in cells:
+        fail(f"no subcircuit {name} in the netlist")
+    cell = cells[name.lower()]
+    parts = path.split("/")
+    flat = "_".join(parts)
+    opened = {}
+    if flat.lower() in nets_of(cell, cells):
+        is_port = flat.lower() in (port.lower() for port in cell.ports)
+        way, top = open_net(cells, cell.name, flat, across, opened)
+        if way == "none":
+            fail(f"nothing on {flat} of {cell.name} is on the feedback side")
+        if way == "all" and not is_port:
+            fail(f"nothing is left on the driving side of {flat} in {cell.name}")
+        if not is_port:
+            top.ports = cell.ports + [flat, f"{flat}_FB"]
+    elif len(parts) > 1:
+        top = descend(cells, cell, parts, across, opened)
+    else:
+        fail(f"net {path} is not in {cell.name}")
+    opened[top.name] = top
+    return write_cells(opened.values()), top.ports
+
+
+def descend(cells, cell, parts, across, opened):
+    """Open an inner net of a child instance and bring both sides out as ports."""
+    instance = parts[0]
+    flat = "_".join(parts)
+    lines = [words for words in cell.body if words[0].lower() == instance.lower()]
+    if not lines:
+        fail(f"no instance {instance} in {cell.name}")
+    model = terminals(lines[0], cells)[1]
+    child = cells.get(model.lower())
+    if child is None:
+        fail(f"{instance} in {cell.name} is not a subcircuit of the netlist")
+    inner = "_".join(parts[1:])
+    if inner.lower() in (port.lower() for port in child.ports):
+        fail(f"{'/'.join(parts)} is a port of {child.name}: open it one level up")
+    if inner.lower() in nets_of(child, cells):
+        way, child_open = open_net(cells, child.name, inner, across, opened)
+        if way != "split":
+            fail(f"{'/'.join(parts)} has no feedback and driving side both")
+        child_open.ports = child.ports + [inner, f"{inner}_FB"]
+    elif len(parts) > 2:
+        child_open = descend(cells, child, parts[1:], across, opened)
+    else:
+        fail(f"net {'/'.join(parts)} is not in {cell.name}")
+    opened[child_open.name] = child_open
+
+    body = []
+    for words in cell.body:
+        words = list(words)
+        if words[0].lower() == instance.lower():
+            model_index = terminals(words, cells)[0][-1] + 1
+            words[model_index:model_index + 1] = [flat, f"{flat}_FB", child_open.name]
+        body.append(words)
+    return Cell(f"{cell.name}_open", cell.ports + [flat, f"{flat}_FB"], cell.params, body)
+
+
+def write_cells(cells):
+    text = []
+    for cell in cells:
+        text.append(" ".join([".subckt", cell.name] + cell.ports + cell.params))
+        text += [" ".join(words) for words in cell.body]
+        text.append(f".ends {cell.name}")
+    return "\n".join(text) + "\n"
+
+
+# SIMULATION
+def compose(deck_text, header, cells_file):
+    """The harness deck with the cells ahead of it and the corner's header after its netlist.
+
+    The header comes last so that its parameters override the deck's defaults.
+    """
+    lines = deck_text.splitlines()
+    if not lines or not lines[0].startswith("*"):
+        fail("the harness deck has no title line")
+    body = lines[1:]
+    try:
+        control = next(i for i, line in enumerate(body) if line.strip().lower() == ".control")
+    except StopIteration:
+        fail("the harness deck has no .control section")
+    return "\n".join([lines[0], f'.include "{cells_file}"'] + body[:control]
+                     + [f'.include "{os.path.abspath(header)}"'] + body[control:]) + "\n"
+
+
+def fixtures(loop, text):
+    """Schematics of the fixture cells that the netlist does not hold."""
+    have = read_cells(text)
+    added = []
+    for name in loop.fixtures:
+        if name.lower() not in have:
+            path = os.path.join(ROOT, "spice", f"{name}.spice")
+            try:
+                with open(path) as stream:
+                    added.append(stream.read())
+            except OSError as error:
+                fail(f"cannot read the fixture {name}: {error}")
+    return added
+
+
+def measure(loop, folder, header, netlist, deck=None):
     """Run both injections in folder and return (phase margin in degrees, unity frequency in Hz)."""
     try:
         with open(netlist) as stream:
             text = stream.read()
+        with open(deck or os.path.join(ROOT, loop.deck)) as stream:
+            deck_text = stream.read()
     except OSError as error:
-        fail(f"cannot read the netlist: {error}")
+        fail(f"cannot read an input: {error}")
     if not os.path.isfile(header):
         fail(f"no header file {header}")
-    opened, _ = open_cell(text, loop.cell, loop.node, loop.feedback)
+    opened, _ = open_cell(text, loop.cell, loop.net, loop.across)
 
     with open(os.path.join(folder, "cells_open.spice"), "w") as stream:
-        stream.write(text.rstrip("\n") + "\n\n" + opened)
-    deck = "\n".join([
-        f"* {loop.cell} loop opened at {loop.node}",
-        f'.include "{os.path.abspath(header)}"',
-        '.include "cells_open.spice"',
-        "",
-        loop.harness,
-        control(loop.driver, loop.returned),
-    ])
+        stream.write("\n".join([text.rstrip("\n")] + fixtures(loop, text) + [opened]))
     with open(os.path.join(folder, "loop.sp"), "w") as stream:
-        stream.write(deck)
+        stream.write(compose(deck_text, header, "cells_open.spice"))
 
     output = os.path.join(folder, INJECTION_FILE)
     if os.path.exists(output):
@@ -219,14 +321,14 @@ def measure(loop, folder, header, netlist):
 
 
 def main():
-    if len(sys.argv) != 2 or sys.argv[1] not in BREAKS:
-        fail(f"usage: loop_break.py {'|'.join(BREAKS)}")
+    if len(sys.argv) != 2 or sys.argv[1] not in LOOPS:
+        fail(f"usage: loop_break.py {'|'.join(LOOPS)}")
     try:
         folder, header, netlist = (os.environ[name] for name in
                                    ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
     except KeyError as error:
         fail(f"{error.args[0]} is not set")
-    margin, unity = measure(BREAKS[sys.argv[1]], folder, header, netlist)
+    margin, unity = measure(LOOPS[sys.argv[1]], folder, header, netlist)
     print(f"pm_deg = {margin:.2f}")
     print(f"unity_mhz = {unity * 1e-6:.4g}")
 

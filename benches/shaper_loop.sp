@@ -1,0 +1,47 @@
+* shaper loop margin, opened at the OTA output
+.param cdet=450f ileak=100p
+
+vsupply vdd 0 {vdd}
+xbias vdd 0 ib_in ib_fc ib_bst ib_fb ib_sh vbl bias
+xcore vdd 0 in csa_out pz ib_in ib_fc ib_bst ib_fb csa_core
+xshaper vdd 0 csa_out pz out ib_sh vbl trim out_fb shaper_open
+cload out 0 100f
+
+* LOOP BREAK
+* The OTA output stage drives out. C2 and the G2 input sit on out_fb.
+vloop out_fb out dc 0 ac 1
+iloop 0 out_fb dc 0 ac 0
+
+* DETECTOR
+cdetector in 0 {cdet}
+ileakage in 0 {ileak}
+vinject inj 0 0
+cinject inj in 10f
+
+* TRIM DAC
+itrim vdd trim 1u
+rtrim vdd trim 1g
+
+* WIRE LOAD
+cw_ib_in ib_in 0 8f
+cw_ib_fc ib_fc 0 8f
+cw_ib_bst ib_bst 0 8f
+cw_ib_fb ib_fb 0 8f
+cw_ib_sh ib_sh 0 8f
+cw_vbl vbl 0 8f
+cw_pz pz 0 4f
+
+.control
+optran 1 1 1 0 0 0
+set num_threads=1
+ac dec 50 10 10g
+let tv = -v(out) / v(out_fb)
+alter vloop acmag=0
+alter iloop acmag=1
+ac dec 50 10 10g
+let ti = i(vloop) / (1 - i(vloop))
+let tv_voltage = ac1.tv
+set wr_singlescale
+wrdata injection.txt tv_voltage ti
+.endc
+.end
