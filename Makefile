@@ -1,7 +1,8 @@
 PYTHON ?= python3
 CONFIG = signoff/tavrel.toml
+JOBS ?= 2
 
-.PHONY: deps pulse test signoff
+.PHONY: deps pulse test signoff baseline-300 crossings
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
@@ -15,3 +16,14 @@ test: deps
 
 signoff:
 	signoff run $(CONFIG)
+
+# RECORDED RUNS
+# Too long for CI. Their results are in doc/design_notes.rst.
+baseline-300: deps
+	signoff sim $(CONFIG) baseline --corner tt --samples 300 -j $(JOBS) --out build/baseline-300
+
+crossings: deps
+	signoff sim $(CONFIG) startup loop boost shaper_loop pulse --corner ss,ff --at temp=0,70 \
+		--at vdd=1.08,1.32 -j $(JOBS) --out build/crossings-ss-ff
+	signoff sim $(CONFIG) startup loop boost shaper_loop pulse --corner ff_wcs,ss_bcs --at temp=0,70 \
+		-j $(JOBS) --out build/crossings-passives
