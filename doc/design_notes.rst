@@ -127,6 +127,33 @@ reference, so the reference current is exactly four times IB_FB. IB_IN is a casc
 the V_SG of a wide PMOS diode plus the drop of the same PTAT current across rppd, low-passed by a
 weak-inversion PMOS of about 25 MOhm into a 1.35 pF MIM capacitor.
 
+Stability benches
+-----------------
+
+Every loop of the channel closes inside a cell: the charge loop and the booster loop inside
+the drawn core, the shaper loop inside the shaper. ``scripts/loop_break.py`` opens the cell
+at one net in a copy of the netlist and runs the harness deck of the same name in
+``benches/`` around it, with Middlebrook's voltage and current injections at the break. The
+break is found by net, never by device name, because an extraction renumbers the devices.
+On the opened net every MOS gate, and every resistor or capacitor to a named net across the
+loop, moves to the feedback side. Drains, sources and capacitors to other nets stay on the
+driving side.
+
+=============  ==================  ==========================  ===================================
+loop           cell and net        moved to the feedback side  load
+=============  ==================  ==========================  ===================================
+charge loop    csa_core, OUT       feedback pair gate, Cf      shaper input, 450 or 250 fF on IN
+booster loop   csa_core, VCAS      cascode gate                whole channel, charge loop closed
+shaper loop    shaper, OUT         G2 input gate, C2           whole channel
+=============  ==================  ==========================  ===================================
+
+On the hierarchical schematic the script opens the child cells that the net reaches, so
+an inner net comes out under its flat name (``xforward_VCAS``), as in the extraction. The
+booster loop used to be measured on the forward stage alone, with an ideal integrator from
+CSA_OUT to IN in place of the feedback stage. It now runs with the real feedback stage and
+the charge loop closed, which gave 75.1 deg at ss against 86.2 deg with the stand-in (runs
+``boost ss`` before and after the change).
+
 Operating point over the corners
 --------------------------------
 
