@@ -72,7 +72,7 @@ PROBED = ["F", "VCAS"]
 # Track and trunk order. The supplies appear several times as shields, and a blank widens the
 # gap, so that IN, OUT, F and VCAS never run beside each other or beside a signal for long.
 SUPPLIES = ["VSS", "VDD"]
-ORDER = ["VSS", "", "IN", "", "VSS", "NS", "S1", "IB_FB", "S2", "PB", "VREF", "VC", "D1", "IF",
+ORDER = ["VSS", "", "IN", "", "VSS", "NS", "S1", "D1", "IF", "PB", "VREF", "VC", "IB_FB", "S2",
          "D2", "IS", "MC", "IR", "PZ", "VDD", "", "F", "", "VDD", "G1", "IB_IN", "GB", "IB_BST", "G3",
          "IB_FC", "VSS", "", "VCAS", "", "VSS", "", "OUT", "", "VDD"]
 
@@ -111,23 +111,21 @@ def via(x, y, low, high):
         square(VIAS[level - 1], x, y, 0.19)
 
 
+def variant(pcell, params):
+    return ly.create_cell(pcell, "SG13_dev", {key: str(value) for key, value in params.items()})
+
+
 def place(pcell, params, x, y, rotation=0):
-    cell = ly.create_cell(pcell, "SG13_dev", {key: str(value) for key, value in params.items()})
+    cell = variant(pcell, params)
     trans = pya.DCplxTrans(1, rotation, False, snap(x), snap(y))
     top.insert(pya.DCellInstArray(cell.cell_index(), trans))
     return cell, trans
 
 
 def boxes(cell, name, trans):
-    index = ly.layer(*LAYERS[name]) if name in LAYERS else ly.layer(*name)
-    region = pya.Region(cell.begin_shapes_rec(index)).merged()
+    region = pya.Region(cell.begin_shapes_rec(layer[name])).merged()
     return sorted([box.to_dtype(ly.dbu).transformed(trans) for box in (p.bbox() for p in region.each())],
                   key=lambda b: (b.left, b.bottom))
-
-
-def local(pcell, params):
-    cell = ly.create_cell(pcell, "SG13_dev", {key: str(value) for key, value in params.items()})
-    return cell
 
 
 # ROWS, STUBS AND TRACKS
@@ -240,14 +238,14 @@ def ring(x1, y1, x2, y2):
 
 
 # TRANSISTORS IN ROWS
-def mos(row, name, gate, source, drain, w=None, ng=None, gap=1.0):
+def mos(row, name, gate, source, drain, w=None, ng=None, gap=1.0, top_y=None):
     """One PCell with a gate bar on top and its source and drain on two Metal2 buses below."""
-    pcell, w_total, length, fingers = SIZES[name] if name in SIZES else SIZES[name.split(".")[0]]
+    pcell, w_total, length, fingers = SIZES[name]
     w = w_total if w is None else w
     ng = fingers if ng is None else ng
-    cell = local(pcell, {"w": f"{w}u", "l": f"{length}u", "ng": ng})
+    cell = variant(pcell, {"w": f"{w}u", "l": f"{length}u", "ng": ng})
     here = pya.DCplxTrans()
-    strips = [b for b in boxes(cell, "M1", here)]
+    strips = boxes(cell, "M1", here)
     gates = boxes(cell, "GatPoly", here)
     active = boxes(cell, "Activ", here)[0]
     poly_top = max(b.top for b in gates)
@@ -256,10 +254,10 @@ def mos(row, name, gate, source, drain, w=None, ng=None, gap=1.0):
     width = active.width()
     span = max(width + 0.4, 3 * PITCH + 0.4)
     x0 = snap(row.x)
-    y0 = snap(row.top - (yc + 0.2))
+    y0 = snap((row.top if top_y is None else top_y) - (yc + 0.2))
     top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x0, y0)))
 
-    # gate bar
+    # gate bar, since the PCell leaves its gates without contacts
     left, right = x0 + gates[0].left, x0 + gates[-1].right
     rect("GatPoly", left, y0 + poly_top - 0.05, right, y0 + yc + 0.15)
     xg = row.slot(left + 0.2, max(left + 0.2, right - 0.2))
@@ -281,17 +279,7 @@ def mos(row, name, gate, source, drain, w=None, ng=None, gap=1.0):
         row.stub(net, row.slot(bus_left + 0.2, bus_right - 0.2), levels[k], 2)
     row.extent(bottom - 1.6)
     row.x = x0 + max(width, span) + gap
-    return cell, x0, y0
-
-
-def tie_row(row, x1, net, well=False, margin=0.0):
-    y = row.low - 0.4
-    tap_strip(row, x1, row.x - 1.0, y, net, well)
-    return y
-
-
-def nwell(x1, y1, x2, y2):
-    rect("NWell", x1, y1, x2, y2)
+    return x0, y0, bottom - 1.6
 
 
 # UNIT ARRAYS
@@ -321,6 +309,7 @@ def unit_array(row, pcell, length, units, y_bottom):
         square("Cont", xu + 0.52, gate_y, 0.16)
         rect("M1", xu + 0.37, gate_y - 0.2, xu + 0.67, gate_y + 0.2)
         if unit[0] == "dummy":
+            # tied to the tie column beside it
             side = unit[1]
             edge = xu - 0.8 if side < 0 else xu + UNIT + 0.25
             rect("M1", min(edge, xu + 0.02), low.bottom, max(edge, xu + 0.28), low.top)
@@ -389,7 +378,7 @@ def resistor(row, name, first, second, y_bottom):
 
 def mim(row, name, top_net, bottom_net, y_bottom):
     side = CAPACITORS[name]
-    cell = local("cmim", {"w": f"{side}u", "l": f"{side}u"})
+    cell = variant("cmim", {"w": f"{side}u", "l": f"{side}u"})
     plate = boxes(cell, "TM1", pya.DCplxTrans())[0]
     x0 = snap(row.x + 0.6)
     while not (row.free(x0 + 0.4) and row.free(x0 + plate.right - 0.82)):
@@ -444,6 +433,15 @@ for name, top_net, bottom_net in (("xcmc", "MC", "VSS"), ("xcc", "VCAS", "VSS"),
 end, row.x = row.x, half_start + 2.0
 mim(row, "xcint", "VDD", "VC", base + 58.0)
 row.x = end
+
+# FILTER CAPACITORS OF THE SINK AND BOOSTER
+# Each 100 um MOS capacitor is drawn as two halves stacked beside the MIM capacitors.
+start = row.x
+for k, (name, gate) in enumerate((("xc30", "G3"), ("xc30", "G3"), ("xc31", "G3"), ("xc31", "G3"),
+                                  ("xcb0", "GB"), ("xcb0", "GB"))):
+    row.x = start
+    _, _, low = mos(row, name, gate, "VSS", "VSS", w=50, ng=5, top_y=-1.0 - 15.0 * k)
+    tap_strip(row, start, row.x - 1.0, low - 0.5, "VSS")
 y = close(row)
 
 # FEEDBACK PAIR, UNIT COPIES AND MIRRORS
@@ -483,12 +481,12 @@ mos(row, "xmb2", "VDD", "VDD", "VDD", w=2, ng=1)
 tie = row.low - 0.4
 for first, last in ((start, feedback_end), (forward_start, forward_end), (mirror_start, row.x - 1.0)):
     tap_strip(row, first, last, tie, "VDD", well=True)
-    nwell(first - 1.0, tie - 1.0, last + 0.5, row.top + 0.5)
+    rect("NWell", first - 1.0, tie - 1.0, last + 0.5, row.top + 0.5)
 y = close(row)
 
 # INPUT DEVICE AND CASCODE
 row = Row(y - 1.0)
-cell, x0, y0 = mos(row, "xt0", "IN", "VSS", "F", gap=3.0)
+x0, y0, _ = mos(row, "xt0", "IN", "VSS", "F", gap=3.0)
 guard = (x0 - 1.0, row.low - 1.0, row.x - 2.0, row.top + 1.0)
 ring(*guard)
 row.stub("VSS", row.slot(guard[0] + 0.5, guard[2] - 0.5), guard[1] + 0.2, 1)
@@ -522,17 +520,8 @@ mos(row, "xmb0", "VSS", "VSS", "VSS", w=1, ng=1, gap=2.0)
 mos(row, "xcrf", "VREF", "VSS", "VSS")
 tie = row.low - 0.4
 tap_strip(row, cascode, cascode_end, tie, "F", well=True)
-nwell(cascode - 1.0, tie - 1.0, cascode_end + 1.0, row.top + 0.5)
+rect("NWell", cascode - 1.0, tie - 1.0, cascode_end + 1.0, row.top + 0.5)
 tap_strip(row, start, row.x - 1.0, tie, "VSS")
-y = close(row)
-
-# FILTER CAPACITORS OF THE SINK AND BOOSTER
-row = Row(y)
-start = row.x
-mos(row, "xc30", "G3", "VSS", "VSS")
-mos(row, "xc31", "G3", "VSS", "VSS")
-mos(row, "xcb0", "GB", "VSS", "VSS")
-tie_row(row, start, "VSS")
 y = close(row)
 
 trunks()
