@@ -69,12 +69,13 @@ CAPACITORS = {
 
 PORTS = ["VDD", "VSS", "IN", "OUT", "PZ", "IB_IN", "IB_FC", "IB_BST", "IB_FB"]
 PROBED = ["F", "VCAS"]
-# Track and trunk order. The supplies appear several times as shields, and a blank widens the
-# gap, so that IN, OUT, F and VCAS never run beside each other or beside a signal for long.
+# Track and trunk order, left to right. The supplies appear several times as shields, and a blank
+# widens the gap. IN, F, OUT and VCAS sit next to the devices with a supply on either side, and
+# VDD lines keep other signals off G1, where they would bypass the T1 gate filter.
 SUPPLIES = ["VSS", "VDD"]
-ORDER = ["VSS", "", "IN", "", "VSS", "NS", "S1", "D1", "IF", "PB", "VREF", "VC", "IB_FB", "S2",
-         "D2", "IS", "MC", "IR", "PZ", "VDD", "", "F", "", "VDD", "G1", "IB_IN", "GB", "IB_BST", "G3",
-         "IB_FC", "VSS", "", "VCAS", "", "VSS", "", "OUT", "", "VDD"]
+ORDER = ["VDD", "IB_IN", "VDD", "G1", "VDD", "IB_BST", "GB", "IB_FC", "G3", "PZ", "IR", "MC", "IS", "D2", "S2",
+         "IB_FB", "VC", "VREF", "PB", "IF", "D1", "S1", "NS", "VSS", "", "VCAS", "", "VDD", "", "OUT", "",
+         "VSS", "", "F", "", "VDD", "", "IN", "", "VSS"]
 
 PITCH = 0.8   # between stubs and between tracks
 UNIT = 1.2    # column pitch of the unit arrays
@@ -167,7 +168,8 @@ TRACKS = []  # (net, y, x_right)
 
 def close(row):
     present = {net for net, *_ in row.stubs}
-    order = [net for net in ORDER if net in present or net in SUPPLIES or not net]
+    # reversed, so that the nets placed next to the devices take the top tracks and short stubs
+    order = [net for net in ORDER[::-1] if net in present or net in SUPPLIES or not net]
     ys = {}
     for n, net in enumerate(order):
         ys.setdefault(net, row.low - 0.8 - PITCH * n)
@@ -291,10 +293,8 @@ def unit_array(row, pcell, length, units, y_bottom):
     drain_y = y_bottom + length + 1.3
     own_y = drain_y + 0.8
     buses = {}
-    columns = []
     for k, unit in enumerate(units):
         xu = snap(x0 + k * UNIT)
-        columns.append(xu)
         if unit[0] == "tap":
             tap_column(xu + 0.1, source_y - 0.9, drain_y + 0.2, pcell == "pmos")
             row.stub(unit[1], row.take(xu + 0.3), source_y - 0.7, 1)
@@ -344,7 +344,7 @@ def unit_array(row, pcell, length, units, y_bottom):
         row.stub(net, row.slot(min(xs) + 0.2, max(xs) + 0.2) if len(xs) > 1 else row.take(xs[0]), y, 2)
     row.extent(source_y - 1.0)
     row.x = x0 + len(units) * UNIT + 1.0
-    return x0, columns
+    return x0
 
 
 # RESISTORS AND CAPACITORS
@@ -414,7 +414,7 @@ right = [("dummy", 1), ("tap", "VSS")]
 half_units = (left + replica[:13] + [("tap", "VSS")] + replica[13:] + [("xnk", "D1", "!IN", "NS")]
               + replica[:7] + [("tap", "VSS")] + replica[7:] + right)
 half_units = [("xnrk", "D1", "PZ", "NS") if unit[0] == "xnr" else unit for unit in half_units]
-half_start, _ = unit_array(row, "nmos", 50, half_units, base)
+half_start = unit_array(row, "nmos", 50, half_units, base)
 long_units = (left + replica[:13] + [("tap", "VSS")] + replica[13:] + [("xnf", "D2", "!IF", "NS")]
               + replica[:7] + [("tap", "VSS")] + replica[7:] + [("xnsk", "D2", "!VC", "NS"),
                                                                 ("tap", "VSS"), ("xns", "!D1", "!IS", "NS")] + right)
