@@ -168,6 +168,8 @@ TRACKS = []  # (net, y, x_right)
 
 def close(row):
     present = {net for net, *_ in row.stubs}
+    if present - set(ORDER):
+        raise ValueError(f"no track place in ORDER for {sorted(present - set(ORDER))}")
     # reversed, so that the nets placed next to the devices take the top tracks and short stubs
     order = [net for net in ORDER[::-1] if net in present or net in SUPPLIES or not net]
     ys = {}
@@ -444,12 +446,14 @@ for k, (name, gate) in enumerate((("xc30", "G3"), ("xc30", "G3"), ("xc31", "G3")
     tap_strip(row, start, row.x - 1.0, low - 0.5, "VSS")
 y = close(row)
 
-# FEEDBACK PAIR, UNIT COPIES AND MIRRORS
+# FEEDBACK SOURCE AND COMPENSATION CASCODE
 row = Row(y)
 start = row.x
 for name, gate, source, drain in (("xmcc", "PB", "MC", "IN"), ("xpfo", "IF", "VDD", "IN"),
                                   ("xpf", "IF", "VDD", "IF")):
     mos(row, name, gate, source, drain)
+
+# FEEDBACK PAIR
 mos(row, "xmp1", "VDD", "VDD", "VDD", w=5, ng=1)
 for name, gate, source, drain in (("xmp1", "OUT", "S1", "D1"), ("xmp2", "VREF", "S2", "D2"),
                                   ("xmp2", "VREF", "S2", "D2"), ("xmp1", "OUT", "S1", "D1")):
@@ -467,12 +471,15 @@ mos(row, "xt1", "VDD", "VDD", "VDD", w=10, ng=1)
 mos(row, "xb1", "F", "VDD", "VCAS", gap=4.0)
 forward_end = row.x - 3.0
 
-# Each 4 um mirror device is two 2 um units placed about one centre.
+# SERVO AND REPLICA COPIES
 mirror_start = row.x
 for name, gate, source, drain in (("xps", "IS", "VDD", "IS"), ("xpso", "IS", "VDD", "VC"),
                                   ("xpr", "IR", "VDD", "IR"), ("xpro", "IR", "VDD", "PZ"),
                                   ("xmc", "VC", "VDD", "MC")):
     mos(row, name, gate, source, drain)
+
+# PMOS BIAS MIRROR
+# Each 4 um device is two 2 um units placed about one centre.
 mirror = [("xmt1", "S1"), ("xmt2", "S2"), ("xmrf", "VREF"), ("xmns", "NS"), ("xmb2", "PB")]
 mos(row, "xmb2", "VDD", "VDD", "VDD", w=2, ng=1)
 for name, drain in mirror + mirror[::-1]:
@@ -486,7 +493,7 @@ y = close(row)
 
 # INPUT DEVICE AND CASCODE
 row = Row(y - 1.0)
-x0, y0, _ = mos(row, "xt0", "IN", "VSS", "F", gap=3.0)
+x0, _, _ = mos(row, "xt0", "IN", "VSS", "F", gap=3.0)
 guard = (x0 - 1.0, row.low - 1.0, row.x - 2.0, row.top + 1.0)
 ring(*guard)
 row.stub("VSS", row.slot(guard[0] + 0.5, guard[2] - 0.5), guard[1] + 0.2, 1)
