@@ -1,29 +1,35 @@
 PYTHON ?= python3
-CONFIG = signoff/tavrel.toml
+CONFIGS = signoff/tavrel.toml signoff/csa_core.toml
 JOBS ?= 2
+KLAYOUT_PATH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: deps pulse test signoff baseline-300 crossings
+.PHONY: deps layout pulse test signoff baseline-300 crossings
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
 
-pulse: deps
-	signoff sim $(CONFIG) pulse --corner tt
+layout: build/csa_core.gds
 
-test: deps
+build/csa_core.gds: layout/csa_core.py
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/csa_core.py
+
+pulse: deps layout
+	signoff sim signoff/tavrel.toml pulse --corner tt
+
+test: deps layout
 	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG)
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-signoff:
-	signoff run $(CONFIG)
+signoff: layout
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # RECORDED RUNS
 # Too long for CI. Their results are in doc/design_notes.rst.
-baseline-300: deps
-	signoff sim $(CONFIG) baseline --corner tt --samples 300 -j $(JOBS) --out build/baseline-300
+baseline-300: deps layout
+	signoff sim signoff/tavrel.toml baseline --corner tt --samples 300 -j $(JOBS) --out build/baseline-300
 
-crossings: deps
-	signoff sim $(CONFIG) startup loop boost shaper_loop pulse --corner ss,ff --at temp=0,70 \
+crossings: deps layout
+	signoff sim signoff/tavrel.toml startup loop boost shaper_loop pulse --corner ss,ff --at temp=0,70 \
 		--at vdd=1.08,1.32 -j $(JOBS) --out build/crossings-ss-ff
-	signoff sim $(CONFIG) startup loop boost shaper_loop pulse --corner ff_wcs,ss_bcs --at temp=0,70 \
-		-j $(JOBS) --out build/crossings-passives
+	signoff sim signoff/tavrel.toml startup loop boost shaper_loop pulse --corner ff_wcs,ss_bcs \
+		--at temp=0,70 -j $(JOBS) --out build/crossings-passives
