@@ -31,15 +31,14 @@ meas tran q_fc avg v(qfc) from=0 to=1u
 
 * REPLICA OUTPUT HEADROOM
 meas tran pz_v avg v(xdut.pz) from=0.5u to=1u
-meas tran ns_v avg v(xdut.xcore.xfeedback.ns) from=0.5u to=1u
 meas tran vdd_v avg v(vdd) from=0.5u to=1u
-let replica_nmos_vds_mv = (pz_v - ns_v) * 1000
 let replica_pmos_vsd_mv = (vdd_v - pz_v) * 1000
 
 let peak_mv = (base_v - min_v) * 1000
 let gain_mv_fc = peak_mv / q_fc
 let csa_out_mv = csa_dc_v * 1000
-print peak_mv gain_mv_fc csa_out_mv replica_nmos_vds_mv replica_pmos_vsd_mv
+let pz_mv = pz_v * 1000
+print peak_mv gain_mv_fc csa_out_mv pz_mv replica_pmos_vsd_mv
 wrdata pulse_wave.txt v(out) v(inj)
 .endc
 .end

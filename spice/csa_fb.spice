@@ -1,5 +1,4 @@
 .subckt csa_fb VDD VSS IN OUT PZ IB_FB
-.param cwire=2f
 
 * FEEDBACK CAPACITOR
 xcf OUT IN cap_cmim w=4.0u l=4.0u $ 24 fF plate plus 0.6 fF edge, sets Q/Cf
@@ -52,18 +51,4 @@ xcint VDD VC cap_cmim w=44.7u l=44.7u $ 3 pF keeps the servo 60 deg inside the c
 xmc MC VC VDD VDD sg13_lv_pmos w=0.15u l=50u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ compensation, long so it turns off below 20 pA at ff and 70 C
 xmcc IN PB MC VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ cascode, keeps the noise of the long channel off IN
 xcmc MC VSS cap_cmim w=6u l=6u $ 55 fF shunts that noise above about 15 kHz
-
-* WIRE LOAD
-cw_pb PB VSS {cwire}
-cw_vref VREF VSS {cwire}
-cw_s1 S1 VSS {cwire}
-cw_s2 S2 VSS {cwire}
-cw_d1 D1 VSS {2*cwire}
-cw_d2 D2 VSS {2*cwire}
-cw_if IF VSS {cwire}
-cw_ir IR VSS {cwire}
-cw_is IS VSS {cwire}
-cw_vc VC VSS {cwire}
-cw_mc MC VSS {cwire}
-cw_ns NS VSS {2*cwire}
 .ends csa_fb

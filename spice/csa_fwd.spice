@@ -1,5 +1,4 @@
 .subckt csa_fwd VDD VSS IN OUT IB_IN IB_FC IB_BST
-.param cwire=2f
 
 * INPUT DEVICE
 xt0 F IN VSS VSS sg13_lv_nmos w=80u l=0.5u ng=16 ad={80u*0.34u} as={80u*0.34u} pd={2*(80u+16*0.34u)} ps={2*(80u+16*0.34u)} $ noise-sized, gm 2.3 mS at 120 uA
@@ -32,11 +31,4 @@ xt3 OUT G3 VSS VSS sg13_lv_nmos w=80u l=4u ng=8 ad={80u*0.34u} as={80u*0.34u} pd
 
 * LOAD
 xcl OUT VSS cap_cmim w=14.1u l=14.1u $ 0.3 pF, charge loop crossover 25 to 31 MHz
-
-* WIRE LOAD
-cw_f F VSS {2*cwire}
-cw_vcas VCAS VSS {cwire}
-cw_g1 G1 VSS {4*cwire}
-cw_gb GB VSS {cwire}
-cw_g3 G3 VSS {2*cwire}
 .ends csa_fwd
