@@ -35,6 +35,9 @@ meas tran q_fc avg v(qfc) from=0 to=1u
 let gain_mv_fc = (base_v - min_v) * 1000 / q_fc
 
 * 1 NA
+* A fresh operating point, because one searched from the end of the transient can fail
+* where a fresh search converges.
+reset
 alter ileakage dc = 1n
 op
 let out_mv = v(out) * 1000
