@@ -2,9 +2,8 @@
 .param cwire=2f
 
 * BIAS
-xnbias IB_SH IB_SH VSS VSS sg13_lv_nmos w=8u l=6u ng=8 ad=2.72p as=2.72p pd=21.44u ps=21.44u $ eight 0.5 uA units, long L for mirror match
-xntrim TRIM_TP TRIM_TP VSS VSS sg13_lv_nmos w=2u l=6u ng=2 ad=0.68p as=0.68p pd=5.36u ps=5.36u $ two 0.5 uA units, same unit as the bias diode
-xnpref VBP IB_SH VSS VSS sg13_lv_nmos w=2u l=6u ng=2 ad=0.68p as=0.68p pd=5.36u ps=5.36u $ 1 uA into the PMOS reference
+xnbias IB_SH IB_SH VSS VSS sg13_lv_nmos w=16u l=12u ng=8 ad=5.44p as=5.44p pd=38.88u ps=38.88u $ eight 0.5 uA units, 24 um2 each for tail match
+xnpref VBP IB_SH VSS VSS sg13_lv_nmos w=4u l=12u ng=2 ad=1.36p as=1.36p pd=9.36u ps=9.36u $ 1 uA into the PMOS reference
 xpref VBP VBP VDD VDD sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ PMOS unit at 1 uA
 
 * VGREF COPY
@@ -12,6 +11,12 @@ xpgref VGREF VBP VDD VDD sg13_lv_pmos w=6.8u l=1u ng=4 ad=2.312p as=2.312p pd=16
 xngref VGREF VGREF VSS VSS sg13_lv_nmos w=2.5u l=0.5u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u $ T0 copy at 1/32 width and current
 xrfilt VGREF VGF VSS rhigh w=0.5u l=600u b=0 $ about 1.6 MOhm, only a gate behind it
 xcfilt VSS VGF VSS VSS sg13_lv_nmos w=20u l=10u ng=4 ad=6.8p as=6.8p pd=42.72u ps=42.72u $ NMOS cap near threshold, corner about 40 kHz
+
+* PEAKING TRIM
+* TRIM_TP sets the gate of xrtrim, which shunts part of R1. Its diode stands on a T0 copy, so the
+* gate drive follows VG, where the shunt's source sits.
+xntrim TRIM_TP TRIM_TP TS VSS sg13_lv_nmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ strong inversion, so R_on falls smoothly with the trim current
+xntsrc TS TS VSS VSS sg13_lv_nmos w=2.5u l=0.5u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u $ same as xngref, TS near VG
 
 * OTA FIRST STAGE
 xptail TAIL VBP VDD VDD sg13_lv_pmos w=8u l=1u ng=4 ad=2.72p as=2.72p pd=18.72u ps=18.72u $ 4 uA tail
@@ -29,26 +34,32 @@ xcc CZ OUT cap_cmim w=14.1u l=14.1u $ Miller cap
 * CR-RC NETWORK
 xc1 IN PZ cap_cmim w=25.8u l=25.8u $ 1 pF, N = 40 for the pole-zero replica
 * The PMOS gate cap on PZ shrinks at ss and grows at ff, against the MIM and rppd, so tau_i spreads less.
-* Its gate current reaches about 9 nA at ff, which G2 takes from VG, so OUT rests 14 mV lower there.
-xcp VDD PZ VDD VDD sg13_lv_pmos w=11.6u l=5u ng=2 ad=3.944p as=3.944p pd=24.56u ps=24.56u $ 0.7 pF, inverted with VDD - PZ above 0.7 V
-xr1 PZ VG VSS rppd w=0.5u l=209u b=0 $ tau_i with C1 and the gate cap, tt peaking near 300 ns
-xc2 OUT VG cap_cmim w=10.4u l=10.4u $ integrating cap, sets the gain
+* Its gate current reaches a few nA at ff, which G2 takes from VG, so OUT rests a few mV lower there.
+xcp VDD PZ VDD VDD sg13_lv_pmos w=5.8u l=5u ng=1 ad=1.972p as=1.972p pd=12.28u ps=12.28u $ 0.35 pF, inverted with VDD - PZ above 0.7 V
+xr1 PZ R1T VSS rppd w=0.5u l=103u b=0 $ fixed part of R1, about 54 kOhm, shortest tau_i at full trim
+xr1b R1T VG VSS rppd w=0.5u l=248u b=0 $ trimmed part, about 130 kOhm, longest tau_i with the trim off
+xrtrim R1T TRIM_TP VG VSS sg13_lv_nmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ triode shunt across xr1b
+xc2 OUT VG cap_cmim w=11.4u l=11.4u $ integrating cap, 195 fF, sets the gain
 
 * G2 TRANSCONDUCTOR
 xg2a DA VBL SA VSS sg13_lv_nmos w=10u l=1u ng=2 ad=3.4p as=3.4p pd=21.36u ps=21.36u $ low Vgs so the OUT side keeps headroom
 xg2b DB OUT SB VSS sg13_lv_nmos w=10u l=1u ng=2 ad=3.4p as=3.4p pd=21.36u ps=21.36u $ matched to the VBL side
-xrs1 SA SM VSS rppd w=0.5u l=409u b=0 $ degeneration, half
-xrs2 SM SB VSS rppd w=0.5u l=409u b=0 $ degeneration, half
-xtba SA IB_SH VSS VSS sg13_lv_nmos w=1u l=6u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ 0.5 uA from IB_SH, long L so tail mismatch stays small
-xtta SA TRIM_TP VSS VSS sg13_lv_nmos w=1u l=6u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ 0.5 uA from TRIM_TP
-xtbb SB IB_SH VSS VSS sg13_lv_nmos w=1u l=6u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ 0.5 uA from IB_SH, long L so tail mismatch stays small
-xttb SB TRIM_TP VSS VSS sg13_lv_nmos w=1u l=6u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ 0.5 uA from TRIM_TP
+xrs1 SA SM VSS rppd w=0.5u l=365u b=0 $ degeneration, half
+xrs2 SM SB VSS rppd w=0.5u l=365u b=0 $ degeneration, half
+* Each tail is 0.75 uA, so the fold outputs carry 125 nA. Less would lower their noise, but the
+* pair's linear range is the fold current over G2, and at 0.5 uA the INL reached 2.4 % at ss_bcs.
+xtba SA IB_SH VSS VSS sg13_lv_nmos w=2u l=12u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ one 0.5 uA unit, 24 um2 so tail mismatch stays small
+xtta SA IB_SH VSS VSS sg13_lv_nmos w=1u l=12u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ half unit, 0.25 uA
+xtbb SB IB_SH VSS VSS sg13_lv_nmos w=2u l=12u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ matched to xtba
+xttb SB IB_SH VSS VSS sg13_lv_nmos w=1u l=12u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ matched to xtta
 xpda DA DA VDD VDD sg13_lv_pmos w=6u l=8u ng=6 ad=2.04p as=2.04p pd=16.08u ps=16.08u $ 6 units, output attenuated by 6
 xpdb DB DB VDD VDD sg13_lv_pmos w=6u l=8u ng=6 ad=2.04p as=2.04p pd=16.08u ps=16.08u $ 6 units, output attenuated by 6
 xpoa NA DA VDD VDD sg13_lv_pmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ one unit
 xpob VG DB VDD VDD sg13_lv_pmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ one unit, sources into VG
-xnna NA NA VSS VSS sg13_lv_nmos w=1u l=16u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ density of the VGREF diode, so its Vds matches VG
-xnnb VG NA VSS VSS sg13_lv_nmos w=1u l=16u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ sinks from VG when OUT is below VBL
+xnna NA NA NAS VSS sg13_lv_nmos w=1u l=16u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ NA with the xrna drop stays near VG, so the copy matches
+xnnb VG NA NBS VSS sg13_lv_nmos w=1u l=16u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ sinks from VG when OUT is below VBL
+xrna NAS VSS VSS rppd w=0.5u l=1154u b=0 $ 600 kOhm, 75 mV that divides the mirror's Vt mismatch by 3
+xrnb NBS VSS VSS rppd w=0.5u l=1154u b=0 $ same as xrna
 
 * WIRE LOAD
 cw_VG VG VSS {cwire}
@@ -65,4 +76,8 @@ cw_SM SM VSS {2*cwire}
 cw_DA DA VSS {cwire}
 cw_DB DB VSS {cwire}
 cw_NA NA VSS {cwire}
+cw_NAS NAS VSS {cwire}
+cw_NBS NBS VSS {cwire}
+cw_R1T R1T VSS {cwire}
+cw_TS TS VSS {cwire}
 .ends shaper

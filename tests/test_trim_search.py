@@ -1,0 +1,123 @@
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+HERE = os.path.dirname(__file__)
+sys.path.insert(0, os.path.join(HERE, "..", "scripts"))
+import trim_search  # noqa: E402
+
+SCRIPT = os.path.join(HERE, "..", "scripts", "trim_search.py")
+
+
+def falling(slope, offset):
+    """Peaking time in seconds that falls by `slope` ns per code, with calls counted."""
+    calls = []
+
+    def peaking(code):
+        calls.append(code)
+        return (offset - slope * code) * 1e-9
+    return peaking, calls
+
+
+# SEARCH
+def test_known_code_is_found():
+    # 404 ns at code 0 and 4 ns per code put 300 ns exactly at code 26
+    peaking, _ = falling(4.0, 404.0)
+    assert trim_search.search(peaking, 300e-9, 63) == 26
+
+
+def test_nearer_neighbour_wins():
+    # 301 ns at code 33 and 298 ns at code 34
+    peaking, _ = falling(3.0, 400.0)
+    assert trim_search.search(peaking, 298.6e-9, 63) == 34
+    assert trim_search.search(peaking, 301.4e-9, 63) == 33
+
+
+def test_a_doubled_slope_moves_the_code():
+    peaking, _ = falling(8.0, 404.0)
+    assert trim_search.search(peaking, 300e-9, 63) == 13
+
+
+def test_bisection_stays_short():
+    peaking, calls = falling(1.0, 340.0)
+    assert trim_search.search(peaking, 300e-9, 63) == 40
+    assert len(calls) <= 9
+
+
+@pytest.mark.parametrize("slope, offset, code", [(1.0, 250.0, 1), (1.0, 400.0, 63)])
+def test_out_of_range_stops_at_an_end(slope, offset, code):
+    peaking, _ = falling(slope, offset)
+    assert trim_search.search(peaking, 300e-9, 63) == code
+
+
+def test_rising_peaking_time_fails():
+    peaking, _ = falling(-4.0, 200.0)
+    with pytest.raises(SystemExit, match="rises"):
+        trim_search.search(peaking, 300e-9, 63)
+
+
+# DAC
+def test_code_current():
+    assert trim_search.code_current(10) == pytest.approx(1e-6)
+    assert trim_search.code_current(trim_search.CODES) == pytest.approx(6.3e-6)
+
+
+@pytest.mark.parametrize("code", [0, 64, -3])
+def test_code_outside_the_dac_fails(code):
+    with pytest.raises(SystemExit, match="outside"):
+        trim_search.code_current(code)
+
+
+# DECK
+def test_deck_sets_temperature_and_trim():
+    text = trim_search.deck("/h.spice", "/n.spice", 70, "250f", 25, "w.txt")
+    assert '.include "/h.spice"' in text and '.include "/n.spice"' in text
+    assert text.index(".temp 70") > text.index('.include "/h.spice"')
+    assert "cdetector in 0 250f" in text
+    assert "itrim vdd trim 2.5e-06" in text
+    step = float(text.split("1.005u ")[1].split(")")[0])
+    assert step == pytest.approx(-1640 * 1.602177e-19 / 10e-15, rel=1e-4)
+
+
+# COMMAND LINE
+def run(env):
+    return subprocess.run([sys.executable, SCRIPT], env=env, capture_output=True, text=True)
+
+
+def test_missing_variable_fails(tmp_path):
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    env["SIGNOFF_DIR"] = str(tmp_path)
+    result = run(env)
+    assert result.returncode != 0
+    assert "SIGNOFF_HEADER" in result.stderr
+
+
+def test_missing_netlist_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n")
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER=str(header),
+               SIGNOFF_NETLIST=str(tmp_path / "none.spice"))
+    result = run(env)
+    assert result.returncode != 0
+    assert "no file" in result.stderr
+
+
+def test_garbled_netlist_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* no models\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt channel VDD VSS IN OUT\nxq OUT IN nowhere\n")
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist))
+    result = run(env)
+    assert result.returncode != 0
+    assert "trim_search:" in result.stderr
+
+
+def test_garbled_wave_fails(tmp_path):
+    path = tmp_path / "wave.txt"
+    np.savetxt(path, np.zeros((5, 3)))
+    with pytest.raises(SystemExit):
+        trim_search.pulse_shape.load_wave(str(path))
