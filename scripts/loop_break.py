@@ -1,11 +1,11 @@
 """Phase margin of a loop inside a cell, opened at one net for Middlebrook's two injections."""
 import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 
 import middlebrook
+import spice_run
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 INJECTION_FILE = middlebrook.INJECTION_FILE
@@ -32,11 +32,6 @@ LOOPS = {
     "boost": Loop("benches/boost.sp", "csa_core", "xforward/VCAS"),
     "shaper_loop": Loop("benches/shaper_loop.sp", "shaper", "OUT", ("VG",)),
 }
-
-FAILED = re.compile(r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|interrupted due to error|"
-                    r"timestep too small|no such command|unable to open|unknown (model|subckt)|"
-                    r"too (few|many) parameters", re.I | re.M)
-
 
 def fail(message):
     raise SystemExit(f"loop_break: {message}")
@@ -255,23 +250,6 @@ def write_cells(cells):
 
 
 # SIMULATION
-def compose(deck_text, header, cells_file):
-    """The harness deck with the cells ahead of it and the corner's header after its netlist.
-
-    The header comes last so that its parameters override the deck's defaults.
-    """
-    lines = deck_text.splitlines()
-    if not lines or not lines[0].startswith("*"):
-        fail("the harness deck has no title line")
-    body = lines[1:]
-    try:
-        control = next(i for i, line in enumerate(body) if line.strip().lower() == ".control")
-    except StopIteration:
-        fail("the harness deck has no .control section")
-    return "\n".join([lines[0], f'.include "{cells_file}"'] + body[:control]
-                     + [f'.include "{os.path.abspath(header)}"'] + body[control:]) + "\n"
-
-
 def fixtures(loop, text):
     """Schematics of the fixture cells that the netlist does not hold."""
     have = read_cells(text)
@@ -302,19 +280,10 @@ def measure(loop, folder, header, netlist, deck=None):
 
     with open(os.path.join(folder, "cells_open.spice"), "w") as stream:
         stream.write("\n".join([text.rstrip("\n")] + fixtures(loop, text) + [opened]))
-    with open(os.path.join(folder, "loop.sp"), "w") as stream:
-        stream.write(compose(deck_text, header, "cells_open.spice"))
-
+    overrides = [f'.include "{os.path.abspath(header)}"']
+    spice_run.run(folder, "loop", spice_run.compose(deck_text, ["cells_open.spice"], overrides, "loop_break"),
+                  INJECTION_FILE, "loop_break")
     output = os.path.join(folder, INJECTION_FILE)
-    if os.path.exists(output):
-        os.remove(output)
-    result = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    with open(os.path.join(folder, "loop.log"), "w") as stream:
-        stream.write(log)
-    errors = [match.group(0).strip() for match in FAILED.finditer(log)]
-    if result.returncode != 0 or errors or not os.path.exists(output):
-        fail(f"the simulation failed (exit {result.returncode}, {errors[:3]}), see loop.log")
 
     freq, tv, ti = middlebrook.read_injections(output)
     return middlebrook.phase_margin(freq, middlebrook.loop_gain(tv, ti))

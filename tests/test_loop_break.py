@@ -10,6 +10,7 @@ HERE = os.path.dirname(__file__)
 sys.path.insert(0, os.path.join(HERE, "..", "scripts"))
 import loop_break  # noqa: E402
 from loop_break import Loop  # noqa: E402
+import spice_run  # noqa: E402
 
 ROOT = os.path.join(HERE, "..")
 SCRIPT = os.path.join(ROOT, "scripts", "loop_break.py")
@@ -226,7 +227,7 @@ def test_header_parameters_override_the_deck(tmp_path):
     deck.write_text(read(TOY_DECK).replace("vsupply vdd 0 1", ".param rs=1\nvsupply vdd 0 {rs}"))
     header = tmp_path / "header.spice"
     header.write_text(".param rs=2\n")
-    text = loop_break.compose(deck.read_text(), str(header), "cells.spice")
+    text = spice_run.compose(deck.read_text(), ["cells.spice"], [f'.include "{header}"'], "loop_break")
     assert text.index(".param rs=1") < text.index(str(header)) < text.index(".control")
 
 

@@ -1,0 +1,47 @@
+"""Decks that a command bench writes around the cells, and their batch ngspice runs."""
+import os
+import re
+import subprocess
+
+FAILED = re.compile(r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|interrupted due to error|"
+                    r"timestep too small|no such command|unable to open|unknown (model|subckt)|"
+                    r"too (few|many) parameters", re.I | re.M)
+
+
+def compose(deck_text, includes, overrides, script):
+    """A bench deck with `includes` after its title line and `overrides` ahead of .control.
+
+    The overrides come after the deck's own netlist, so that the corner's header and the
+    script's parameters replace the deck's defaults.
+    """
+    lines = deck_text.splitlines()
+    if not lines or not lines[0].startswith("*"):
+        raise SystemExit(f"{script}: the bench deck has no title line")
+    body = lines[1:]
+    try:
+        control = next(i for i, line in enumerate(body) if line.strip().lower() == ".control")
+    except StopIteration:
+        raise SystemExit(f"{script}: the bench deck has no .control section")
+    return "\n".join([lines[0]] + [f'.include "{path}"' for path in includes] + body[:control]
+                     + list(overrides) + body[control:]) + "\n"
+
+
+def run(folder, name, text, output, script):
+    """Write the deck name.sp in folder, run ngspice on it and return its log.
+
+    A non-zero exit, an error in the log or a missing output file fails the script.
+    """
+    with open(os.path.join(folder, f"{name}.sp"), "w") as stream:
+        stream.write(text)
+    path = os.path.join(folder, output)
+    if os.path.exists(path):
+        os.remove(path)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    with open(os.path.join(folder, f"{name}.log"), "w") as stream:
+        stream.write(log)
+    errors = [match.group(0).strip() for match in FAILED.finditer(log)]
+    if result.returncode != 0 or errors or not os.path.exists(path):
+        raise SystemExit(f"{script}: the simulation failed (exit {result.returncode}, {errors[:3]}), "
+                         f"see {name}.log")
+    return log

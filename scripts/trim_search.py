@@ -1,0 +1,125 @@
+"""Peaking-time trim: the TRIM_TP code that centres the peaking time at 27 C, then the crossings at that code."""
+import os
+import re
+import sys
+
+import pulse_shape
+import spice_run
+
+SCRIPT = "trim_search"
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+# TRIM DAC
+STEP = 100e-9          # A per code
+CODES = 63             # codes 1 to 63, 0.1 to 6.3 uA
+DEFAULT_CODE = 10      # 1 uA, the setting of every other bench
+
+# SEARCH AND CROSSINGS
+TARGET = 300e-9
+SEARCH_TEMP = 27
+SEARCH_CDET = "450f"
+CROSSINGS = [(0, "250f"), (0, "450f"), (70, "250f"), (70, "450f")]
+
+DECK = os.path.join(ROOT, "benches", "trim.sp")
+WAVE = "trim_wave.txt"
+
+ELECTRONS = 1640
+CHARGE_FC = ELECTRONS * 1.602177e-4
+
+
+def fail(message):
+    raise SystemExit(f"{SCRIPT}: {message}")
+
+
+def code_current(code):
+    """Trim current in amperes for a DAC code."""
+    if not 1 <= code <= CODES:
+        fail(f"code {code} is outside 1 to {CODES}")
+    return code * STEP
+
+
+def deck(text, header, netlist, temp, cdet, code):
+    """The trim bench deck at one temperature, detector capacitance and trim code."""
+    includes = [netlist, os.path.join(ROOT, "spice", "channel.spice")]
+    overrides = [f'.include "{header}"', f".temp {temp}",
+                 f".param cdet={cdet} itrim={code_current(code):.6g}"]
+    return spice_run.compose(text, includes, overrides, SCRIPT)
+
+
+def simulate(folder, header, netlist, temp, cdet, code):
+    """Peaking time in seconds and sensitivity in mV/fC of one run."""
+    try:
+        with open(DECK) as stream:
+            text = stream.read()
+    except OSError as error:
+        fail(f"cannot read the bench deck: {error}")
+    name = f"trim_{temp}c_{cdet}_{code}"
+    log = spice_run.run(folder, name, deck(text, header, netlist, temp, cdet, code), WAVE, SCRIPT)
+    peak = re.search(r"^peak_mv\s*=\s*(\S+)", log, re.M)
+    if peak is None:
+        fail(f"no peak in {name}.log")
+    time, out, inject = pulse_shape.load_wave(os.path.join(folder, WAVE))
+    return pulse_shape.peaking_time(time, out, inject), float(peak.group(1)) / CHARGE_FC
+
+
+def search(peaking, target=TARGET, codes=CODES):
+    """Code whose peaking time is nearest the target.
+
+    `peaking(code)` must fall as the code rises. Bisection keeps the last code above the target
+    and the first below it, then the nearer of the two wins.
+    """
+    low, high = 1, codes
+    t_low, t_high = peaking(low), peaking(high)
+    if t_low < t_high:
+        fail("the peaking time rises with the trim code")
+    if t_low <= target:
+        return low
+    if t_high >= target:
+        return high
+    while high - low > 1:
+        middle = (low + high) // 2
+        t_middle = peaking(middle)
+        if t_middle >= target:
+            low, t_low = middle, t_middle
+        else:
+            high, t_high = middle, t_middle
+    return low if t_low - target <= target - t_high else high
+
+
+def main():
+    try:
+        folder, header, netlist = (os.environ[name] for name in
+                                   ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+    except KeyError as error:
+        fail(f"{error.args[0]} is not set")
+    for path in (header, netlist):
+        if not os.path.isfile(path):
+            fail(f"no file {path}")
+    header, netlist = os.path.abspath(header), os.path.abspath(netlist)
+
+    code = search(lambda c: simulate(folder, header, netlist, SEARCH_TEMP, SEARCH_CDET, c)[0])
+    centred, _ = simulate(folder, header, netlist, SEARCH_TEMP, SEARCH_CDET, code)
+    print(f"code = {code}")
+    print(f"itrim_ua = {code_current(code) * 1e6:.2f}")
+    print(f"tpeak_27c_ns = {centred * 1e9:.2f}")
+
+    trimmed, untrimmed, gains = [], [], []
+    for temp, cdet in CROSSINGS:
+        t_untrimmed, _ = simulate(folder, header, netlist, temp, cdet, DEFAULT_CODE)
+        t_trimmed, gain = simulate(folder, header, netlist, temp, cdet, code)
+        untrimmed.append(t_untrimmed)
+        trimmed.append(t_trimmed)
+        gains.append(gain)
+        print(f"untrimmed_{temp}c_{cdet}_ns = {t_untrimmed * 1e9:.2f}")
+        print(f"trimmed_{temp}c_{cdet}_ns = {t_trimmed * 1e9:.2f}")
+        print(f"trimmed_gain_{temp}c_{cdet}_mv_fc = {gain:.2f}")
+    print(f"untrimmed_min_ns = {min(untrimmed) * 1e9:.2f}")
+    print(f"untrimmed_max_ns = {max(untrimmed) * 1e9:.2f}")
+    print(f"trimmed_min_ns = {min(trimmed) * 1e9:.2f}")
+    print(f"trimmed_max_ns = {max(trimmed) * 1e9:.2f}")
+    print(f"trimmed_gain_min_mv_fc = {min(gains):.2f}")
+    print(f"trimmed_gain_max_mv_fc = {max(gains):.2f}")
+
+
+if __name__ == "__main__":
+    main()
