@@ -12,8 +12,14 @@ xmt1 S1 PB VDD VDD sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.6
 xmt2 S2 PB VDD VDD sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ tail half, 1 uA
 
 * REFERENCE LEVEL
-xmrf VREF PB VDD VDD sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ 1 uA into the reference resistor
-xrrf VREF VSS VSS rhigh w=0.5u l=61u b=0 $ CSA_OUT rests at VREF, 0.25 V
+* VREF is 0.45 of an NMOS V_GS plus the bias current into the divider. The V_GS falls with
+* temperature and fast process, and the current rises, so VREF holds 240 to 272 mV at every
+* corner from 0 to 70 C. One resistor spread 170 to 390 mV.
+xmrf VREF PB VDD VDD sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ 1 uA into the divider tap
+xmrd DR PB VDD VDD sg13_lv_pmos w=8u l=2u ng=2 ad=2.72p as=2.72p pd=17.36u ps=17.36u $ 2 uA into the diode and divider
+xmdr DR DR VSS VSS sg13_lv_nmos w=1.5u l=1u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ near the input device's current density
+xrra DR VREF VSS rppd w=0.5u l=94.2u b=3 $ 190 kOhm
+xrrb VREF VSS VSS rppd w=0.5u l=72u b=3 $ 145 kOhm, 0.43 of V_GS at the tap
 xcrf VSS VREF VSS VSS sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ filters the resistor noise, about 0.2 pF
 
 * UNIT SOURCE LEVEL
@@ -35,13 +41,18 @@ xmd2 D2 D2 VSS VSS sg13_lv_nmos w=30u l=1u ng=15 ad=10.2p as=10.2p pd=64.08u ps=
 xnf IF D2 NS VSS sg13_lv_nmos w=0.15u l=100u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ side 2 unit, about 75 pA at tt
 xpf IF IF VDD VDD sg13_lv_pmos w=0.15u l=20u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ long enough to stay saturated at the unit current at ff
 xpfo IN IF VDD VDD sg13_lv_pmos w=0.15u l=20u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ source into IN, one unit
-xnk IN D1 NS VSS sg13_lv_nmos w=0.15u l=50u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ half-length unit, twice the current on half the gate area, one unit of it standing
+* The sink on IN is split like the compensation device. The long unit sets the current and
+* its channel noise, large at shaper frequencies, goes into xcnk. Both halves run in weak
+* inversion at the same current, so the short one passes the D1 signal with the same gm.
+xnk NK D1 NS VSS sg13_lv_nmos w=0.15u l=40u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ 1.25 units at ss, at least 20 pA standing at every corner
+xnkc IN D1 NK VSS sg13_lv_nmos w=1u l=4u ng=1 ad={1u*0.34u} as={1u*0.34u} pd={2*(1u+0.34u)} ps={2*(1u+0.34u)} $ strong enough to leave xnk 3 kT/q at ss and 0 C
+xcnk NK VSS cap_cmim w=6u l=6u $ 55 fF
 
 * REPLICA OUTPUT
 xnr IR D2 NS VSS sg13_lv_nmos w=6u l=100u ng=40 ad=2.04p as=2.04p pd=26.8u ps=26.8u $ 40 side 2 units, 40 times the source
 xpr IR IR VDD VDD sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ 3 nA, small gate to keep leakage out of the copy
 xpro PZ IR VDD VDD sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ source into PZ, 1:1
-xnrk PZ D1 NS VSS sg13_lv_nmos w=6u l=50u ng=40 ad=2.04p as=2.04p pd=26.8u ps=26.8u $ 40 copies of xnk, N = 40
+xnrk PZ D1 NS VSS sg13_lv_nmos w=6u l=50u ng=40 ad=2.04p as=2.04p pd=26.8u ps=26.8u $ 40 times the current of the xnk split, N = 40
 
 * LEAKAGE SERVO
 xns IS D1 NS VSS sg13_lv_nmos w=0.15u l=100u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ side 1 unit
@@ -51,11 +62,12 @@ xnsk VC D2 NS VSS sg13_lv_nmos w=0.15u l=100u ng=1 ad=0.051p as=0.051p pd=0.98u 
 xcint VDD VC cap_cmim w=44.7u l=44.7u $ 3 pF keeps the servo 60 deg inside the charge loop at 1 nA
 xmc MC VC VDD VDD sg13_lv_pmos w=0.15u l=50u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ compensation, long so it turns off below 20 pA at ff and 70 C
 xmcc IN PB MC VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ cascode, keeps the noise of the long channel off IN
-xcmc MC VSS cap_cmim w=6u l=6u $ 55 fF shunts that noise above about 15 kHz
+xcmc VDD MC cap_cmim w=6u l=6u $ 55 fF shunts that noise above about 15 kHz, to VDD so MC follows PB on a supply step
 
 * WIRE LOAD
 cw_pb PB VSS {cwire}
 cw_vref VREF VSS {cwire}
+cw_dr DR VSS {cwire}
 cw_s1 S1 VSS {cwire}
 cw_s2 S2 VSS {cwire}
 cw_d1 D1 VSS {2*cwire}
@@ -65,5 +77,6 @@ cw_ir IR VSS {cwire}
 cw_is IS VSS {cwire}
 cw_vc VC VSS {cwire}
 cw_mc MC VSS {cwire}
+cw_nk NK VSS {cwire}
 cw_ns NS VSS {2*cwire}
 .ends csa_fb

@@ -2,14 +2,27 @@
 .param cwire=2f
 
 * INPUT DEVICE
-xt0 F IN VSS VSS sg13_lv_nmos w=80u l=0.5u ng=16 ad={80u*0.34u} as={80u*0.34u} pd={2*(80u+16*0.34u)} ps={2*(80u+16*0.34u)} $ noise-sized, gm 2.3 mS at 120 uA
+xt0 D0 IN VSS VSS sg13_lv_nmos w=80u l=0.5u ng=16 ad={80u*0.34u} as={80u*0.34u} pd={2*(80u+16*0.34u)} ps={2*(80u+16*0.34u)} $ noise-sized, gm 2.3 mS at 120 uA
+
+* INPUT CASCODE
+* F follows VDD through the booster, so T0 drains into D0, which sits near V(IN) from the
+* VSS-referred VCN. T0's gate-drain capacitance then carries no supply step into IN, and its
+* gate-drain leakage into IN, 89 pA at ff and 70 C with F at 1 V, falls away.
+xt0c F VCN D0 VSS sg13_lv_nmos w=80u l=1u ng=16 ad={80u*0.34u} as={80u*0.34u} pd={2*(80u+16*0.34u)} ps={2*(80u+16*0.34u)} $ gain about 30 at ss, 40 at ff
+xd0s VCND G1 VDD VDD sg13_lv_pmos w=1u l=3u ng=1 ad={1u*0.34u} as={1u*0.34u} pd={2*(1u+0.34u)} ps={2*(1u+0.34u)} $ 1/120 of T1, 1.1 uA
+xd0c VCND VCND X0 VSS sg13_lv_nmos w=2u l=1u ng=1 ad={2u*0.34u} as={2u*0.34u} pd={2*(2u+0.34u)} ps={2*(2u+0.34u)} $ 1/40 of the cascode
+xd0 X0 X0 VSS VSS sg13_lv_nmos w=1.5u l=0.5u ng=1 ad={1.5u*0.34u} as={1.5u*0.34u} pd={2*(1.5u+0.34u)} ps={2*(1.5u+0.34u)} $ 1/53 of T0
+xrc0 VCND VCN VSS rppd w=0.5u l=96u b=19 $ 1 Mohm, keeps the stack noise off D0
+xc0 VSS VCN VSS VSS sg13_lv_nmos w=20u l=10u ng=2 ad={20u*0.34u} as={20u*0.34u} pd={2*(20u+2*0.34u)} ps={2*(20u+2*0.34u)} $ about 1.8 pF, holds VCN against the F edge through the cascode overlap
 
 * PMOS SOURCE
 xd1 IB_IN IB_IN VDD VDD sg13_lv_pmos w=8.76u l=3u ng=1 ad={8.76u*0.34u} as={8.76u*0.34u} pd={2*(8.76u+0.34u)} ps={2*(8.76u+0.34u)} $ 1/13.7 of T1, ratio set for 132 uA at tt
 xt1 F G1 VDD VDD sg13_lv_pmos w=120u l=3u ng=12 ad={120u*0.34u} as={120u*0.34u} pd={2*(120u+12*0.34u)} ps={2*(120u+12*0.34u)} $ gm/Id 6.6, long L for 1/f, Vdsat 0.27 V at ff
 
 * SOURCE GATE FILTER
-xr1 IB_IN G1 VSS rhigh w=0.5u l=96u b=18 $ 6 Mohm, carries no DC, so the rhigh spread does not matter
+* The filter resistor is drawn over an n-well on VDD. With its body on VSS, G1 lagged a supply
+* step by 2 % and T1 gave 0.37 uA more for the 7 us of the filter.
+xr1 IB_IN G1 VDD rhigh w=0.5u l=96u b=18 $ 6 Mohm, carries no DC, so the rhigh spread does not matter
 xc1 VDD G1 cap_cmim w=28.6u l=28.6u $ 1.2 pF, corner near 22 kHz, MIM because a MOS gate here starved T1
 
 * CASCODE
@@ -35,6 +48,9 @@ xcl OUT VSS cap_cmim w=14.1u l=14.1u $ 0.3 pF, charge loop crossover 25 to 31 MH
 
 * WIRE LOAD
 cw_f F VSS {2*cwire}
+cw_d0 D0 VSS {2*cwire}
+cw_vcn VCN VSS {cwire}
+cw_vcnd VCND VSS {cwire}
 cw_vcas VCAS VSS {cwire}
 cw_g1 G1 VSS {4*cwire}
 cw_gb GB VSS {cwire}

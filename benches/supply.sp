@@ -1,0 +1,52 @@
+* channel response to a supply step
+.include spice/csa_core.spice
+.include spice/channel.spice
+.param cdet=450f ileak=100p qe=1640 cinj=10f itrim=1u
+.param vstep={qe*1.602177e-19/cinj}
+.param dvdd=20m tedge=10n tsupply=5u
+
+* The standard signal at 1 us gives the gain of this run. VDD steps at 5 us, once the
+* shaper has settled, and stays up.
+vsupply vdd 0 pwl(0 {vdd} {tsupply} {vdd} {tsupply+tedge} {vdd+dvdd})
+xdut vdd 0 in out csa_out trim channel
+cload out 0 100f
+
+* DETECTOR AND INJECTION
+cdetector in 0 {cdet}
+ileakage in 0 {ileak}
+vinject inj 0 pwl(0 0 1u 0 1.005u {-vstep})
+cinject inj in {cinj}
+
+* TRIM DAC
+itrim vdd trim {itrim}
+rtrim vdd trim 1g
+
+.control
+set num_threads=1
+tran 1n 8u
+
+* GAIN FROM THE STANDARD SIGNAL
+meas tran base_v avg v(out) from=0.5u to=1u
+meas tran min_v min v(out) from=1u to=3u
+let peak_mv = (base_v - min_v) * 1000
+let gain_uv_e = peak_mv * 1000 / 1640
+
+* CSA STEP
+* CSA_OUT is still discharging the standard signal at 5 us, about 0.15 mV/us, which adds
+* under 0.05 mV over the 0.3 us between the two samples.
+meas tran csa_before_v avg v(csa_out) from=4.9u to=5u
+meas tran csa_after_v find v(csa_out) at=5.2u
+let csa_step_mv = (csa_after_v - csa_before_v) * 1000
+
+* OUT EXCURSION
+meas tran out_before_v avg v(out) from=4.5u to=5u
+meas tran out_max_v max v(out) from=5u to=8u
+meas tran out_min_v min v(out) from=5u to=8u
+let out_up_mv = (out_max_v - out_before_v) * 1000
+let out_down_mv = (out_before_v - out_min_v) * 1000
+let out_swing_mv = (out_up_mv + out_down_mv + abs(out_up_mv - out_down_mv)) / 2
+let charge_e = out_swing_mv * 1000 / gain_uv_e
+
+print peak_mv gain_uv_e csa_step_mv out_up_mv out_down_mv out_swing_mv charge_e
+.endc
+.end
