@@ -12,7 +12,7 @@ xd0s VCND G1 VDD VDD sg13_lv_pmos w=1u l=3u ng=1 ad={1u*0.34u} as={1u*0.34u} pd=
 xd0c VCND VCND X0 VSS sg13_lv_nmos w=2u l=1u ng=1 ad={2u*0.34u} as={2u*0.34u} pd={2*(2u+0.34u)} ps={2*(2u+0.34u)} $ 1/40 of the cascode
 xd0 X0 X0 VSS VSS sg13_lv_nmos w=1.5u l=0.5u ng=1 ad={1.5u*0.34u} as={1.5u*0.34u} pd={2*(1.5u+0.34u)} ps={2*(1.5u+0.34u)} $ 1/53 of T0
 xrc0 VCND VCN VSS rppd w=0.5u l=96u b=19 $ 1 Mohm, keeps the stack noise off D0
-xc0 VSS VCN VSS VSS sg13_lv_nmos w=20u l=10u ng=2 ad={20u*0.34u} as={20u*0.34u} pd={2*(20u+2*0.34u)} ps={2*(20u+2*0.34u)} $ about 1.8 pF, holds VCN against the F edge through the cascode overlap
+xc0 VSS VCN VSS VSS sg13_lv_nmos w=40u l=10u ng=4 ad={40u*0.34u} as={40u*0.34u} pd={2*(40u+4*0.34u)} ps={2*(40u+4*0.34u)} $ about 3.6 pF, holds VCN against the F edge through the cascode overlap
 
 * PMOS SOURCE
 xd1 IB_IN IB_IN VDD VDD sg13_lv_pmos w=8.76u l=3u ng=1 ad={8.76u*0.34u} as={8.76u*0.34u} pd={2*(8.76u+0.34u)} ps={2*(8.76u+0.34u)} $ 1/13.7 of T1, ratio set for 132 uA at tt

@@ -35,7 +35,11 @@ xcc CZ OUT cap_cmim w=14.1u l=14.1u $ Miller cap
 xc1 IN PZ cap_cmim w=25.8u l=25.8u $ 1 pF, N = 40 for the pole-zero replica
 * The PMOS gate cap on PZ shrinks at ss and grows at ff, against the MIM and rppd, so tau_i spreads less.
 * Its gate current reaches a few nA at ff, which G2 takes from VG, so OUT rests a few mV lower there.
-xcp VDD PZ VDD VDD sg13_lv_pmos w=5.8u l=5u ng=1 ad=1.972p as=1.972p pd=12.28u ps=12.28u $ 0.35 pF, inverted with VDD - PZ above 0.7 V
+* Its channel and well sit on VW, which follows VDD only through a 20 us low-pass. On VDD itself
+* a 20 mV supply step put about 7 fC on PZ, over 1000 e- at the input.
+xcp VW PZ VW VW sg13_lv_pmos w=5.8u l=5u ng=1 ad=1.972p as=1.972p pd=12.28u ps=12.28u $ 0.35 pF, inverted with VW - PZ above 0.7 V
+xrw VDD VW VSS rhigh w=0.5u l=1470u b=0 $ about 4 MOhm, carries only the gate current of xcp
+xcw VW VSS cap_cmim w=58u l=58u $ 5 pF
 xr1 PZ R1T VSS rppd w=0.5u l=103u b=0 $ fixed part of R1, about 54 kOhm, shortest tau_i at full trim
 xr1b R1T VG VSS rppd w=0.5u l=248u b=0 $ trimmed part, about 130 kOhm, longest tau_i with the trim off
 xrtrim R1T TRIM_TP VG VSS sg13_lv_nmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ triode shunt across xr1b
@@ -63,6 +67,7 @@ xrnb NBS VSS VSS rppd w=0.5u l=1154u b=0 $ same as xrna
 
 * WIRE LOAD
 cw_VG VG VSS {cwire}
+cw_VW VW VSS {cwire}
 cw_VGREF VGREF VSS {cwire}
 cw_VGF VGF VSS {cwire}
 cw_VBP VBP VSS {cwire}
