@@ -44,11 +44,25 @@ rppd filters, so the noise of the small bias diodes stays out of the band. The T
 corner spread of rhigh only moves the corner. A 0.3 pF MIM load on CSA_OUT sets the
 charge-loop crossover well below the folded-node pole.
 
+T0 drains into D0 through the NMOS cascode xt0c (80 um / 1 um), not into F. The booster holds
+F at VDD minus its V_SG, so F follows the supply, and with T0 on F its gate-drain capacitance
+carried a 20 mV supply step into IN as about 5000 electrons. The cascode gate VCN comes from a
+stack of scaled copies of the cascode and T0, fed from a copy of T1 on G1, behind 1 MOhm and
+about 3.6 pF of NMOS gate capacitance. D0 therefore sits near V(IN) and leaves the cascode at
+least 0.25 V at ss. The filter keeps the stack's noise off D0 (9.8 % of the output noise power
+at ff and 70 C without it), and its size sets how far VCN follows F through the cascode's
+overlap capacitance on a supply step. The T1 gate filter resistor has its body on VDD (drawn
+over an n-well on VDD), so its body capacitance follows the supply with G1.
+
 Feedback stage
 --------------
 
 The feedback transconductor is a PMOS pair with split 1 uA tails and 310 kOhm of rhigh between
-the sources. One gate is CSA_OUT and the other a reference VREF (1 uA into rhigh, about 0.24 V), and a leakage servo holds the pair balanced, so CSA_OUT rests at VREF for any leakage.
+the sources. One gate is CSA_OUT and the other a reference VREF, and a leakage servo holds the pair
+balanced, so CSA_OUT rests at VREF for any leakage. VREF is 0.43 of an NMOS V_GS (xmdr) plus
+the bias current into the rppd divider xrra and xrrb. The V_GS falls with temperature and fast
+process while the current rises, so the two cancel and CSA_OUT rests at 217 to 284 mV over
+every corner, 0 and 70 C, 1.08 and 1.32 V, and 0 and 1 nA of leakage.
 The pair steers fully only at about 0.4 V of input difference, which covers the whole CSA swing,
 so the discharge stays exponential.
 
@@ -62,21 +76,25 @@ turns a unit into a source where one is needed. The outputs are:
 ===============  ======================================  =====================================
 output           source                                  sink
 ===============  ======================================  =====================================
-IN (feedback)    one side-2 unit through a PMOS copy     one side-1 unit at half length
+IN (feedback)    one side-2 unit through a PMOS copy     one side-1 unit (L = 40 um), cascoded
 PZ (replica)     40 side-2 units through a PMOS copy     40 side-1 units at half length
 VC (servo)       one side-1 unit through a PMOS copy     one side-2 unit
 ===============  ======================================  =====================================
 
-A half-length unit carries about twice the current of a full one, so the sink on IN takes two
-units for the source's one. The difference is a standing sink of one unit, which the compensation
-device supplies along with the leakage, so the compensation device never runs dry at zero
-leakage. The replica is exactly 40 copies of the feedback output, which matches C1 = 40 Cf.
+A shorter unit carries more current than a full one, so the sink on IN takes about two units
+for the source's one. The difference is a standing sink of at least 20 pA at every corner, which
+the compensation device supplies along with the leakage, so the compensation device never runs
+dry at zero leakage. The sink reaches IN through a short cascode (xnkc, 1 um / 4 um, gate on the
+same side diode) with 55 fF of MIM on the joint, because the long unit's induced gate noise
+otherwise reached IN through its drain. The replica is exactly 40 copies of the feedback output, which matches C1 = 40 Cf.
 
 The servo compares the two sides through the same NMOS unit and the same PMOS copy, so the unit's
 absolute value and its corner spread cancel, and it balances at equal side currents. VC carries a
 3 pF MIM capacitor and drives the compensation PMOS (0.15 um / 50 um). A short PMOS cascode
-(0.15 um / 0.5 um, gate at PB) passes its current into IN, and 55 fF of MIM on the joint shunts
-the long channel's noise above about 15 kHz.
+(0.15 um / 0.5 um, gate at PB) passes its current into IN, and 55 fF of MIM from the joint to
+VDD shunts the long channel's noise above about 15 kHz. The capacitor returns to VDD because PB
+follows the supply; to VSS it made the current into IN dip by 67 pA for 16 us after a supply
+step.
 
 The feedback time constant was chosen against the shot noise of the stage itself. G_f is
 proportional to the unit current, and so is the shot noise of the feedback outputs and the
@@ -254,3 +272,42 @@ Design failures
   G2 must take it, so its mismatch adds to the spread. The later feedback stage, with a smaller
   standing current on PZ, reads 9.2 mV (run ``baseline tt``). We did not run the changes one at
   a time, so the share of each in the drop is not separated.
+* A 20 mV, 10 ns step on VDD moved CSA_OUT by -32 mV at tt, about 3000 e- at OUT (run
+  ``supply tt`` on the first channel), because F follows VDD and T0's gate-drain capacitance
+  sat on F. The input cascode took the core's part to about 300 e-. The channel then still read
+  1928 to 2290 e-, because the PMOS gate capacitance on PZ had its channel and well on VDD and
+  put about 14 fC on PZ. That capacitance now sits on VW, a node that follows VDD through
+  4 MOhm of rhigh and 5 pF of MIM (a 20 us corner), and the channel reads 266 to 350 e-
+  (``supply CORNER --schematic`` at all five corners). Doubling the cascode's gate capacitor
+  took the worst corner from 405 to 350 e-.
+* With its body on VSS, the T1 gate filter resistor let G1 lag a supply step by 2 %, so T1 gave
+  0.37 uA more for about 7 us. The resistor body is on VDD now.
+* At ff and 70 C with no leakage, T0's gate-drain leakage (89 pA with F at 1 V) exceeded the
+  standing sink, and CSA_OUT fell to 140 mV (58 mV with slow passives, where the sensitivity fell
+  to 54 mV/fC). With D0 near V(IN) this leakage is 12.5 pA, and CSA_OUT rests at 269 and 265 mV
+  there (``pulse ff --at ileak=0``, ``pulse ff_wcs --at ileak=0``).
+* VREF from 1 uA into rhigh spread 170 to 390 mV over the corners. On rppd alone it spread 235
+  to 392 mV, because the bias current also moves 28 % with MOS process. The V_GS divider holds
+  it.
+* The long sink on IN gave 17 % of the output noise power at ff, 1.08 V and 70 C, mostly its
+  induced gate noise through the drain. Through the short cascode it gives 0.2 % plus 5.2 %.
+* A 2 fF wire load on the cascode stack once made the ss, 1.08 V, 0 C operating point fail, and
+  an operating point at ss_bcs, 0 C, 1.32 V with 1 nA failed after gmin and source stepping.
+  The default 100 Newton iterations were too few for the pA nodes of the feedback stage, and
+  both configurations now allow 1000 (``leakage ss_bcs --at temp=0 --at vdd=1.32``).
+* The 30-sample baseline spread moved from 9.19 to 8.05 mV when one unconnected device was
+  added, because the order of the mismatch draws changed. Over seeds 1 to 3 it read 10.13, 7.88
+  and 7.62 mV with the cascoded core and the old shaper. The shaper repairs below cut it to
+  6.5 mV (``baseline tt --schematic``, 30 samples).
+* Three attempts to narrow the peaking spread without a trim failed. Shortening the NMOS fold
+  mirror of G2 (L 16 to 4 um) moved every corner 4 % shorter and left the 0 to 70 C rise at 3
+  to 10 %. With R1, the degeneration or the gate capacitance replaced by ideal parts, the 7 %
+  rise at ss_bcs stayed, so the rise comes from the transistors of the shaper loop. Putting
+  30 % of R1 in rhigh cut the rise to 2 to 6 %, but left the span at 247 to 368 ns.
+* Half of the G2 tail from TRIM_TP moved the peaking time only 3 % each way. With the whole
+  tail on the trim the range grew to 265 to 364 ns, but at 1.08 V the pair lost headroom above
+  2 uA, and the gain rose with the peaking time, to 141 mV/fC at ff.
+* G2 tails at 0.5 uA gave 83 e- at ff, 1.08 V and 70 C, but the INL rose to 2.0 % at ss and
+  2.4 % at ss_bcs, because the pair's linear range is the fold current over G2. The tails are
+  0.75 uA now.
+* Doubling the OTA tail current, or its input-pair area, changed ENC by less than 0.5 e-.
