@@ -6,6 +6,11 @@ import pya
 SIZES = {
     # forward stage
     "xt0": ("nmos", 80, 0.5, 16),
+    "xt0c": ("nmos", 80, 1, 16),
+    "xd0s": ("pmos", 1, 3, 1),
+    "xd0c": ("nmos", 2, 1, 1),
+    "xd0": ("nmos", 1.5, 0.5, 1),
+    "xc0": ("nmos", 20, 10, 2),
     "xd1": ("pmos", 8.76, 3, 1),
     "xt1": ("pmos", 120, 3, 12),
     "xt2": ("pmos", 40, 0.5, 4),
@@ -24,6 +29,8 @@ SIZES = {
     "xmt1": ("pmos", 4, 2, 1),
     "xmt2": ("pmos", 4, 2, 1),
     "xmrf": ("pmos", 4, 2, 1),
+    "xmrd": ("pmos", 8, 2, 2),
+    "xmdr": ("nmos", 1.5, 1, 1),
     "xmns": ("pmos", 4, 2, 1),
     "xcrf": ("nmos", 4, 4, 1),
     "xmp1": ("pmos", 10, 1, 2),
@@ -33,7 +40,8 @@ SIZES = {
     "xnf": ("nmos", 0.15, 100, 1),
     "xpf": ("pmos", 0.15, 20, 1),
     "xpfo": ("pmos", 0.15, 20, 1),
-    "xnk": ("nmos", 0.15, 50, 1),
+    "xnk": ("nmos", 0.15, 40, 1),
+    "xnkc": ("nmos", 1, 4, 1),
     "xnr": ("nmos", 6, 100, 40),
     "xpr": ("pmos", 0.5, 10, 1),
     "xpro": ("pmos", 0.5, 10, 1),
@@ -51,7 +59,9 @@ RESISTORS = {
     "xr1": ("rhigh", 0.5, 96, 18),
     "xrb": ("rppd", 0.5, 96, 19),
     "xr3": ("rppd", 0.5, 96, 19),
-    "xrrf": ("rhigh", 0.5, 61, 0),
+    "xrc0": ("rppd", 0.5, 96, 19),
+    "xrra": ("rppd", 0.5, 94.2, 3),
+    "xrrb": ("rppd", 0.5, 72, 3),
     "xrns": ("rppd", 0.5, 150, 0),
     "xrd": ("rhigh", 0.5, 97, 0),
 }
@@ -64,6 +74,7 @@ CAPACITORS = {
     "xcl": 14.1,
     "xcc": 11,
     "xcmc": 6,
+    "xcnk": 6,
     "xcf": 4.0,
 }
 
@@ -71,11 +82,12 @@ PORTS = ["VDD", "VSS", "IN", "OUT", "PZ", "IB_IN", "IB_FC", "IB_BST", "IB_FB"]
 PROBED = ["F", "VCAS"]
 # Track and trunk order, left to right. The supplies appear several times as shields, and a blank
 # widens the gap. IN, F, OUT and VCAS sit next to the devices with a supply on either side, and
-# VDD lines keep other signals off G1, where they would bypass the T1 gate filter.
+# VDD lines keep other signals off G1, where they would bypass the T1 gate filter. PZ stands alone
+# near the devices, where its tracks are short.
 SUPPLIES = ["VSS", "VDD"]
-ORDER = ["VDD", "IB_IN", "VDD", "G1", "VDD", "IB_BST", "GB", "IB_FC", "G3", "PZ", "IR", "MC", "IS", "D2", "S2",
-         "IB_FB", "VC", "VREF", "PB", "IF", "D1", "S1", "NS", "VSS", "", "VCAS", "", "VDD", "", "OUT", "",
-         "VSS", "", "F", "", "VDD", "", "IN", "", "VSS"]
+ORDER = ["VDD", "IB_IN", "VDD", "G1", "VDD", "VCND", "X0", "IB_BST", "GB", "IB_FC", "G3", "IR", "MC", "IS", "D2",
+         "S2", "IB_FB", "DR", "VC", "VREF", "PB", "IF", "D1", "NK", "S1", "NS", "VCN", "D0", "", "PZ", "", "VSS", "",
+         "VCAS", "", "VDD", "", "OUT", "", "VSS", "", "F", "", "VDD", "", "IN", "", "VSS"]
 
 PITCH = 0.8   # between stubs and between tracks
 UNIT = 1.2    # column pitch of the unit arrays
@@ -301,7 +313,8 @@ def unit_array(row, pcell, length, units, y_bottom):
             tap_column(xu + 0.1, source_y - 0.9, drain_y + 0.2, pcell == "pmos")
             row.stub(unit[1], row.take(xu + 0.3), source_y - 0.7, 1)
             continue
-        cell, trans = place(pcell, {"w": "0.15u", "l": f"{length}u", "ng": 1}, xu + 0.3, y_bottom, 90)
+        unit_length = SIZES[unit[0]][2] if unit[0] in SIZES else length
+        cell, trans = place(pcell, {"w": "0.15u", "l": f"{unit_length}u", "ng": 1}, xu + 0.3, y_bottom, 90)
         strips = boxes(cell, "M1", trans)
         strips.sort(key=lambda b: b.bottom)
         low, high = strips[0], strips[-1]
@@ -354,9 +367,11 @@ def resistor(row, name, first, second, y_bottom):
     pcell, w, length, bends = RESISTORS[name]
     pieces = SPLIT.get(name, 1)
     pads = []
+    outline = pya.DBox()
     for piece in range(pieces):
         cell, trans = place(pcell, {"w": f"{w}u", "l": f"{length / pieces}u", "b": bends}, row.x + 0.3, y_bottom)
         pads += sorted(boxes(cell, "M1", trans), key=lambda b: b.bottom)
+        outline += cell.dbbox().transformed(trans)
         row.x += cell.dbbox().width() + 3.0
     if pieces == 2:
         # join the two halves at the top
@@ -376,6 +391,7 @@ def resistor(row, name, first, second, y_bottom):
         else:
             row.stub(net, row.take(x), y, 1)
     row.extent(y_bottom - 0.7)
+    return outline.left, outline.right, outline.top
 
 
 def mim(row, name, top_net, bottom_net, y_bottom):
@@ -401,19 +417,19 @@ def mim(row, name, top_net, bottom_net, y_bottom):
     row.x = x0 + side + 3.0
 
 
-# FEEDBACK CAPACITOR AND LOAD
+# OUTPUT LOAD
 row = Row(0.0)
 base = -102.5
-mim(row, "xcf", "OUT", "IN", base)
 mim(row, "xcl", "OUT", "VSS", base)
 
 # UNIT ARRAYS
 # The feedback unit xnf sits in the middle of its 40 replica units, and xnk among the 40 of xnrk,
 # so that both ratios hold. Tie columns every 15 units keep the 100 um channels within LU.b.
+# xnk is 40 um long in the 50 um array, and its drain is led up its own column.
 replica = [("xnr", "D2", "IR", "NS")] * 20
 left = [("tap", "VSS"), ("dummy", -1)]
 right = [("dummy", 1), ("tap", "VSS")]
-half_units = (left + replica[:13] + [("tap", "VSS")] + replica[13:] + [("xnk", "D1", "!IN", "NS")]
+half_units = (left + replica[:13] + [("tap", "VSS")] + replica[13:] + [("xnk", "D1", "!NK", "NS")]
               + replica[:7] + [("tap", "VSS")] + replica[7:] + right)
 half_units = [("xnrk", "D1", "PZ", "NS") if unit[0] == "xnr" else unit for unit in half_units]
 half_start = unit_array(row, "nmos", 50, half_units, base)
@@ -424,19 +440,30 @@ unit_array(row, "nmos", 100, long_units, base)
 
 # RESISTORS
 row.x += 2.0
-for name, first, second in (("xrns", "NS", "VSS"), ("xrrf", "VREF", "VSS"), ("xrd", "S1", "S2"),
-                            ("xr1", "IB_IN", "G1"), ("xrb", "IB_BST", "GB"), ("xr3", "IB_FC", "G3")):
+for name, first, second in (("xrns", "NS", "VSS"), ("xrra", "DR", "VREF"), ("xrrb", "VREF", "VSS"),
+                            ("xrd", "S1", "S2"), ("xrb", "IB_BST", "GB"), ("xr3", "IB_FC", "G3"),
+                            ("xrc0", "VCND", "VCN")):
     resistor(row, name, first, second, base)
 
+# T1 gate filter resistor over a VDD well, which the kit's LVS takes as its body
+well_left = row.x
+row.x += 1.5
+_, well_right, well_top = resistor(row, "xr1", "IB_IN", "G1", base)
+tap_column(well_left, base - 0.3, base + 10.0, well=True)
+row.stub("VDD", row.take(well_left + 0.2), base - 0.1, 1)
+rect("NWell", well_left - 0.6, base - 1.0, well_right + 1.0, well_top + 1.0)
+row.x += 1.0
+
 # CAPACITORS
-for name, top_net, bottom_net in (("xcmc", "MC", "VSS"), ("xcc", "VCAS", "VSS"), ("xc1", "VDD", "G1")):
+for name, top_net, bottom_net in (("xcmc", "VDD", "MC"), ("xcnk", "NK", "VSS"), ("xcc", "VCAS", "VSS"),
+                                  ("xc1", "VDD", "G1")):
     mim(row, name, top_net, bottom_net, base)
 # The servo capacitor sits over the empty half of the 50 um array.
 end, row.x = row.x, half_start + 2.0
 mim(row, "xcint", "VDD", "VC", base + 58.0)
 row.x = end
 
-# FILTER CAPACITORS OF THE SINK AND BOOSTER
+# MOS FILTER CAPACITORS
 # Each 100 um MOS capacitor is drawn as two halves stacked beside the MIM capacitors.
 start = row.x
 for k, (name, gate) in enumerate((("xc30", "G3"), ("xc30", "G3"), ("xc31", "G3"), ("xc31", "G3"),
@@ -444,13 +471,18 @@ for k, (name, gate) in enumerate((("xc30", "G3"), ("xc30", "G3"), ("xc31", "G3")
     row.x = start
     _, _, low = mos(row, name, gate, "VSS", "VSS", w=50, ng=5, top_y=-1.0 - 15.0 * k)
     tap_strip(row, start, row.x - 1.0, low - 0.5, "VSS")
+start = row.x
+_, _, low = mos(row, "xc0", "VCN", "VSS", "VSS", top_y=-1.0)
+tap_strip(row, start, row.x - 1.0, low - 0.5, "VSS")
 y = close(row)
 
-# FEEDBACK SOURCE AND COMPENSATION CASCODE
+# REPLICA, SERVO AND FEEDBACK COPIES
+# xpro comes first and turns its drain to the left, to keep the PZ tracks short.
 row = Row(y)
 start = row.x
-for name, gate, source, drain in (("xmcc", "PB", "MC", "IN"), ("xpfo", "IF", "VDD", "IN"),
-                                  ("xpf", "IF", "VDD", "IF")):
+for name, gate, source, drain in (("xpro", "IR", "PZ", "VDD"), ("xpr", "IR", "VDD", "IR"),
+                                  ("xpf", "IF", "VDD", "IF"), ("xps", "IS", "VDD", "IS"),
+                                  ("xpso", "IS", "VDD", "VC"), ("xmc", "VC", "VDD", "MC")):
     mos(row, name, gate, source, drain)
 
 # FEEDBACK PAIR
@@ -461,26 +493,22 @@ for name, gate, source, drain in (("xmp1", "OUT", "S1", "D1"), ("xmp2", "VREF", 
 mos(row, "xmp1", "VDD", "VDD", "VDD", w=5, ng=1, gap=4.0)
 feedback_end = row.x - 3.0
 
-# SOURCE T1 AND BOOSTER
+# SOURCE T1, CASCODE BIAS AND BOOSTER
 forward_start = row.x
 mos(row, "xt1", "VDD", "VDD", "VDD", w=10, ng=1)
 mos(row, "xt1", "G1", "VDD", "F", w=60, ng=6)
 mos(row, "xd1", "IB_IN", "VDD", "IB_IN")
 mos(row, "xt1", "G1", "VDD", "F", w=60, ng=6)
 mos(row, "xt1", "VDD", "VDD", "VDD", w=10, ng=1)
+mos(row, "xd0s", "G1", "VDD", "VCND")
 mos(row, "xb1", "F", "VDD", "VCAS", gap=4.0)
 forward_end = row.x - 3.0
 
-# SERVO AND REPLICA COPIES
-mirror_start = row.x
-for name, gate, source, drain in (("xps", "IS", "VDD", "IS"), ("xpso", "IS", "VDD", "VC"),
-                                  ("xpr", "IR", "VDD", "IR"), ("xpro", "IR", "VDD", "PZ"),
-                                  ("xmc", "VC", "VDD", "MC")):
-    mos(row, name, gate, source, drain)
-
 # PMOS BIAS MIRROR
-# Each 4 um device is two 2 um units placed about one centre.
-mirror = [("xmt1", "S1"), ("xmt2", "S2"), ("xmrf", "VREF"), ("xmns", "NS"), ("xmb2", "PB")]
+# Units of 2 um placed about one centre, two for each 4 um device and four for xmrd.
+mirror_start = row.x
+mirror = [("xmt1", "S1"), ("xmt2", "S2"), ("xmrd", "DR"), ("xmrf", "VREF"), ("xmns", "NS"), ("xmrd", "DR"),
+          ("xmb2", "PB")]
 mos(row, "xmb2", "VDD", "VDD", "VDD", w=2, ng=1)
 for name, drain in mirror + mirror[::-1]:
     mos(row, name, "PB", "VDD", drain, w=2, ng=1)
@@ -491,14 +519,28 @@ for first, last in ((start, feedback_end), (forward_start, forward_end), (mirror
     rect("NWell", first - 1.0, tie - 1.0, last + 0.5, row.top + 0.5)
 y = close(row)
 
-# INPUT DEVICE AND CASCODE
+# INPUT NODE
+# Every device on IN sits at the left of this row, so IN needs one short track and no trunk.
 row = Row(y - 1.0)
-x0, _, _ = mos(row, "xt0", "IN", "VSS", "F", gap=3.0)
+island = row.x
+mos(row, "xmcc", "PB", "IN", "MC")
+mos(row, "xpfo", "IF", "IN", "VDD", gap=3.0)
+island_end = row.x - 3.0
+mim(row, "xcf", "OUT", "IN", row.top - 6.0)
+row.x -= 1.0
+mos(row, "xnkc", "D1", "NK", "IN", gap=3.0)
+
+# INPUT DEVICE AND ITS CASCODE
+x0, _, _ = mos(row, "xd0", "X0", "VSS", "X0")
+mos(row, "xt0", "IN", "VSS", "D0")
+mos(row, "xt0c", "VCN", "D0", "F")
+mos(row, "xd0c", "VCND", "X0", "VCND", gap=3.0)
 guard = (x0 - 1.0, row.low - 1.0, row.x - 2.0, row.top + 1.0)
 ring(*guard)
 row.stub("VSS", row.slot(guard[0] + 0.5, guard[2] - 0.5), guard[1] + 0.2, 1)
 row.extent(guard[1] - 0.5)
-# The cascode sits in its own well at F.
+
+# The output cascode sits in its own well at F.
 cascode = row.x + 1.0
 row.x = cascode
 mos(row, "xt2", "VCAS", "F", "OUT", gap=4.0)
@@ -525,7 +567,10 @@ for name, drain in (("xmb0", "IB_FB"), ("xmb1", "PB"), ("xmb1", "PB"), ("xmb0", 
     mos(row, name, "IB_FB", "VSS", drain, w=1, ng=1)
 mos(row, "xmb0", "VSS", "VSS", "VSS", w=1, ng=1, gap=2.0)
 mos(row, "xcrf", "VREF", "VSS", "VSS")
+mos(row, "xmdr", "DR", "VSS", "DR")
 tie = row.low - 0.4
+tap_strip(row, island, island_end, tie, "VDD", well=True)
+rect("NWell", island - 1.0, tie - 1.0, island_end + 0.5, row.top + 0.5)
 tap_strip(row, cascode, cascode_end, tie, "F", well=True)
 rect("NWell", cascode - 1.0, tie - 1.0, cascode_end + 1.0, row.top + 0.5)
 tap_strip(row, start, row.x - 1.0, tie, "VSS")
