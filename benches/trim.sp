@@ -22,8 +22,11 @@ set num_threads=1
 tran 1n 2u
 meas tran base_v avg v(out) from=0.5u to=1u
 meas tran min_v min v(out) from=1u to=2u
+meas tran pin_v avg v(trim) from=0.5u to=1u
+meas tran vdd_v avg v(vdd) from=0.5u to=1u
 let peak_mv = (base_v - min_v) * 1000
-print peak_mv
+let pin_headroom_mv = (vdd_v - pin_v) * 1000
+print peak_mv pin_headroom_mv
 wrdata trim_wave.txt v(out) v(inj)
 .endc
 .end

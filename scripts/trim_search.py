@@ -17,6 +17,7 @@ DEFAULT_CODE = 10      # 1 uA, the setting of every other bench
 # SEARCH AND CROSSINGS
 TARGET = 300e-9
 SEARCH_TEMP = 27
+SEARCH_VDD = 1.2
 SEARCH_CDET = "450f"
 CROSSINGS = [(0, "250f"), (0, "450f"), (70, "250f"), (70, "450f")]
 
@@ -38,28 +39,49 @@ def code_current(code):
     return code * STEP
 
 
-def deck(text, header, netlist, temp, cdet, code):
-    """The trim bench deck at one temperature, detector capacitance and trim code."""
+def at_end(code):
+    """1 when the code is an end of the DAC, where the target may lie beyond the range."""
+    return int(code in (1, CODES))
+
+
+def deck(text, header, netlist, temp, cdet, code, vdd=None):
+    """The trim bench deck at one temperature, detector capacitance and trim code.
+
+    Without `vdd` the supply is the one the corner's header sets.
+    """
     includes = [netlist, os.path.join(ROOT, "spice", "channel.spice")]
     overrides = [f'.include "{header}"', f".temp {temp}",
                  f".param cdet={cdet} itrim={code_current(code):.6g}"]
+    if vdd is not None:
+        overrides.append(f".param vdd={vdd}")
     return spice_run.compose(text, includes, overrides, SCRIPT)
 
 
-def simulate(folder, header, netlist, temp, cdet, code):
-    """Peaking time in seconds and sensitivity in mV/fC of one run."""
+def figure(log, name, run):
+    """One printed value of a run's log."""
+    match = re.search(rf"^{name}\s*=\s*(\S+)", log, re.M)
+    if match is None:
+        fail(f"no {name} in {run}.log")
+    try:
+        return float(match.group(1))
+    except ValueError:
+        fail(f"{name} in {run}.log is not a number")
+
+
+def simulate(folder, header, netlist, temp, cdet, code, vdd=None):
+    """Peaking time in seconds, sensitivity in mV/fC and pin headroom in mV of one run."""
     try:
         with open(DECK) as stream:
             text = stream.read()
     except OSError as error:
         fail(f"cannot read the bench deck: {error}")
-    name = f"trim_{temp}c_{cdet}_{code}"
-    log = spice_run.run(folder, name, deck(text, header, netlist, temp, cdet, code), WAVE, SCRIPT)
-    peak = re.search(r"^peak_mv\s*=\s*(\S+)", log, re.M)
-    if peak is None:
-        fail(f"no peak in {name}.log")
+    supply = "corner" if vdd is None else f"{vdd}v"
+    name = f"trim_{temp}c_{supply}_{cdet}_{code}"
+    log = spice_run.run(folder, name, deck(text, header, netlist, temp, cdet, code, vdd), WAVE, SCRIPT)
+    peak = figure(log, "peak_mv", name)
+    headroom = figure(log, "pin_headroom_mv", name)
     time, out, inject = pulse_shape.load_wave(os.path.join(folder, WAVE))
-    return pulse_shape.peaking_time(time, out, inject), float(peak.group(1)) / CHARGE_FC
+    return pulse_shape.peaking_time(time, out, inject), peak / CHARGE_FC, headroom
 
 
 def search(peaking, target=TARGET, codes=CODES):
@@ -97,19 +119,22 @@ def main():
             fail(f"no file {path}")
     header, netlist = os.path.abspath(header), os.path.abspath(netlist)
 
-    code = search(lambda c: simulate(folder, header, netlist, SEARCH_TEMP, SEARCH_CDET, c)[0])
-    centred, _ = simulate(folder, header, netlist, SEARCH_TEMP, SEARCH_CDET, code)
+    code = search(lambda c: simulate(folder, header, netlist, SEARCH_TEMP, SEARCH_CDET, c, SEARCH_VDD)[0])
+    centred, _, _ = simulate(folder, header, netlist, SEARCH_TEMP, SEARCH_CDET, code, SEARCH_VDD)
     print(f"code = {code}")
     print(f"itrim_ua = {code_current(code) * 1e6:.2f}")
+    print(f"at_end = {at_end(code)}")
     print(f"tpeak_27c_ns = {centred * 1e9:.2f}")
 
-    trimmed, untrimmed, gains = [], [], []
+    # The search runs at 1.2 V, the crossings at the corner's own supply.
+    trimmed, untrimmed, gains, headrooms = [], [], [], []
     for temp, cdet in CROSSINGS:
-        t_untrimmed, _ = simulate(folder, header, netlist, temp, cdet, DEFAULT_CODE)
-        t_trimmed, gain = simulate(folder, header, netlist, temp, cdet, code)
+        t_untrimmed, _, _ = simulate(folder, header, netlist, temp, cdet, DEFAULT_CODE)
+        t_trimmed, gain, headroom = simulate(folder, header, netlist, temp, cdet, code)
         untrimmed.append(t_untrimmed)
         trimmed.append(t_trimmed)
         gains.append(gain)
+        headrooms.append(headroom)
         print(f"untrimmed_{temp}c_{cdet}_ns = {t_untrimmed * 1e9:.2f}")
         print(f"trimmed_{temp}c_{cdet}_ns = {t_trimmed * 1e9:.2f}")
         print(f"trimmed_gain_{temp}c_{cdet}_mv_fc = {gain:.2f}")
@@ -119,6 +144,7 @@ def main():
     print(f"trimmed_max_ns = {max(trimmed) * 1e9:.2f}")
     print(f"trimmed_gain_min_mv_fc = {min(gains):.2f}")
     print(f"trimmed_gain_max_mv_fc = {max(gains):.2f}")
+    print(f"pin_headroom_mv = {min(headrooms):.1f}")
 
 
 if __name__ == "__main__":

@@ -71,6 +71,10 @@ def test_code_outside_the_dac_fails(code):
         trim_search.code_current(code)
 
 
+def test_end_codes_are_flagged():
+    assert [trim_search.at_end(code) for code in (1, 2, 10, 62, 63)] == [1, 0, 0, 0, 1]
+
+
 # DECK
 def test_deck_sets_temperature_and_trim():
     with open(trim_search.DECK) as stream:
@@ -79,6 +83,31 @@ def test_deck_sets_temperature_and_trim():
     assert text.index("cdetector") < text.index('.include "/h.spice"') < text.index(".temp 70")
     assert text.index(".temp 70") < text.index(".param cdet=250f itrim=2.5e-06") < text.index(".control")
     assert "csa_core.spice" not in text
+    assert ".param vdd" not in text
+
+
+def test_search_deck_sets_the_supply_after_the_header():
+    with open(trim_search.DECK) as stream:
+        text = trim_search.deck(stream.read(), "/h.spice", "/n.spice", 27, "450f", 10, 1.2)
+    assert text.index('.include "/h.spice"') < text.index(".param vdd=1.2") < text.index(".control")
+
+
+def test_bench_prints_the_pin_headroom():
+    with open(trim_search.DECK) as stream:
+        text = stream.read()
+    assert "let pin_headroom_mv = (vdd_v - pin_v) * 1000" in text
+    assert "print peak_mv pin_headroom_mv" in text
+
+
+# LOG
+def test_figure_is_read():
+    assert trim_search.figure("peak_mv = 2.65e+01\npin_headroom_mv = 612.5\n", "pin_headroom_mv", "x") == 612.5
+
+
+@pytest.mark.parametrize("log", ["peak_mv = 26.5\n", "pin_headroom_mv = none\n"])
+def test_missing_or_garbled_figure_fails(log):
+    with pytest.raises(SystemExit, match="pin_headroom_mv"):
+        trim_search.figure(log, "pin_headroom_mv", "x")
 
 
 # COMMAND LINE
