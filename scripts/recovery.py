@@ -61,9 +61,14 @@ def load_decay(name):
 
 
 def main():
-    primary = waves.run_file(sys.argv[1] if len(sys.argv) > 1 else "recovery_3fc.txt")
+    arguments = [word for word in sys.argv[1:] if word != "--residual"]
+    primary = waves.run_file(arguments[0] if arguments else "recovery_3fc.txt")
     time, (out, inject, csa_out, electrons) = waves.load_columns(primary, 4, SCRIPT)
     height, residual = residual_pct(time, out, inject)
+    if "--residual" in sys.argv[1:]:
+        print(f"peak_3fc_mv = {height * 1e3:.2f}")
+        print(f"residual_pct = {residual:.4f}")
+        return
 
     runs = [load_decay("recovery_small.txt"), (time, csa_out, inject, float(np.mean(electrons))),
             load_decay("recovery_large.txt")]

@@ -1,4 +1,5 @@
 import os
+import subprocess
 import sys
 
 import numpy as np
@@ -177,3 +178,26 @@ def test_garbled_file_fails(tmp_path, name):
         (tmp_path / "recovery_3fc.txt").write_text(source.read())
     result, _ = run_script(tmp_path)
     assert result.returncode != 0
+
+
+def run_residual(folder):
+    env = dict(os.environ, SIGNOFF_DIR=str(folder))
+    script = os.path.join(os.path.dirname(__file__), "..", "scripts", "recovery.py")
+    result = subprocess.run([sys.executable, script, "--residual"], env=env, capture_output=True, text=True)
+    return result, postrun.figures(result.stdout)
+
+
+def test_residual_alone_needs_only_the_3fc_run(tmp_path):
+    write_run(tmp_path)
+    os.remove(tmp_path / "recovery_small.txt")
+    os.remove(tmp_path / "recovery_large.txt")
+    result, values = run_residual(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert values["residual_pct"] == pytest.approx(0.5, rel=0.02)
+    assert "tau_spread_pct" not in values
+
+
+def test_residual_alone_fails_without_the_3fc_run(tmp_path):
+    result, values = run_residual(tmp_path)
+    assert result.returncode != 0
+    assert "residual_pct" not in values
