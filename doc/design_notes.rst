@@ -110,30 +110,54 @@ Shaper
 ------
 
 The shaper is a CR-RC stage around a two-stage Miller OTA. C1 (1 pF MIM) couples CSA_OUT to PZ,
-where the replica adds N G_f times the CSA signal, and R1 (about 106 kOhm of rppd) carries the
-charge into the virtual ground VG. C2 (about 164 fF of MIM) integrates it onto OUT. G2, an NMOS
-pair with its own tails and 818 kOhm of rppd between the sources, compares OUT with VBL and feeds
-VG through a fold mirror that divides by 6, so OUT rests at VBL and a pulse goes down from it. The
-non-inverting OTA input is a filtered copy of the CSA input device, so VG sits at the DC level of
-IN and the replica sees the terminal voltages of the feedback pair. TRIM_TP supplies half of the
-G2 tail current, so a bias DAC can move the peaking time both ways (run
-``pulse tt --at itrim=0.5u,1u,1.5u``: 309, 298 and 292 ns at 450 fF).
+where the replica adds N G_f times the CSA signal, and R1 (about 54 plus 130 kOhm of rppd)
+carries the charge into the virtual ground VG. C2 (195 fF of MIM) integrates it onto OUT. G2, an
+NMOS pair with its own 0.75 uA tails and 730 kOhm of rppd between the sources, compares OUT with
+VBL and feeds VG through a fold mirror that divides by 6, so OUT rests at VBL and a pulse goes
+down from it. The fold mirror has 600 kOhm of rppd in each NMOS source, which divides its
+mismatch by about 3. The non-inverting OTA input is a filtered copy of the CSA input device, so
+VG sits at the DC level of IN and the replica sees the terminal voltages of the feedback pair.
 
 A plain CR-RC of rppd and MIM follows the kit's RC corners. rppd moves by +9.5 % (ss, 0 C) and
 -9.2 % (ff, 70 C) and the MIM capacitor by +9.9 % and -9.9 %, so both poles move by about 19 %
 each way, while the window is 300 ns +-17 %. The other passives were measured against the same
 corners: rhigh +33 % and -32 %, rsil +4 % and -2 % (at 7 Ohm per square, too low for these
 values), and an lv MOS gate capacitance -3 % to -5 % and +3 %. The first pole therefore holds a
-PMOS gate capacitance (11.6 um / 5 um in two fingers, about 0.7 pF) from PZ to VDD beside C1, so
-tau_i is R1 (C1 + C_gate) and spreads less. VDD - PZ is 0.7 to 1.05 V, so the gate stays
-inverted and the capacitance flat. C1 alone still sets the pole-zero match with Cf.
+PMOS gate capacitance (5.8 um / 5 um, about 0.35 pF) from PZ beside C1, so tau_i is
+R1 (C1 + C_gate) and spreads less. C1 alone still sets the pole-zero match with Cf.
 
-The gate capacitance costs three things. Its gate current reaches about 9 nA at ff and 70 C,
-which G2 takes from VG, so OUT rests 14 mV lower there. The series C1 and C_gate load CSA_OUT,
-so the charge loop crosses at 12 to 17 MHz instead of 17 to 26 MHz, with more phase margin. And
-the pulse dips below the baseline by 2 to 4 % of its peak before it settles, which is over well
-before the 3 us at which recovery is judged (residual 0.30 to 0.41 %, runs ``recovery tt``,
-``recovery ss``, ``recovery ff``).
+The gate capacitance's channel and well sit on VW, which follows VDD through 4 MOhm of rhigh into
+5 pF of MIM (a 20 us corner). VW - PZ stays above 0.7 V, so the gate is inverted and the
+capacitance flat, and a supply step reaches PZ only as a slow ramp that the CR-RC rejects. Its
+gate current, a few nA at ff and 70 C, drops a few mV across the rhigh and is taken by G2 from VG.
+A smaller gate capacitance than the first one (0.7 pF) lowers the noise gain of the OTA and of R1
+at VG, and keeps most of the counter-tracking.
+
+Peaking-time trim
+-----------------
+
+The passives spread the peaking time by 1.35 over their corners at one temperature, and it rises
+3 to 5 % from 0 to 70 C, so the window (a ratio of 1.40) cannot hold untrimmed over process and
+temperature together (three attempts, design failures below). The untrimmed shaper is centred so
+that the locked corners and the project's passives-against-transistors corners hold untrimmed,
+with the pin at its default of 1 uA. The temperature crossings are judged at a trim setting.
+
+TRIM_TP drives a triode NMOS (1 um / 4 um) across the 130 kOhm part of R1, from a diode that
+stands on a copy of T0, so the gate drive follows VG. More trim current gives a shorter tau_i and
+a higher gain. The pin is a DAC input of 63 steps of 100 nA (0.1 to 6.3 uA, default code 10). The
+``trim`` command bench searches the code nearest 300 ns at 1.2 V, 27 C and 450 fF on the corner's
+process, then runs 0 and 70 C at 250 and 450 fF at that code and the corner's supply, and prints
+both the trimmed and the untrimmed figures.
+
+The trim is not finished. At ss the pin rests 181 mV above VDD at the code the search picks
+(63), so a DAC that sources from VDD cannot deliver it, and the search stops at the end of the
+range with 314 ns at 27 C (run ``trim ss``). The trimmed crossing rows hold there only with the
+bench's ideal current source. Both rows (``trim_pin_headroom``, ``trim_in_range``) are on the
+pending list. A second circuit folded the trim current onto an internal gate node over a PMOS
+mirror, which kept 0.68 V of headroom on the pin and live codes from code 1, and reached 300 ns at
+every corner but ff. Its weak-inversion shunt widened the untrimmed spread at 1 uA from 1.37 to
+1.44 (ss 346.6 ns, ff 240.8 ns, ``trim CORNER --schematic``), so ff failed the locked peaking row
+untrimmed, and we did not take it.
 
 Bias
 ----
@@ -193,24 +217,119 @@ Noise
 
 ENC is integrated from .noise of the whole channel at 450 fF. ngspice's current source is
 noiseless, so the bench gives the 100 pA leakage its shot noise from a resistor of
-2kT/(q I_leak) on IN, behind a capacitor that keeps it out of the operating point (runs
-``noise tt``, ``noise ss``, ``noise ff``):
+2kT/(q I_leak) on IN, behind a capacitor that keeps it out of the operating point. With the drawn
+core extracted (run ``noise`` at every corner, and ``noise CORNER --at vdd=1.08 --at temp=70``):
 
-==========  ========  ========  ========
-ENC (e-)    tt        ss        ff
-==========  ========  ========  ========
-0 C         78.4      78.9      80.7
-70 C        83.1      84.7      84.9
-==========  ========  ========  ========
+==========  ======  ======  ======  ========  ========
+ENC (e-)    tt      ss      ff      ff_wcs    ss_bcs
+==========  ======  ======  ======  ========  ========
+0 C         71.1    71.3    72.4    75.1      68.5
+70 C        77.9    78.5    79.7    82.3      76.0
+1.08 V      78.5            81.2    83.9
+==========  ======  ======  ======  ========  ========
 
-The worst case is ff at 70 C, 5.1 e- inside the limit. The noise fell at every corner when the
-PMOS gate capacitance went onto PZ, which lowered R1 and raised the gain ahead of the G2
-mirrors. We did not split that change by device. A .noise run with the
-contribution of every device at ss and 70 C, made before the T1 gate filter and the shaper took
-their present values, put the shaper's
-G2 mirrors at 28 % of the output noise power, the compensation cascode at 12 %, the input device
-at 8 % and the sink on IN at 7 %. The 60 e- stretch row is not met, and would need the G2 mirrors and the feedback
-stage's shot noise cut together.
+The last line is at 70 C. The worst case is fast transistors with slow passives at 1.08 V and
+70 C, 6.1 e- inside the limit. The aim of 80 e- is met at the locked corners but not at ff_wcs.
+The first channel read 84.9 e- at ff and 70 C and 88.6 e- at ff, 1.08 V, 70 C on the schematic.
+
+The breakdown by device at ff, 1.08 V and 70 C (share of the output noise power, a hand copy of
+the noise deck on the schematic) was made twice, once for the core's repairs with the old shaper
+and once for the shaper's repairs with the old core:
+
+=============================  ======  ======
+device                         before  after
+=============================  ======  ======
+sink on IN (xnk)               17.0 %  0.2 %
+its cascode (xnkc)             new     5.2 %
+input device T0 (xt0)          10.8 %  12.9 %
+compensation cascode (xmcc)    7.2 %   10.0 %
+feedback source (xpfo)         6.8 %   7.5 %
+T1 (xt1)                       4.4 %   6.8 %
+booster (xb1)                  5.7 %   1.2 %
+shaper R1                      7.2 %   5.4 %
+G2 fold mirror PMOS (xpob)     5.7 %   5.0 %
+G2 fold mirror PMOS (xpoa)     4.4 %   3.3 %
+G2 fold mirror NMOS            6.1 %   below 1.8 %
+=============================  ======  ======
+
+Almost half of T0's share is flicker noise. The compensation cascode rose because T0's old
+gate-drain leakage, itself shot noise, used to supply part of the standing current. The 60 e-
+stretch row is not met. It would need T0's flicker and the feedback stage's shot noise cut
+together.
+
+Core layout
+-----------
+
+The core is drawn by ``layout/csa_core.py`` (``make layout``) from the kit's PCells, one device
+at a time, in three rows with a wiring channel under each. Every transistor gets a contacted poly
+bar, its source and drain go to two Metal2 buses, every terminal drops on Metal3 to a Metal4 track
+of its net, and the tracks end on Metal3 trunks at the left edge in a fixed order that puts supply
+shields on both sides of IN, F, OUT, VCAS and G1. The core is 107,800 um2 (``signoff run
+signoff/csa_core.toml``, figure ``csa_core.area_um2``).
+
+- The feedback unit xnf sits between 20 and 20 of the 40 xnr units, and xnk in the middle of the
+  xnrk units, so the pole-zero ratio follows the unit ratio. Tie columns every 15 units keep the
+  100 um channels within LU.b.
+- The feedback pair is drawn A B B A, the side diodes interdigitated, and the PB mirrors about one
+  centre, with shorted dummies at both ends of each array. xt1 is split in two halves with its
+  diode between them, and so is xt3.
+- xt0 and xt0c share a substrate guard ring, with the stack diodes xd0 and xd0c beside them.
+  xt2 has its own well at F. The T1 gate filter resistor sits in its own n-well tied to VDD.
+- Every device on IN sits at the left of the bottom row, so IN has one short track.
+
+=========  ===================  ====================
+net        first drawing (fF)   second drawing (fF)
+=========  ===================  ====================
+IN         38.2                 25.6
+OUT        56.4                 71.9
+PZ         91.6                 31.7
+F          58.9                 75.2
+VCAS       71.8                 90.8
+IN-OUT     0.71                 0.61
+=========  ===================  ====================
+
+With the first drawing, ``pulse tt`` gave 102.7 mV/fC and 306 ns at 450 fF against 109.0 mV/fC
+and 298 ns on the schematic, and ENC at tt and 70 C rose from 83 to 87 e-. The second drawing
+gives 104.3 mV/fC and 297 ns, and the peaking time moves by about 1 % from the schematic at
+every corner.
+
+Failures met while drawing:
+
+- A single pSD rectangle over the whole guard ring turned xt0 into p+ diffusion and shorted F to
+  VSS. pSD is drawn on the ring bars only.
+- The MIM top-plate tab left TopMetal1 slivers (TM1.a) where the PCell was placed off the 5 nm
+  grid. Every placement is snapped, and the inset is read from the PCell.
+- IN and OUT trunks side by side gave 66 fF of coupling, more than twice Cf. Supply lines now run
+  on both sides of IN, F, OUT and VCAS.
+- A row's tie strip crossed the taller devices of the same row and shorted OUT to VSS. The strip
+  is placed after every device of the row.
+- The IN trunk spanned all three rows, about 200 um, and gave 23 fF to VSS. Gathering the IN
+  devices in one row cut IN to 25.6 fF.
+- PZ ran beside IR and reached xpro at the far end of the middle row, which put 33 fF between
+  PZ and IR. PZ has its own shielded slot now, and xpro opens the middle row.
+- The kit's LVS gives an rhigh the body of the well under it, so xr1 sits in its own n-well with
+  a VDD tie column.
+- The inner probe of the replica's NMOS headroom (NS) has another name in the extraction, so the
+  pulse bench now reads only PZ and the PMOS side of the replica.
+
+Crossings
+---------
+
+The crossing runs outside CI, on the schematic unless named, were these. Every case that failed
+is now a row of ``signoff/tavrel.toml`` or on the pending list.
+
+- ``pulse CORNER --at ileak=0,1n --at temp=0,70 --at vdd=1.08,1.32`` at all five corners (60
+  points): CSA_OUT rests at 217 to 284 mV, all converged. Rows ``csa_rest_0na`` and
+  ``csa_rest_1na`` keep 0 and 70 C at every corner.
+- ``trim`` at all five corners: the temperature crossings at 0 and 70 C, trimmed and untrimmed
+  (section Peaking-time trim). Untrimmed, ss at 70 C reads 354 and 359 ns on the extraction.
+- ``noise`` at 1.08 V and 70 C at tt, ff and ff_wcs on the extraction: 78.5 to 83.9 e- (row
+  ``enc_low_supply``).
+- ``supply``, ``loop``, ``boost``, ``shaper_loop``, ``startup``, ``two_hit``, ``leakage`` and
+  ``recovery`` at all five corners (the whole CI run, extracted core).
+- ``make crossings`` runs startup, the three loops and the pulse at ss and ff at 0 and 70 C and
+  1.08 and 1.32 V, and at ff_wcs and ss_bcs at 0 and 70 C. It was not run in this state of the
+  design.
 
 Design failures
 ---------------
