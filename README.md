@@ -18,35 +18,43 @@ IN ---+----[>>]------+ CSA_OUT --+--||--+     +----||----+
 
 ## Results
 
-Every figure below is from the schematic, from the whole sign-off run
-`signoff run signoff/tavrel.toml` over tt (1.2 V, 27 C), ss (1.08 V, 0 C, slow passives) and ff
-(1.32 V, 70 C, fast passives). Worst is the corner and setting nearest the limit. Nothing has been
-drawn or extracted yet.
+The core (forward and feedback stages with Cf) is drawn and extracted, and every row of
+`signoff/tavrel.toml` runs with that extraction; the shaper and the bias are schematics. Figures
+below are from the extracted core at tt (1.2 V, 27 C), ss (1.08 V, 0 C, slow passives), ff
+(1.32 V, 70 C, fast passives) and the project's own corners ff_wcs (fast transistors, slow
+passives, 1.32 V, 70 C) and ss_bcs (slow transistors, fast passives, 1.08 V, 0 C). The runs are
+named beside each figure as `BENCH` (`signoff sim signoff/tavrel.toml BENCH` at every corner).
+The full table is in the sign-off report of the run (`build/signoff/tavrel/spec/table.md`).
 
-| row | limit | worst | at | range over the run |
-|---|---|---|---|---|
-| pulse at 1640 e- on 450 fF (mV) | 21 to 34.2 | 31.6 | ff | 26.1 to 31.6 |
-| sensitivity (mV/fC) | 80 to 130 | 124.3 | ff, 250 fF | 99.5 to 124.3 |
-| ENC at 450 fF, 100 pA (e- rms) | at most 90 | 84.9 | ff, 70 C | 78.4 to 84.9 |
-| peaking time (ns) | 250 to 350 | 348.4 | ss, 450 fF | 252.7 to 348.4 |
-| residual 3 us after 3 fC (% of peak) | at most 1 | 0.41 | ss, 450 fF | 0.30 to 0.41 |
-| baseline shift, 0 to 1 nA at 70 C (mV) | at most 20 | 2.4 | ff | 0.15 to 2.4 |
-| baseline spread, 30 mismatch samples (mV sigma) | at most 10 | 9.2 | tt | |
-| power at 1.2 V (mW) | at most 0.4 | 0.212 | tt | |
-| charge-loop phase margin (deg) | at least 60 | 73.6 | ff, 250 fF | 73.6 to 82.5 |
-| shaper-loop phase margin (deg) | at least 60 | 88.8 | ff | 88.8 to 94.8 |
-| booster-loop phase margin (deg) | at least 60 | 85.0 | tt | 85.0 to 86.4 |
-| bias current after a ramp from zero (uA) | at least 1 | 2.95 | ss, 1.08 V | 2.95 to 5.24 |
-| sensitivity at 0 and 1 nA, 0 and 70 C (mV/fC) | 80 to 130 | 120.2 | ff, 1 nA, 70 C | 99.5 to 120.2 |
-| spread of the CSA discharge time constant (%) | at most 10 | 1.2 | tt, 250 fF | 0.25 to 1.2 |
-| stretch: ENC (e- rms) | at most 60 | 84.9 | ff, 70 C | missed |
-| stretch: INL up to 3 fC (% of full scale) | at most 2 | 0.35 | ff | 0.20 to 0.35 |
+| row | limit | worst | at | range | run |
+|---|---|---|---|---|---|
+| sensitivity (mV/fC) | 80 to 130 | 119.5 | ss_bcs, 250 fF | 95.0 to 119.5 | `pulse` |
+| ENC at 450 fF, 100 pA (e- rms) | at most 90 | 82.3 | ff_wcs, 70 C | 68.5 to 82.3 | `noise` |
+| ENC at 1.08 V, 70 C (e- rms) | at most 90 | 83.9 | ff_wcs | 78.5 to 83.9 | `noise --at vdd=1.08 --at temp=70` |
+| peaking time, untrimmed (ns) | 250 to 350 | 347.7 | ff_wcs, 450 fF | 254.9 to 347.7 | `pulse` |
+| peaking time at 0 and 70 C, trimmed (ns) | 250 to 350 | see note | | | `trim` |
+| supply step of 20 mV (e-), schematic core | at most 400 | 350 | ss, ss_bcs | 266 to 350 | `supply --schematic` |
+| supply step of 20 mV (e-), extracted core | at most 400 | 867 | ss | 774 to 867, missed | whole run |
+| spread of the CSA discharge time constant (%), extracted | at most 10 | 22.0 | ss_bcs, 250 fF | 8.1 to 22.0, missed | whole run |
+| CSA_OUT at rest, 0 and 1 nA (mV) | 200 to 300 | 217 | ff_wcs, 0 C, 1.08 V | 217 to 284 | `leakage --schematic` |
+| baseline spread, 30 samples (mV sigma) | at most 10 | 6.5 | tt | | `baseline --schematic` |
+| charge-loop phase margin, core alone (deg) | at least 60 | 87.0 | tt, 250 fF | 87.0 to 92.4 | `core_loop` |
+| stretch: ENC (e- rms) | at most 60 | 82.3 | ff_wcs, 70 C | missed | `noise` |
 
-The last two rows before the stretch rows are the project's own. They catch a charge
-amplifier that sits at a rail while the baseline stays put, and a feedback pair that slews
-instead of discharging exponentially. The model row is not measured yet, and the stretch ENC
-row is missed. Every open item, with its reason, is in `signoff/pending`, and the design notes
-in `doc/design_notes.rst` give the reasons behind the sizes.
+Two rows met on the schematic core are missed with the second drawing of the core extracted:
+the supply step and the spread of the discharge time constant. Their causes in the layout are
+not mended yet, and both are on the pending list with their figures. The trimmed crossing rows
+hold only with the bench's ideal trim current: at ss the trim pin
+rests 181 mV above VDD at the code the search picks, and the search stops at the end of the
+range (run `trim --corner ss`). Those two rows are open, with the model, its row and fault, and
+the datasheet, in `signoff/pending`. The design notes (`doc/design_notes.rst`) give the reasons
+behind the sizes and every design failure met; the review table (`doc/design_review.rst`) gives
+each case with its fix and result.
+
+The drawn core is 107,800 um2 (figure `csa_core.area_um2` of `signoff run
+signoff/csa_core.toml`), DRC-clean and LVS-matched.
+
+![core layout](doc/csa_core_layout.png)
 
 ## Blocks
 
@@ -56,7 +64,7 @@ in `doc/design_notes.rst` give the reasons behind the sizes.
 | csa_fb | spice/csa_fb.spice | VDD VSS IN OUT PZ IB_FB |
 | shaper | spice/shaper.spice | VDD VSS IN PZ OUT IB_SH VBL TRIM_TP |
 | bias | spice/bias.spice | VDD VSS IB_IN IB_FC IB_BST IB_FB IB_SH VBL |
-| csa_core | spice/csa_core.spice | VDD VSS IN OUT PZ IB_IN IB_FC IB_BST IB_FB |
+| csa_core (drawn) | spice/csa_core.spice, layout/csa_core.py | VDD VSS IN OUT PZ IB_IN IB_FC IB_BST IB_FB |
 | channel | spice/channel.spice | VDD VSS IN OUT CSA_OUT TRIM_TP |
 
 ## Tools and commands
@@ -66,10 +74,19 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is on the pending l
 
 | command | what it does |
 |---|---|
+| `make layout` | draws the core into `build/csa_core.gds` with KLayout |
 | `make pulse` | the pulse bench at tt, printing its figures |
-| `make test` | the script tests, then `signoff run signoff/tavrel.toml` whole |
+| `make test` | the script tests, then `signoff run` whole on `signoff/tavrel.toml` and `signoff/csa_core.toml` |
+| `make baseline-300` | the baseline spread over 300 samples at tt (recorded, not in CI) |
+| `make crossings` | the short benches at the temperature, supply and passives crossings (recorded, not in CI) |
 
-`.ci/run` installs numpy and pytest (and make, ngspice or python3 from Debian where one is
-missing) and runs `make test`. `signoff` and the IHP SG13G2 PDK under `$PDK_ROOT` must be on the
-machine. The whole sign-off run took 56 s on 8 cores, and one pulse run at tt and 450 fF
-(`signoff sim signoff/tavrel.toml pulse --corner tt --at cdet=450f`) took 5.4 s.
+`.ci/run` installs numpy and pytest (and make, ngspice, python3 or KLayout from Debian where one
+is missing) and runs `make test`. `signoff` and the IHP SG13G2 PDK under `$PDK_ROOT` must be on
+the machine. The planted faults are a slipped Miller capacitor in the shaper (caught by the
+shaper loop margin) and a replica array one unit short in the layout script (caught by LVS). The
+channel has no logic, so there is no logic fault and no flow.
+
+The whole run of `.ci/run` on a clean clone, with an empty HOME, took 54 minutes on 8 cores,
+over the 30 minutes aimed at. Most of it is the trim search and the mismatch samples on the
+extracted core. It ended SIGNOFF FAIL on the two extracted rows above, which are now pending;
+the configuration of the drawn core was run after it on its own.
