@@ -398,7 +398,9 @@ Design failures
   put about 14 fC on PZ. That capacitance now sits on VW, a node that follows VDD through
   4 MOhm of rhigh and 5 pF of MIM (a 20 us corner), and the channel reads 266 to 350 e-
   (``supply CORNER --schematic`` at all five corners). Doubling the cascode's gate capacitor
-  took the worst corner from 405 to 350 e-.
+  took the worst corner from 405 to 350 e-. With the second drawing extracted the channel reads
+  774 to 867 e- (whole run), which is not mended yet. The second drawing put about 120 fF of
+  wiring on VCN, beside supply shields, and VCN's step through the cascode sets D0's step.
 * With its body on VSS, the T1 gate filter resistor let G1 lag a supply step by 2 %, so T1 gave
   0.37 uA more for about 7 us. The resistor body is on VDD now.
 * At ff and 70 C with no leakage, T0's gate-drain leakage (89 pA with F at 1 V) exceeded the
