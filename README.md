@@ -89,4 +89,5 @@ channel has no logic, so there is no logic fault and no flow.
 The whole run of `.ci/run` on a clean clone, with an empty HOME, took 54 minutes on 8 cores,
 over the 30 minutes aimed at. Most of it is the trim search and the mismatch samples on the
 extracted core. It ended SIGNOFF FAIL on the two extracted rows above, which are now pending;
-the configuration of the drawn core was run after it on its own.
+the configuration of the drawn core, run after it on its own, ended SIGNOFF PASS (DRC, LVS,
+extraction, the core's loop margin at tt, ss and ff, and the planted layout fault).
