@@ -119,8 +119,19 @@ def main():
             fail(f"no file {path}")
     header, netlist = os.path.abspath(header), os.path.abspath(netlist)
 
-    code = search(lambda c: simulate(folder, header, netlist, SEARCH_TEMP, SEARCH_CDET, c, SEARCH_VDD)[0])
-    centred, _, _ = simulate(folder, header, netlist, SEARCH_TEMP, SEARCH_CDET, code, SEARCH_VDD)
+    # RUNS
+    # The search has already simulated the chosen code, and the crossings repeat the default
+    # code when the search picks it, so each setting runs once.
+    results = {}
+
+    def run(temp, cdet, code, vdd=None):
+        key = (temp, cdet, code, vdd)
+        if key not in results:
+            results[key] = simulate(folder, header, netlist, temp, cdet, code, vdd)
+        return results[key]
+
+    code = search(lambda c: run(SEARCH_TEMP, SEARCH_CDET, c, SEARCH_VDD)[0])
+    centred, _, _ = run(SEARCH_TEMP, SEARCH_CDET, code, SEARCH_VDD)
     print(f"code = {code}")
     print(f"itrim_ua = {code_current(code) * 1e6:.2f}")
     print(f"at_end = {at_end(code)}")
@@ -129,8 +140,8 @@ def main():
     # The search runs at 1.2 V, the crossings at the corner's own supply.
     trimmed, untrimmed, gains, headrooms = [], [], [], []
     for temp, cdet in CROSSINGS:
-        t_untrimmed, _, _ = simulate(folder, header, netlist, temp, cdet, DEFAULT_CODE)
-        t_trimmed, gain, headroom = simulate(folder, header, netlist, temp, cdet, code)
+        t_untrimmed, _, _ = run(temp, cdet, DEFAULT_CODE)
+        t_trimmed, gain, headroom = run(temp, cdet, code)
         untrimmed.append(t_untrimmed)
         trimmed.append(t_trimmed)
         gains.append(gain)
