@@ -432,3 +432,10 @@ Design failures
   2.4 % at ss_bcs, because the pair's linear range is the fold current over G2. The tails are
   0.75 uA now.
 * Doubling the OTA tail current, or its input-pair area, changed ENC by less than 0.5 e-.
+* With the second drawing extracted, the spread of the CSA discharge time constant over 0.3,
+  3 and 6 fC reads 8.1 to 22 % (whole run), against 0.09 to 0.75 % on the schematic and 3.5 %
+  with the first drawing. The cause in the layout is not found and the fault is not mended.
+* The first trim circuit drove the shunt's gate from the pin, so the pin reached 1.24 V at ss
+  with 6.3 uA, above VDD (``trim ss``). Folding the current onto an internal gate node kept the
+  pin at 0.40 V, but widened the untrimmed spread to 1.44, so that circuit was not taken. The
+  fault is open.
