@@ -83,11 +83,13 @@ PROBED = ["F", "VCAS"]
 # Track and trunk order, left to right. The supplies appear several times as shields, and a blank
 # widens the gap. IN, F, OUT and VCAS sit next to the devices with a supply on either side, and
 # VDD lines keep other signals off G1, where they would bypass the T1 gate filter. PZ stands alone
-# near the devices, where its tracks are short.
+# near the devices, where its tracks are short. VSS lines keep the signal nets off the slow nodes
+# of the feedback stage (NK, IR, MC, IS, IF), and VSS, not VDD, flanks IN.
 SUPPLIES = ["VSS", "VDD"]
-ORDER = ["VDD", "IB_IN", "VDD", "G1", "VDD", "VCND", "X0", "IB_BST", "GB", "IB_FC", "G3", "IR", "MC", "IS", "D2",
-         "S2", "IB_FB", "DR", "VC", "VREF", "PB", "IF", "D1", "NK", "S1", "NS", "VCN", "D0", "", "PZ", "", "VSS", "",
-         "VCAS", "", "VDD", "", "OUT", "", "VSS", "", "F", "", "VDD", "", "IN", "", "VSS"]
+ORDER = ["VDD", "IB_IN", "VDD", "G1", "VDD", "VCND", "X0", "IB_BST", "GB", "IB_FC", "G3", "VSS", "IR", "VSS", "MC",
+         "VSS", "IS", "VSS", "D2", "S2", "IB_FB", "DR", "VC", "VREF", "PB", "VSS", "IF", "VSS", "D1", "S1", "VSS", "NK",
+         "VSS", "NS", "D0", "VSS", "VCN", "VSS", "", "PZ", "", "VSS", "", "VCAS", "", "VDD", "", "OUT", "", "VSS", "",
+         "F", "", "VDD", "", "VSS", "", "IN", "", "VSS"]
 
 PITCH = 0.8   # between stubs and between tracks
 UNIT = 1.2    # column pitch of the unit arrays
@@ -523,9 +525,10 @@ y = close(row)
 # Every device on IN sits at the left of this row, so IN needs one short track and no trunk.
 row = Row(y - 1.0)
 island = row.x
-mos(row, "xmcc", "PB", "IN", "MC")
-mos(row, "xpfo", "IF", "IN", "VDD", gap=3.0)
+_, _, low_mcc = mos(row, "xmcc", "PB", "IN", "MC")
+_, _, low_pfo = mos(row, "xpfo", "IF", "IN", "VDD", gap=3.0)
 island_end = row.x - 3.0
+island_tie = min(low_mcc, low_pfo) - 0.4
 mim(row, "xcf", "OUT", "IN", row.top - 6.0)
 row.x -= 1.0
 mos(row, "xnkc", "D1", "NK", "IN", gap=3.0)
@@ -569,8 +572,9 @@ mos(row, "xmb0", "VSS", "VSS", "VSS", w=1, ng=1, gap=2.0)
 mos(row, "xcrf", "VREF", "VSS", "VSS")
 mos(row, "xmdr", "DR", "VSS", "DR")
 tie = row.low - 0.4
-tap_strip(row, island, island_end, tie, "VDD", well=True)
-rect("NWell", island - 1.0, tie - 1.0, island_end + 0.5, row.top + 0.5)
+# The island's well stops under its own tie, so that the IN stubs leave it at once.
+tap_strip(row, island, island_end, island_tie, "VDD", well=True)
+rect("NWell", island - 1.0, island_tie - 1.0, island_end + 0.5, row.top + 0.5)
 tap_strip(row, cascode, cascode_end, tie, "F", well=True)
 rect("NWell", cascode - 1.0, tie - 1.0, cascode_end + 1.0, row.top + 0.5)
 tap_strip(row, start, row.x - 1.0, tie, "VSS")
