@@ -264,7 +264,8 @@ The core is drawn by ``layout/csa_core.py`` (``make layout``) from the kit's PCe
 at a time, in three rows with a wiring channel under each. Every transistor gets a contacted poly
 bar, its source and drain go to two Metal2 buses, every terminal drops on Metal3 to a Metal4 track
 of its net, and the tracks end on Metal3 trunks at the left edge in a fixed order that puts supply
-shields on both sides of IN, F, OUT, VCAS and G1. The core is 107,800 um2 (``signoff run
+shields on both sides of IN, F, OUT, VCAS and G1, and VSS lines between the slow nodes of the
+feedback stage (NK, IR, MC, IS, IF) and every other net. The core is 124,700 um2 (``signoff run
 signoff/csa_core.toml``, figure ``csa_core.area_um2``).
 
 - The feedback unit xnf sits between 20 and 20 of the 40 xnr units, and xnk in the middle of the
@@ -277,16 +278,18 @@ signoff/csa_core.toml``, figure ``csa_core.area_um2``).
   xt2 has its own well at F. The T1 gate filter resistor sits in its own n-well tied to VDD.
 - Every device on IN sits at the left of the bottom row, so IN has one short track.
 
-=========  ===================  ====================
-net        first drawing (fF)   second drawing (fF)
-=========  ===================  ====================
-IN         38.2                 25.6
-OUT        56.4                 71.9
-PZ         91.6                 31.7
-F          58.9                 75.2
-VCAS       71.8                 90.8
-IN-OUT     0.71                 0.61
-=========  ===================  ====================
+=========  =============  ==============  =============
+net (fF)   first drawing  second drawing  third drawing
+=========  =============  ==============  =============
+IN         38.2           25.6            25.7
+IN-VDD                    4.16            1.38
+OUT        56.4           71.9            75.8
+PZ         91.6           31.7            34.1
+F          58.9           75.2            77.8
+VCAS       71.8           90.8            94.1
+NK-D1                     31.9            3.88
+IN-OUT     0.71           0.61            0.61
+=========  =============  ==============  =============
 
 With the first drawing, ``pulse tt`` gave 102.7 mV/fC and 306 ns at 450 fF against 109.0 mV/fC
 and 298 ns on the schematic, and ENC at tt and 70 C rose from 83 to 87 e-. The second drawing
@@ -311,6 +314,20 @@ Failures met while drawing:
   a VDD tie column.
 - The inner probe of the replica's NMOS headroom (NS) has another name in the extraction, so the
   pulse bench now reads only PZ and the PMOS side of the replica.
+- The second drawing put 4.2 fF between IN and VDD, from a VDD track 1.3 um beside the IN track
+  and from the IN stubs over the 13 um tall well of the input island. A 20 mV supply step then
+  moved CSA_OUT by -5.0 mV at once instead of -1.9 mV, and ``supply`` read 774 to 867 e-
+  against 266 to 350 e- on the schematic. VSS now flanks IN, and the island's well stops under
+  its own tie. IN-VDD is 1.38 fF, and ``supply`` at all five corners reads 274 to 362 e- on the
+  third drawing.
+- The second drawing ran the NK track between the D1 and S1 tracks, 0.5 um apart, so 32 fF
+  from D1 and 21 fF from S1 sat on NK, against the 55 fF of xcnk. NK then followed the side-1
+  signal, and the sink's share of the discharge grew with the step. The CSA discharge time
+  constant spread by 8.1 to 22 % over 0.3, 3 and 6 fC (whole run). Removing the extracted
+  capacitances of NK and IR from the netlist brought the spread at tt back to 0.2 %, and those of
+  IF, IS, VC or MC alone changed nothing. VSS lines now separate the slow nodes from the signal
+  nets, and ``recovery`` reads a spread of 1.48 % at tt and 450 fF and 1.56 % at ss_bcs and
+  250 fF.
 
 Crossings
 ---------
@@ -433,8 +450,9 @@ Design failures
   0.75 uA now.
 * Doubling the OTA tail current, or its input-pair area, changed ENC by less than 0.5 e-.
 * With the second drawing extracted, the spread of the CSA discharge time constant over 0.3,
-  3 and 6 fC reads 8.1 to 22 % (whole run), against 0.09 to 0.75 % on the schematic and 3.5 %
-  with the first drawing. The cause in the layout is not found and the fault is not mended.
+  3 and 6 fC read 8.1 to 22 % (whole run), against 0.09 to 0.75 % on the schematic and 3.5 %
+  with the first drawing. The NK sink node picked up the side-1 signal from its neighbouring
+  tracks (section Core layout), and VSS shields mend it.
 * The first trim circuit drove the shunt's gate from the pin, so the pin reached 1.24 V at ss
   with 6.3 uA, above VDD (``trim ss``). Folding the current onto an internal gate node kept the
   pin at 0.40 V, but widened the untrimmed spread to 1.44, so that circuit was not taken. The
