@@ -281,8 +281,8 @@ signoff/csa_core.toml``, figure ``csa_core.area_um2``).
 =========  =============  ==============  =============
 net (fF)   first drawing  second drawing  third drawing
 =========  =============  ==============  =============
-IN         38.2           25.6            25.7
-IN-VDD                    4.16            1.38
+IN         38.2           25.6            24.8
+IN-VDD                    4.16            1.92
 OUT        56.4           71.9            75.8
 PZ         91.6           31.7            34.1
 F          58.9           75.2            77.8
@@ -318,8 +318,11 @@ Failures met while drawing:
   and from the IN stubs over the 13 um tall well of the input island. A 20 mV supply step then
   moved CSA_OUT by -5.0 mV at once instead of -1.9 mV, and ``supply`` read 774 to 867 e-
   against 266 to 350 e- on the schematic. VSS now flanks IN, and the island's well stops under
-  its own tie. IN-VDD is 1.38 fF, and ``supply`` at all five corners reads 274 to 362 e- on the
-  third drawing.
+  its own tie, which left IN-VDD at 1.38 fF and ``supply`` at 274 to 362 e- over the five
+  corners. The IN stubs of the island then still ran 0.6 um beside the PB, MC and IF stubs,
+  about 1.1 fF each, and those nodes follow VDD. Removing these four capacitances from the
+  extracted netlist cut ``supply ss`` from 362 to 91 e-. The island's IN buses now leave at their
+  far ends, 3 um from the other stubs, and ``supply`` reads 268 e- at ss and 229 e- at tt.
 - The second drawing ran the NK track between the D1 and S1 tracks, 0.5 um apart, so 32 fF
   from D1 and 21 fF from S1 sat on NK, against the 55 fF of xcnk. NK then followed the side-1
   signal, and the sink's share of the discharge grew with the step. The CSA discharge time

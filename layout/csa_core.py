@@ -256,8 +256,11 @@ def ring(x1, y1, x2, y2):
 
 
 # TRANSISTORS IN ROWS
-def mos(row, name, gate, source, drain, w=None, ng=None, gap=1.0, top_y=None):
-    """One PCell with a gate bar on top and its source and drain on two Metal2 buses below."""
+def mos(row, name, gate, source, drain, w=None, ng=None, gap=1.0, top_y=None, far=None):
+    """One PCell with a gate bar on top and its source and drain on two Metal2 buses below.
+
+    A net named in far leaves its bus at the right end, 3 um from the other stubs.
+    """
     pcell, w_total, length, fingers = SIZES[name]
     w = w_total if w is None else w
     ng = fingers if ng is None else ng
@@ -270,7 +273,7 @@ def mos(row, name, gate, source, drain, w=None, ng=None, gap=1.0, top_y=None):
     metal_top = max(b.top for b in strips)
     yc = max(poly_top + 0.15, metal_top + 0.4)
     width = active.width()
-    span = max(width + 0.4, 3 * PITCH + 0.4)
+    span = max(width + 0.4, 3 * PITCH + 0.4) + (3.0 if far else 0.0)
     x0 = snap(row.x)
     y0 = snap((row.top if top_y is None else top_y) - (yc + 0.2))
     top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x0, y0)))
@@ -293,8 +296,13 @@ def mos(row, name, gate, source, drain, w=None, ng=None, gap=1.0, top_y=None):
     for k, net in ((0, source), (1, drain)):
         xs = [x0 + s.center().x for n, s in enumerate(strips) if n % 2 == k]
         bus_left, bus_right = min(xs) - 0.2, max(max(xs) + 0.2, x0 + span - 0.2)
+        if far and net != far:
+            bus_right = max(max(xs) + 0.2, x0 + span - 3.2)
         rect("M2", bus_left, levels[k] - 0.2, bus_right, levels[k] + 0.2)
-        row.stub(net, row.slot(bus_left + 0.2, bus_right - 0.2), levels[k], 2)
+        if net == far:
+            row.stub(net, row.take(snap(bus_right - 0.2)), levels[k], 2)
+        else:
+            row.stub(net, row.slot(bus_left + 0.2, bus_right - 0.2), levels[k], 2)
     row.extent(bottom - 1.6)
     row.x = x0 + max(width, span) + gap
     return x0, y0, bottom - 1.6
@@ -525,10 +533,10 @@ y = close(row)
 # Every device on IN sits at the left of this row, so IN needs one short track and no trunk.
 row = Row(y - 1.0)
 island = row.x
-_, _, low_mcc = mos(row, "xmcc", "PB", "IN", "MC")
-_, _, low_pfo = mos(row, "xpfo", "IF", "IN", "VDD", gap=3.0)
+_, _, low_mcc = mos(row, "xmcc", "PB", "IN", "MC", gap=2.0, far="IN")
+_, _, low_pfo = mos(row, "xpfo", "IF", "IN", "VDD", gap=3.0, far="IN")
 island_end = row.x - 3.0
-island_tie = min(low_mcc, low_pfo) - 0.4
+island_tie = min(low_mcc, low_pfo) - 0.6
 mim(row, "xcf", "OUT", "IN", row.top - 6.0)
 row.x -= 1.0
 mos(row, "xnkc", "D1", "NK", "IN", gap=3.0)
