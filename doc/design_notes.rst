@@ -348,8 +348,12 @@ is now a row of ``signoff/tavrel.toml`` or on the pending list.
 - ``supply``, ``loop``, ``boost``, ``shaper_loop``, ``startup``, ``two_hit``, ``leakage`` and
   ``recovery`` at all five corners (the whole CI run, extracted core).
 - ``make crossings`` runs startup, the three loops and the pulse at ss and ff at 0 and 70 C and
-  1.08 and 1.32 V, and at ff_wcs and ss_bcs at 0 and 70 C. It was not run in this state of the
-  design.
+  1.08 and 1.32 V, and at ff_wcs and ss_bcs at 0 and 70 C. Its core part (``startup``, ``loop``
+  and ``boost`` at those 12 points, third drawing extracted) met every row: charge-loop phase
+  margin 83.4 to 93.8 deg, booster loop 73.9 to 77.2 deg, start-up current 2.95 to 5.24 uA.
+- ``noise ff,ff_wcs --at temp=70 --at vdd=1.08,1.32 --schematic``: 77.5 and 79.3 e- at ff,
+  80.4 and 82.2 e- at ff_wcs (1.32 and 1.08 V). The aim of 80 e- on the schematic is missed at
+  ff_wcs by 0.4 and 2.2 e-.
 
 Design failures
 ---------------
