@@ -1,10 +1,10 @@
 """Peaking-time trim: the TRIM_TP code that centres the peaking time at 27 C, then the crossings at that code."""
 import os
 import re
-import sys
 
 import pulse_shape
 import spice_run
+import waves
 
 SCRIPT = "trim_search"
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -12,7 +12,6 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 # TRIM DAC
 STEP = 100e-9          # A per code
 CODES = 63             # codes 1 to 63, 0.1 to 6.3 uA
-DEFAULT_CODE = 10      # 1 uA, the setting of every other bench
 
 # SEARCH AND CROSSINGS
 TARGET = 300e-9
@@ -37,11 +36,6 @@ def code_current(code):
     if not 1 <= code <= CODES:
         fail(f"code {code} is outside 1 to {CODES}")
     return code * STEP
-
-
-def at_end(code):
-    """1 when the code is an end of the DAC, where the target may lie beyond the range."""
-    return int(code in (1, CODES))
 
 
 def deck(text, header, netlist, temp, cdet, code, vdd=None):
@@ -81,31 +75,36 @@ def simulate(folder, header, netlist, temp, cdet, code, vdd=None):
     peak = figure(log, "peak_mv", name)
     headroom = figure(log, "pin_headroom_mv", name)
     time, out, inject = pulse_shape.load_wave(os.path.join(folder, WAVE))
-    return pulse_shape.peaking_time(time, out, inject), peak / CHARGE_FC, headroom
+    peaking = pulse_shape.peaking_time(time, out, inject)
+    if not peaking < time[-1] - waves.injection(time, inject, SCRIPT) - 10e-9:
+        fail(f"the pulse of {name} peaks at the end of its record")
+    return peaking, peak / CHARGE_FC, headroom
 
 
 def search(peaking, target=TARGET, codes=CODES):
-    """Code whose peaking time is nearest the target.
+    """Code whose peaking time is nearest the target, and whether the target lies beyond an end.
 
-    `peaking(code)` must fall as the code rises. Bisection keeps the last code above the target
-    and the first below it, then the nearer of the two wins.
+    `peaking(code)` must fall as the code rises. The bisection starts between two codes outside
+    the DAC (0 and codes + 1) that count as above and below the target, so it runs
+    ceil(log2(codes + 1)) simulations, and never the same code twice.
     """
-    low, high = 1, codes
-    t_low, t_high = peaking(low), peaking(high)
-    if t_low < t_high:
-        fail("the peaking time rises with the trim code")
-    if t_low <= target:
-        return low
-    if t_high >= target:
-        return high
+    low, high = 0, codes + 1
+    times = {}
     while high - low > 1:
         middle = (low + high) // 2
-        t_middle = peaking(middle)
-        if t_middle >= target:
-            low, t_low = middle, t_middle
+        times[middle] = peaking(middle)
+        if times[middle] >= target:
+            low = middle
         else:
-            high, t_high = middle, t_middle
-    return low if t_low - target <= target - t_high else high
+            high = middle
+    ordered = [times[code] for code in sorted(times)]
+    if any(later > earlier for earlier, later in zip(ordered, ordered[1:])):
+        fail("the peaking time rises with the trim code")
+    if low == 0:
+        return high, 1
+    if high == codes + 1:
+        return low, 1
+    return (low if times[low] - target <= target - times[high] else high), 0
 
 
 def main():
@@ -119,38 +118,30 @@ def main():
             fail(f"no file {path}")
     header, netlist = os.path.abspath(header), os.path.abspath(netlist)
 
-    # RUNS
-    # The search has already simulated the chosen code, and the crossings repeat the default
-    # code when the search picks it, so each setting runs once.
-    results = {}
+    # SEARCH AT 27 C AND 1.2 V
+    searched = {}
 
-    def run(temp, cdet, code, vdd=None):
-        key = (temp, cdet, code, vdd)
-        if key not in results:
-            results[key] = simulate(folder, header, netlist, temp, cdet, code, vdd)
-        return results[key]
+    def centre(code):
+        searched[code] = simulate(folder, header, netlist, SEARCH_TEMP, SEARCH_CDET, code, SEARCH_VDD)
+        return searched[code][0]
 
-    code = search(lambda c: run(SEARCH_TEMP, SEARCH_CDET, c, SEARCH_VDD)[0])
-    centred, _, _ = run(SEARCH_TEMP, SEARCH_CDET, code, SEARCH_VDD)
+    code, at_end = search(centre)
     print(f"code = {code}")
     print(f"itrim_ua = {code_current(code) * 1e6:.2f}")
-    print(f"at_end = {at_end(code)}")
-    print(f"tpeak_27c_ns = {centred * 1e9:.2f}")
+    print(f"at_end = {at_end}")
+    print(f"search_runs = {len(searched)}")
+    print(f"tpeak_27c_ns = {searched[code][0] * 1e9:.2f}")
+    print(f"gain_27c_mv_fc = {searched[code][1]:.2f}")
 
-    # The search runs at 1.2 V, the crossings at the corner's own supply.
-    trimmed, untrimmed, gains, headrooms = [], [], [], []
+    # CROSSINGS AT THE CORNER'S SUPPLY
+    trimmed, gains, headrooms = [], [], [searched[code][2]]
     for temp, cdet in CROSSINGS:
-        t_untrimmed, _, _ = run(temp, cdet, DEFAULT_CODE)
-        t_trimmed, gain, headroom = run(temp, cdet, code)
-        untrimmed.append(t_untrimmed)
-        trimmed.append(t_trimmed)
+        peaking, gain, headroom = simulate(folder, header, netlist, temp, cdet, code)
+        trimmed.append(peaking)
         gains.append(gain)
         headrooms.append(headroom)
-        print(f"untrimmed_{temp}c_{cdet}_ns = {t_untrimmed * 1e9:.2f}")
-        print(f"trimmed_{temp}c_{cdet}_ns = {t_trimmed * 1e9:.2f}")
+        print(f"trimmed_{temp}c_{cdet}_ns = {peaking * 1e9:.2f}")
         print(f"trimmed_gain_{temp}c_{cdet}_mv_fc = {gain:.2f}")
-    print(f"untrimmed_min_ns = {min(untrimmed) * 1e9:.2f}")
-    print(f"untrimmed_max_ns = {max(untrimmed) * 1e9:.2f}")
     print(f"trimmed_min_ns = {min(trimmed) * 1e9:.2f}")
     print(f"trimmed_max_ns = {max(trimmed) * 1e9:.2f}")
     print(f"trimmed_gain_min_mv_fc = {min(gains):.2f}")

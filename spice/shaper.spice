@@ -13,10 +13,17 @@ xrfilt VGREF VGF VSS rhigh w=0.5u l=600u b=0 $ about 1.6 MOhm, only a gate behin
 xcfilt VSS VGF VSS VSS sg13_lv_nmos w=20u l=10u ng=4 ad=6.8p as=6.8p pd=42.72u ps=42.72u $ NMOS cap near threshold, corner about 40 kHz
 
 * PEAKING TRIM
-* TRIM_TP sets the gate of xrtrim, which shunts part of R1. Its diode stands on a T0 copy, so the
-* gate drive follows VG, where the shunt's source sits.
-xntrim TRIM_TP TRIM_TP TS VSS sg13_lv_nmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ strong inversion, so R_on falls smoothly with the trim current
-xntsrc TS TS VSS VSS sg13_lv_nmos w=2.5u l=0.5u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u $ same as xngref, TS near VG
+* The pin feeds only a diode to VSS, so it rests near 0.4 V and leaves the DAC its headroom. The
+* current is mirrored up to TG, where it crosses xngd, a diode matched to the shunt xrtrim, so the
+* shunt's overdrive and not its threshold follows the code.
+* TS stands on a copy of T0 that carries the trim current, so it sits below VG by a few tens of mV,
+* more when fast and hot. That balances the shunt between ss at 0 C and ff at 70 C.
+xntrim TRIM_TP TRIM_TP VSS VSS sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=9.36u ps=9.36u $ pin at 0.4 V with 6.3 uA, ss and 0 C
+xntm1 TD TRIM_TP VSS VSS sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=9.36u ps=9.36u
+xptd TD TD VDD VDD sg13_lv_pmos w=16u l=2u ng=4 ad=5.44p as=5.44p pd=33.36u ps=33.36u $ wide, so xptg stays saturated with TG at 0.95 V
+xptg TG TD VDD VDD sg13_lv_pmos w=16u l=2u ng=4 ad=5.44p as=5.44p pd=33.36u ps=33.36u
+xngd TG TG TS VSS sg13_lv_nmos w=1.7u l=3u ng=1 ad=0.578p as=0.578p pd=4.08u ps=4.08u $ moderate inversion at 1 uA, same L as the shunt
+xntsrc TS TS VSS VSS sg13_lv_nmos w=2.5u l=0.5u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u $ same as xngref
 
 * OTA FIRST STAGE
 xptail TAIL VBP VDD VDD sg13_lv_pmos w=8u l=1u ng=4 ad=2.72p as=2.72p pd=18.72u ps=18.72u $ 4 uA tail
@@ -40,9 +47,9 @@ xc1 IN PZ cap_cmim w=25.8u l=25.8u $ 1 pF, N = 40 for the pole-zero replica
 xcp VW PZ VW VW sg13_lv_pmos w=5.8u l=5u ng=1 ad=1.972p as=1.972p pd=12.28u ps=12.28u $ 0.35 pF, inverted with VW - PZ above 0.7 V
 xrw VDD VW VSS rhigh w=0.5u l=1470u b=0 $ about 4 MOhm, carries only the gate current of xcp
 xcw VW VSS cap_cmim w=58u l=58u $ 5 pF
-xr1 PZ R1T VSS rppd w=0.5u l=103u b=0 $ fixed part of R1, about 54 kOhm, shortest tau_i at full trim
-xr1b R1T VG VSS rppd w=0.5u l=248u b=0 $ trimmed part, about 130 kOhm, longest tau_i with the trim off
-xrtrim R1T TRIM_TP VG VSS sg13_lv_nmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ triode shunt across xr1b
+xr1 PZ R1T VSS rppd w=0.5u l=45u b=0 $ fixed part of R1, about 23 kOhm, shortest tau_i at full trim
+xr1b R1T VG VSS rppd w=0.5u l=700u b=0 $ trimmed part, about 360 kOhm, longest tau_i at code 1
+xrtrim R1T TG VG VSS sg13_lv_nmos w=1.5u l=3u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ about 120 kOhm at 1 uA, width centres the untrimmed span
 xc2 OUT VG cap_cmim w=11.4u l=11.4u $ integrating cap, 195 fF, sets the gain
 
 * G2 TRANSCONDUCTOR
@@ -85,4 +92,6 @@ cw_NAS NAS VSS {cwire}
 cw_NBS NBS VSS {cwire}
 cw_R1T R1T VSS {cwire}
 cw_TS TS VSS {cwire}
+cw_TD TD VSS {cwire}
+cw_TG TG VSS {cwire}
 .ends shaper

@@ -26,31 +26,48 @@ def falling(slope, offset):
 def test_known_code_is_found():
     # 404 ns at code 0 and 4 ns per code put 300 ns exactly at code 26
     peaking, _ = falling(4.0, 404.0)
-    assert trim_search.search(peaking, 300e-9, 63) == 26
+    assert trim_search.search(peaking, 300e-9, 63) == (26, 0)
 
 
 def test_nearer_neighbour_wins():
     # 301 ns at code 33 and 298 ns at code 34
     peaking, _ = falling(3.0, 400.0)
-    assert trim_search.search(peaking, 298.6e-9, 63) == 34
-    assert trim_search.search(peaking, 301.4e-9, 63) == 33
+    assert trim_search.search(peaking, 298.6e-9, 63) == (34, 0)
+    assert trim_search.search(peaking, 301.4e-9, 63) == (33, 0)
 
 
 def test_a_doubled_slope_moves_the_code():
     peaking, _ = falling(8.0, 404.0)
-    assert trim_search.search(peaking, 300e-9, 63) == 13
+    assert trim_search.search(peaking, 300e-9, 63) == (13, 0)
 
 
-def test_bisection_stays_short():
+def test_curved_trim_law():
+    # 280 ns plus 200 ns / (code + 1) is 300 ns at code 9, and with 400 ns at code 19
+    assert trim_search.search(lambda code: (280 + 200 / (code + 1)) * 1e-9, 300e-9, 63) == (9, 0)
+    assert trim_search.search(lambda code: (280 + 400 / (code + 1)) * 1e-9, 300e-9, 63) == (19, 0)
+
+
+def test_search_runs_six_codes_once_each():
     peaking, calls = falling(1.0, 340.0)
-    assert trim_search.search(peaking, 300e-9, 63) == 40
-    assert len(calls) <= 9
+    assert trim_search.search(peaking, 300e-9, 63) == (40, 0)
+    assert len(calls) == 6
+    assert len(set(calls)) == 6
 
 
 @pytest.mark.parametrize("slope, offset, code", [(1.0, 250.0, 1), (1.0, 400.0, 63)])
 def test_out_of_range_stops_at_an_end(slope, offset, code):
-    peaking, _ = falling(slope, offset)
-    assert trim_search.search(peaking, 300e-9, 63) == code
+    peaking, calls = falling(slope, offset)
+    assert trim_search.search(peaking, 300e-9, 63) == (code, 1)
+    assert code in calls
+    assert len(calls) == 6
+
+
+def test_end_code_inside_the_range_is_not_flagged():
+    # code 63 gives 300.5 ns, beyond the target, then 299.6 ns, which codes 62 and 63 bracket
+    peaking, _ = falling(1.0, 363.5)
+    assert trim_search.search(peaking, 300e-9, 63) == (63, 1)
+    peaking, _ = falling(1.0, 362.6)
+    assert trim_search.search(peaking, 300e-9, 63) == (63, 0)
 
 
 def test_rising_peaking_time_fails():
@@ -71,10 +88,6 @@ def test_code_outside_the_dac_fails(code):
         trim_search.code_current(code)
 
 
-def test_end_codes_are_flagged():
-    assert [trim_search.at_end(code) for code in (1, 2, 10, 62, 63)] == [1, 0, 0, 0, 1]
-
-
 # DECK
 def test_deck_sets_temperature_and_trim():
     with open(trim_search.DECK) as stream:
@@ -92,9 +105,11 @@ def test_search_deck_sets_the_supply_after_the_header():
     assert text.index('.include "/h.spice"') < text.index(".param vdd=1.2") < text.index(".control")
 
 
-def test_bench_prints_the_pin_headroom():
+def test_bench_feeds_the_pin_from_a_mirror():
     with open(trim_search.DECK) as stream:
         text = stream.read()
+    assert "itrim vdd trim" not in text
+    assert "xpdacout trim dacref vdd vdd sg13_lv_pmos" in text
     assert "let pin_headroom_mv = (vdd_v - pin_v) * 1000" in text
     assert "print peak_mv pin_headroom_mv" in text
 
