@@ -49,7 +49,7 @@ xrw VDD VW VSS rhigh w=0.5u l=1470u b=0 $ about 4 MOhm, carries only the gate cu
 xcw VW VSS cap_cmim w=58u l=58u $ 5 pF
 xr1 PZ R1T VSS rppd w=0.5u l=45u b=0 $ fixed part of R1, about 23 kOhm, shortest tau_i at full trim
 xr1b R1T VG VSS rppd w=0.5u l=700u b=0 $ trimmed part, about 360 kOhm, longest tau_i at code 1
-xrtrim R1T TG VG VSS sg13_lv_nmos w=1.5u l=3u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ about 120 kOhm at 1 uA, width centres the untrimmed span
+xrtrim R1T TG VG VSS sg13_lv_nmos w=1.7u l=3u ng=1 ad=0.578p as=0.578p pd=4.08u ps=4.08u $ matched to xngd, width centres the untrimmed span
 xc2 OUT VG cap_cmim w=11.4u l=11.4u $ integrating cap, 195 fF, sets the gain
 
 * G2 TRANSCONDUCTOR
