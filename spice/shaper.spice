@@ -20,9 +20,9 @@ xcfilt VSS VGF VSS VSS sg13_lv_nmos w=20u l=10u ng=4 ad=6.8p as=6.8p pd=42.72u p
 * more when fast and hot. That balances the shunt between ss at 0 C and ff at 70 C.
 xntrim TRIM_TP TRIM_TP VSS VSS sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=9.36u ps=9.36u $ pin at 0.4 V with 6.3 uA, ss and 0 C
 xntm1 TD TRIM_TP VSS VSS sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=9.36u ps=9.36u
-xptd TD TD VDD VDD sg13_lv_pmos w=16u l=2u ng=4 ad=5.44p as=5.44p pd=33.36u ps=33.36u $ wide, so xptg stays saturated with TG at 0.95 V
+xptd TD TD VDD VDD sg13_lv_pmos w=16u l=2u ng=4 ad=5.44p as=5.44p pd=33.36u ps=33.36u $ wide, so xptg stays saturated with TG at 0.97 V
 xptg TG TD VDD VDD sg13_lv_pmos w=16u l=2u ng=4 ad=5.44p as=5.44p pd=33.36u ps=33.36u
-xngd TG TG TS VSS sg13_lv_nmos w=1.7u l=3u ng=1 ad=0.578p as=0.578p pd=4.08u ps=4.08u $ moderate inversion at 1 uA, same L as the shunt
+xngd TG TG TS VSS sg13_lv_nmos w=1.7u l=3u ng=1 ad=0.578p as=0.578p pd=4.08u ps=4.08u $ moderate inversion at 1 uA, same size as the shunt
 xntsrc TS TS VSS VSS sg13_lv_nmos w=2.5u l=0.5u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u $ same as xngref
 
 * OTA FIRST STAGE
