@@ -140,24 +140,40 @@ The passives spread the peaking time by 1.35 over their corners at one temperatu
 3 to 5 % from 0 to 70 C, so the window (a ratio of 1.40) cannot hold untrimmed over process and
 temperature together (three attempts, design failures below). The untrimmed shaper is centred so
 that the locked corners and the project's passives-against-transistors corners hold untrimmed,
-with the pin at its default of 1 uA. The temperature crossings are judged at a trim setting.
+with the pin at its default of 1 uA (code 10). The temperature crossings are judged at a trim
+setting.
 
-TRIM_TP drives a triode NMOS (1 um / 4 um) across the 130 kOhm part of R1, from a diode that
-stands on a copy of T0, so the gate drive follows VG. More trim current gives a shorter tau_i and
-a higher gain. The pin is a DAC input of 63 steps of 100 nA (0.1 to 6.3 uA, default code 10). The
-``trim`` command bench searches the code nearest 300 ns at 1.2 V, 27 C and 450 fF on the corner's
-process, then runs 0 and 70 C at 250 and 450 fF at that code and the corner's supply, and prints
-both the trimmed and the untrimmed figures.
+R1 is 23 kOhm of rppd (xr1, 45 um) in series with 360 kOhm (xr1b, 700 um), which a triode NMOS
+(xrtrim, 1.7 um / 3 um) shunts. TRIM_TP feeds only an NMOS diode to VSS, so the pin rests at 0.29
+to 0.40 V. Its current is mirrored through a PMOS pair onto TG, where it crosses xngd, a diode of
+the shunt's own size that stands on TS, so the shunt's threshold cancels. TS is a copy of T0 that
+carries only the trim current. It sits 24 to 62 mV below VG at the default code, more when fast
+and hot, which weakens the shunt at ff and 70 C about as much as the process strengthens it. More
+trim current gives a shorter tau_i and a higher gain. The pin is a DAC input of 63 steps of
+100 nA (0.1 to 6.3 uA).
 
-The trim is not finished. At ss the pin rests 181 mV above VDD at the code the search picks
-(63), so a DAC that sources from VDD cannot deliver it, and the search stops at the end of the
-range with 314 ns at 27 C (run ``trim ss``). The trimmed crossing rows hold there only with the
-bench's ideal current source. Both rows (``trim_pin_headroom``, ``trim_in_range``) are on the
-pending list. A second circuit folded the trim current onto an internal gate node over a PMOS
-mirror, which kept 0.68 V of headroom on the pin and live codes from code 1, and reached 300 ns at
-every corner but ff. Its weak-inversion shunt widened the untrimmed spread at 1 uA from 1.37 to
-1.44 (ss 346.6 ns, ff 240.8 ns, ``trim CORNER --schematic``), so ff failed the locked peaking row
-untrimmed, and we did not take it.
+The peaking time follows R1 only as about R1 to the power 0.28, so the trim moves R1 over about
+5 to 1. The law is steep at the low codes (about 14 ns per code near code 5 at ff) and flat at
+the top (0.13 ns per code at code 63, ss, 0 C, 1.08 V). At 27 C and 1.2 V on the extraction, code
+63 reaches 278.1 ns at ss and code 1 reaches 347.7 ns at ff (hand copies of the trim deck).
+
+The ``trim`` bench bisects the code nearest 300 ns at 1.2 V, 27 C and 450 fF in exactly six
+runs, then runs 0 and 70 C at 250 and 450 fF at that code and the corner's supply. A PMOS
+mirror on VDD feeds the pin, as the DAC does. The untrimmed figures at the crossings come from
+``pulse`` at 0 and 70 C (section Crossings).
+
+==========  ====  ==========  ====================  ============  =============
+corner      code  27 C (ns)   0 and 70 C (ns)       gain (mV/fC)  headroom (mV)
+==========  ====  ==========  ====================  ============  =============
+ss          21    300.3       297.5 to 313.8        111 to 118    749
+ff          5     295.3       279.6 to 307.8        88 to 97      1025
+ff_wcs      15    299.3       284.2 to 309.2        108 to 115    978
+ss_bcs      6     294.5       291.0 to 319.1        93 to 101     802
+==========  ====  ==========  ====================  ============  =============
+
+The table is from ``trim CORNER`` on the second drawing extracted. Untrimmed, that extraction read
+257.1 to 338.4 ns (``pulse CORNER`` at 250 and 450 fF), against 254.9 to 347.7 ns with the
+former trim circuit. The pin keeps at least 683 mV below VDD at code 63, ss, 0 C and 1.08 V.
 
 Bias
 ----
@@ -341,8 +357,9 @@ is now a row of ``signoff/tavrel.toml`` or on the pending list.
 - ``pulse CORNER --at ileak=0,1n --at temp=0,70 --at vdd=1.08,1.32`` at all five corners (60
   points): CSA_OUT rests at 217 to 284 mV, all converged. Rows ``csa_rest_0na`` and
   ``csa_rest_1na`` keep 0 and 70 C at every corner.
-- ``trim`` at all five corners: the temperature crossings at 0 and 70 C, trimmed and untrimmed
-  (section Peaking-time trim). Untrimmed, ss at 70 C reads 354 and 359 ns on the extraction.
+- ``trim`` at all five corners: the temperature crossings at 0 and 70 C at the code found at
+  27 C (section Peaking-time trim). With the first trim circuit, untrimmed ss at 70 C read 354
+  and 359 ns on the extraction.
 - ``noise`` at 1.08 V and 70 C at tt, ff and ff_wcs on the extraction: 78.5 to 83.9 e- (row
   ``enc_low_supply``).
 - ``supply``, ``loop``, ``boost``, ``shaper_loop``, ``startup``, ``two_hit``, ``leakage`` and
@@ -461,6 +478,21 @@ Design failures
   with the first drawing. The NK sink node picked up the side-1 signal from its neighbouring
   tracks (section Core layout), and VSS shields mend it.
 * The first trim circuit drove the shunt's gate from the pin, so the pin reached 1.24 V at ss
-  with 6.3 uA, above VDD (``trim ss``). Folding the current onto an internal gate node kept the
-  pin at 0.40 V, but widened the untrimmed spread to 1.44, so that circuit was not taken. The
-  fault is open.
+  with 6.3 uA, above VDD, and the search stopped at code 63 with 314 ns (``trim ss``). Folding
+  the current onto an internal gate node over a PMOS mirror kept the pin at 0.40 V, but its
+  weak-inversion shunt widened the untrimmed spread from 1.37 to 1.44 (ss 346.6 ns, ff 240.8 ns,
+  ``trim CORNER --schematic``), so ff failed the locked peaking row and that circuit was not
+  taken.
+* In the third circuit, with TS held at VG (the trim current taken back by a second mirror) and a
+  strong-inversion diode, the untrimmed span was 246.2 to 339.7 ns (ratio 1.38, hand copies of
+  the deck at the corner temperatures), because the shunt came out stronger at ff and 70 C than
+  at ss and 0 C. A TS diode that carries only the trim current sits lower when fast and hot, and
+  gives 1.32.
+* A 1.5 um shunt raised ENC at ff and 70 C from 77.54 to 78.42 e- (``noise ff --schematic``),
+  because it lengthened the untrimmed ff peaking time to 262.3 ns and lowered the gain. The
+  shunt is 1.7 um now, which gives 257.2 ns and 77.79 e-. At 1.08 V and 70 C ENC still reads
+  80.08 against 79.26 e- with the former trim.
+* Shortening the trim transient from 2 to 0.8 us saved only 2 s of 42 s per run on the extracted
+  core, because the operating point needs about 9,300 Newton iterations of gmin stepping. A
+  nodeset of every node from a converged run did not avoid the stepping, so the bench was made
+  cheaper by running 10 decks instead of 16.
