@@ -17,6 +17,11 @@ cinject inj in {cinj}
 itrim vdd trim {itrim}
 rtrim vdd trim 1g
 
+* OPERATING POINT
+* The plain Newton attempt never converges here, and gmin steps retried after 200 iterations
+* find the same point about four times faster than with the configuration's 1000.
+.option noopiter itl2=200
+
 .control
 set num_threads=1
 

@@ -21,14 +21,19 @@ vcharge qfc 0 {qe*1.602177e-4}
 itrim vdd trim {itrim}
 rtrim vdd trim 1g
 
+* OPERATING POINT
+* The plain Newton attempt never converges here, and gmin steps retried after 200 iterations
+* find the same point about four times faster than with the configuration's 1000.
+.option noopiter itl2=200
+
 .control
 set num_threads=1
 
 * NO LEAKAGE
-op
-let out_mv = v(out) * 1000
-let csa_out_mv = v(csa_out) * 1000
-tran 1n 3u
+* The rest levels are the first point of the transient, which is its operating point.
+tran 1n 3u 0 5n
+let out_mv = v(out)[0] * 1000
+let csa_out_mv = v(csa_out)[0] * 1000
 meas tran base_v avg v(out) from=0.5u to=1u
 meas tran min_v min v(out) from=1u to=3u
 meas tran q_fc avg v(qfc) from=0 to=1u
@@ -39,21 +44,20 @@ let gain_mv_fc = (base_v - min_v) * 1000 / q_fc
 * where a fresh search converges.
 reset
 alter ileakage dc = 1n
-op
-let out_mv = v(out) * 1000
-let csa_out_mv = v(csa_out) * 1000
-tran 1n 3u
+tran 1n 3u 0 5n
+let out_mv = v(out)[0] * 1000
+let csa_out_mv = v(csa_out)[0] * 1000
 meas tran base_v avg v(out) from=0.5u to=1u
 meas tran min_v min v(out) from=1u to=3u
 meas tran q_fc avg v(qfc) from=0 to=1u
 let gain_mv_fc = (base_v - min_v) * 1000 / q_fc
 
 * FIGURES
-let out_0na_mv = op1.out_mv
-let out_1na_mv = op2.out_mv
+let out_0na_mv = tran1.out_mv
+let out_1na_mv = tran2.out_mv
 let shift_mv = abs(out_1na_mv - out_0na_mv)
-let csa_out_0na_mv = op1.csa_out_mv
-let csa_out_1na_mv = op2.csa_out_mv
+let csa_out_0na_mv = tran1.csa_out_mv
+let csa_out_1na_mv = tran2.csa_out_mv
 let gain_0na_mv_fc = tran1.gain_mv_fc
 let gain_1na_mv_fc = tran2.gain_mv_fc
 print out_0na_mv out_1na_mv shift_mv

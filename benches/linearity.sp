@@ -21,6 +21,11 @@ vcharge electrons 0 {qe}
 itrim vdd trim {itrim}
 rtrim vdd trim 1g
 
+* OPERATING POINT
+* The plain Newton attempt never converges here, and gmin steps retried after 200 iterations
+* find the same point about four times faster than with the configuration's 1000.
+.option noopiter itl2=200
+
 .control
 set num_threads=1
 
@@ -28,7 +33,7 @@ set num_threads=1
 foreach charge 3121 6242 9363 12484 15605 18725
   alterparam qe = $charge
   reset
-  tran 1n 3u
+  tran 1n 3u 0 5n
   wrdata linearity_{$charge}.txt v(out) v(inj) v(electrons)
 end
 .endc

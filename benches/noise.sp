@@ -30,11 +30,16 @@ btemp kelvin 0 v=temper+273.15
 itrim vdd trim {itrim}
 rtrim vdd trim 1g
 
+* OPERATING POINT
+* The plain Newton attempt never converges here, and gmin steps retried after 200 iterations
+* find the same point about four times faster than with the configuration's 1000.
+.option noopiter itl2=200
+
 .control
 set num_threads=1
 
 * GAIN
-tran 1n 1u
+tran 1n 1u 0 5n
 wrdata noise_pulse.txt v(out) v(inj) v(electrons)
 meas tran leakage_pa avg v(leakage) from=0 to=0.2u
 meas tran kelvin_k avg v(kelvin) from=0 to=0.2u

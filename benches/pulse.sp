@@ -21,9 +21,14 @@ vcharge qfc 0 {qe*1.602177e-4}
 itrim vdd trim {itrim}
 rtrim vdd trim 1g
 
+* OPERATING POINT
+* The plain Newton attempt never converges here, and gmin steps retried after 200 iterations
+* find the same point about four times faster than with the configuration's 1000.
+.option noopiter itl2=200
+
 .control
 set num_threads=1
-tran 1n 3u
+tran 1n 3u 0 5n
 meas tran base_v avg v(out) from=0.5u to=1u
 meas tran min_v min v(out) from=1u to=3u
 meas tran csa_dc_v avg v(csa_out) from=0.5u to=1u

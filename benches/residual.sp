@@ -21,11 +21,18 @@ vcharge electrons 0 {qe}
 itrim vdd trim {itrim}
 rtrim vdd trim 1g
 
+* OPERATING POINT
+* The plain Newton attempt never converges here, and gmin steps retried after 200 iterations
+* find the same point about four times faster than with the configuration's 1000.
+.option noopiter itl2=200
+
 .control
 set num_threads=1
 
 * 3 FC
-tran 10n 200u 0 20n
+* The largest deviation comes within 10 us of the injection, so the record ends at 110 us,
+* just past the 100 us of tail that the script asks for.
+tran 10n 110u 0 50n
 wrdata recovery_3fc.txt v(out) v(inj) v(csa_out) v(electrons)
 .endc
 .end

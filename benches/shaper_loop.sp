@@ -32,8 +32,15 @@ cw_vbl vbl 0 8f
 cw_pz pz 0 4f
 
 .control
-optran 1 1 1 0 0 0
 set num_threads=1
+
+* OPERATING POINT
+* The plain Newton attempt never converges here, and gmin steps retried after 200 iterations
+* find the same point about four times faster than with the configuration's 1000. These lines
+* sit here because the script puts the corner's options after the netlist.
+optran 0 1 1 0 0 0
+option itl2=200
+
 ac dec 50 10 10g
 let tv = -v(out) / v(out_fb)
 alter vloop acmag=0
