@@ -35,10 +35,10 @@ cw_pz pz 0 4f
 set num_threads=1
 
 * OPERATING POINT
-* The plain Newton attempt never converges here, and gmin steps retried after 200 iterations
-* find the same point about four times faster than with the configuration's 1000. These lines
-* sit here because the script puts the corner's options after the netlist.
-optran 0 1 1 0 0 0
+* As in the channel benches, with no plain Newton attempt, gmin steps cut off at 200 iterations
+* and no source stepping. The script puts the corner's options after the netlist, so these
+* settings are commands.
+optran 0 1 0 0 0 0
 option itl2=200
 
 ac dec 50 10 10g

@@ -22,9 +22,9 @@ itrim vdd trim {itrim}
 rtrim vdd trim 1g
 
 * OPERATING POINT
-* The plain Newton attempt never converges here, and gmin steps retried after 200 iterations
-* find the same point about four times faster than with the configuration's 1000.
-.option noopiter itl2=200
+* The plain Newton attempt never converges here. The gmin steps keep their 1000 iterations,
+* because at ff and 0 C fewer leave only source stepping, whose point is not at rest.
+.option noopiter
 
 .control
 set num_threads=1

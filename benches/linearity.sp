@@ -22,9 +22,10 @@ itrim vdd trim {itrim}
 rtrim vdd trim 1g
 
 * OPERATING POINT
-* The plain Newton attempt never converges here, and gmin steps retried after 200 iterations
-* find the same point about four times faster than with the configuration's 1000.
-.option noopiter itl2=200
+* The plain Newton attempt never converges here, and gmin steps cut off at 200 iterations find
+* the same point about four times faster than at 1000. Source stepping is off, because its point
+* is not at rest, so a failed search (ff at 0 C) stops the run instead.
+.option noopiter itl2=200 srcsteps=0
 
 .control
 set num_threads=1

@@ -28,7 +28,7 @@ set num_threads=1
 * Only this run takes the faster operating point of the other benches. The reset below restores
 * the configuration's own search for the two decay fits, because another search leaves a drift of
 * a few uV in CSA_OUT that moves their time constants by about 0.1 %.
-optran 0 1 1 0 0 0
+optran 0 1 0 0 0 0
 option itl2=200
 tran 10n 200u 0 50n
 wrdata recovery_3fc.txt v(out) v(inj) v(csa_out) v(electrons)
