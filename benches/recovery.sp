@@ -30,7 +30,7 @@ set num_threads=1
 * a few uV in CSA_OUT that moves their time constants by about 0.1 %.
 optran 0 1 0 0 0 0
 option itl2=200
-tran 10n 200u 0 50n
+tran 10n 200u 0 20n
 wrdata recovery_3fc.txt v(out) v(inj) v(csa_out) v(electrons)
 
 * SMALL CHARGE, 0.3 FC

@@ -33,7 +33,7 @@ set num_threads=1
 * 3 FC
 * The largest deviation comes within 10 us of the injection, so the record ends at 110 us,
 * just past the 100 us of tail that the script asks for.
-tran 10n 110u 0 50n
+tran 10n 110u 0 20n
 wrdata recovery_3fc.txt v(out) v(inj) v(csa_out) v(electrons)
 .endc
 .end
