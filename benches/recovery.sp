@@ -25,11 +25,6 @@ rtrim vdd trim 1g
 set num_threads=1
 
 * 3 FC
-* Only this run takes the faster operating point of the other benches. The reset below restores
-* the configuration's own search for the two decay fits, because another search leaves a drift of
-* a few uV in CSA_OUT that moves their time constants by about 0.1 %.
-optran 0 1 0 0 0 0
-option itl2=200
 tran 10n 200u 0 20n
 wrdata recovery_3fc.txt v(out) v(inj) v(csa_out) v(electrons)
 
