@@ -32,9 +32,9 @@ set num_threads=1
 
 * 3 FC
 * The largest deviation comes within 10 us of the injection, so the record ends at 110 us,
-* just past the 100 us of tail that the script asks for. At tt a 50 ns step reads the peak
-* 0.4 % high and the residual within 0.002 %, where the recovery bench keeps 20 ns for the
-* slower corners.
+* just past the 100 us of tail that the script asks for. At tt a 50 ns step reads the peak up
+* to 0.4 % high and the residual up to 0.003 % high. The recovery bench keeps 20 ns, because at
+* ff_wcs the peak moved by 0.7 %.
 tran 10n 110u 0 50n
 wrdata recovery_3fc.txt v(out) v(inj) v(csa_out) v(electrons)
 .endc
