@@ -32,8 +32,15 @@ cw_vbl vbl 0 8f
 cw_pz pz 0 4f
 
 .control
-optran 1 1 1 0 0 0
 set num_threads=1
+
+* OPERATING POINT
+* As in the channel benches, with no plain Newton attempt, gmin steps cut off at 200 iterations
+* and no source stepping. The script puts the corner's options after the netlist, so these
+* settings are commands.
+optran 0 1 0 0 0 0
+option itl2=200
+
 ac dec 50 10 10g
 let tv = -v(csa_drive) / v(csa_out)
 alter vloop acmag=0

@@ -17,10 +17,16 @@ cinject inj in {cinj}
 itrim vdd trim {itrim}
 rtrim vdd trim 1g
 
+* OPERATING POINT
+* The plain Newton attempt never converges here, and gmin steps cut off at 200 iterations find
+* the same point about four times faster than at 1000. Source stepping is off, because its point
+* is not at rest, so a failed search (ff at 0 C) stops the run instead.
+.option noopiter itl2=200 srcsteps=0
+
 .control
 set num_threads=1
 
-tran 2n 2u
+tran 2n 2u 0 20n
 meas tran supply_a avg i(vsupply) from=1u to=2u
 meas tran supply_v avg v(vdd) from=1u to=2u
 let supply_ua = -supply_a * 1e6

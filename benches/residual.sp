@@ -21,11 +21,21 @@ vcharge electrons 0 {qe}
 itrim vdd trim {itrim}
 rtrim vdd trim 1g
 
+* OPERATING POINT
+* The plain Newton attempt never converges here, and gmin steps cut off at 200 iterations find
+* the same point about four times faster than at 1000. Source stepping is off, because its point
+* is not at rest, so a failed search (ff at 0 C) stops the run instead.
+.option noopiter itl2=200 srcsteps=0
+
 .control
 set num_threads=1
 
 * 3 FC
-tran 10n 200u 0 20n
+* The largest deviation comes within 10 us of the injection, so the record ends at 110 us,
+* just past the 100 us of tail that the script asks for. At tt a 50 ns step reads the peak up
+* to 0.4 % high and the residual up to 0.003 % high. The recovery bench keeps 20 ns, because at
+* ff_wcs the peak moved by 0.7 %.
+tran 10n 110u 0 50n
 wrdata recovery_3fc.txt v(out) v(inj) v(csa_out) v(electrons)
 .endc
 .end

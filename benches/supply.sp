@@ -21,9 +21,15 @@ cinject inj in {cinj}
 itrim vdd trim {itrim}
 rtrim vdd trim 1g
 
+* OPERATING POINT
+* The plain Newton attempt never converges here, and gmin steps cut off at 200 iterations find
+* the same point about four times faster than at 1000. Source stepping is off, because its point
+* is not at rest, so a failed search (ff at 0 C) stops the run instead.
+.option noopiter itl2=200 srcsteps=0
+
 .control
 set num_threads=1
-tran 1n 8u
+tran 1n 8u 0 5n
 
 * GAIN FROM THE STANDARD SIGNAL
 meas tran base_v avg v(out) from=0.5u to=1u
