@@ -29,7 +29,7 @@ baseline-300: deps layout
 	signoff sim signoff/tavrel.toml baseline --corner tt --samples 300 -j $(JOBS) --out build/baseline-300
 
 crossings: deps layout
-	signoff sim signoff/tavrel.toml startup loop boost shaper_loop pulse --corner ss,ff --at temp=0,70 \
+	signoff sim signoff/tavrel.toml startup loop boost shaper_loop pulse --corner ss,ff --at temp=0,70 --samples 0 \
 		--at vdd=1.08,1.32 -j $(JOBS) --out build/crossings-ss-ff
-	signoff sim signoff/tavrel.toml startup loop boost shaper_loop pulse --corner ff_wcs,ss_bcs \
+	signoff sim signoff/tavrel.toml startup loop boost shaper_loop pulse --corner ff_wcs,ss_bcs --samples 0 \
 		--at temp=0,70 -j $(JOBS) --out build/crossings-passives

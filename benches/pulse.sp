@@ -22,10 +22,10 @@ itrim vdd trim {itrim}
 rtrim vdd trim 1g
 
 * OPERATING POINT
-* The plain Newton attempt never converges here, and gmin steps cut off at 200 iterations find
-* the same point about four times faster than at 1000. Source stepping is off, because its point
-* is not at rest, so a failed search (ff at 0 C) stops the run instead.
-.option noopiter itl2=200 srcsteps=0
+* The plain Newton attempt never converges here, so the search starts with gmin stepping. Each
+* step keeps 1000 iterations, which ff at 0 C needs for the temperature crossings. Source
+* stepping is off, because its point is not at rest, so a failed search stops the run instead.
+.option noopiter itl2=1000 srcsteps=0
 
 .control
 set num_threads=1

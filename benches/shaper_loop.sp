@@ -35,11 +35,10 @@ cw_pz pz 0 4f
 set num_threads=1
 
 * OPERATING POINT
-* As in the channel benches, with no plain Newton attempt, gmin steps cut off at 200 iterations
-* and no source stepping. The script puts the corner's options after the netlist, so these
-* settings are commands.
+* As in the pulse bench, no plain Newton attempt and no source stepping, with the corner's 1000
+* iterations for each gmin step. The script puts the corner's options after the netlist, so
+* this setting is a command.
 optran 0 1 0 0 0 0
-option itl2=200
 
 ac dec 50 10 10g
 let tv = -v(out) / v(out_fb)
