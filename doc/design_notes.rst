@@ -372,6 +372,39 @@ is now a row of ``signoff/tavrel.toml`` or on the pending list.
   80.4 and 82.2 e- at ff_wcs (1.32 and 1.08 V). The aim of 80 e- on the schematic is missed at
   ff_wcs by 0.4 and 2.2 e-.
 
+Bench run time
+--------------
+
+Every operating point of the channel is found by gmin stepping, because the plain Newton
+attempt never converges on the pA nodes of the feedback stage (30,000 iterations at tt without
+success). With 1000 iterations for each gmin step, an operating point of the extracted channel
+took 7,218 iterations (27 s) at tt and 33,509 (65 s) at ff, 0 C and 1 nA, and every analysis
+finds its own from zero. The benches that CI runs only at the corners' own temperatures
+(linearity, power, supply, two_hit, residual, baseline) skip the Newton attempt and cut each
+gmin step off at 200 iterations (``.option noopiter itl2=200 srcsteps=0``), which finds the same
+point within 2 uV in 1,720 iterations at tt. Source stepping is off, so a failed search stops
+the run. These decks stop at ff and 0 C. The pulse, noise and leakage benches and the loop
+harnesses, which the crossings reach at ff and 0 C, skip the Newton attempt but keep 1000
+iterations. Transients without a maximum step took it from tstep (1 ns), and the short benches
+now step at most 5 ns, which moves the peak by under 0.03 % (``pulse`` at every corner).
+
+=====================  ==============  =============
+bench, one run at tt   before (CPU s)  after (CPU s)
+=====================  ==============  =============
+pulse                  55.6            24.9
+leakage                106.6           47.4
+noise                  46.7            37.7
+linearity              252.6           80.0
+recovery               134             134
+residual sample        96.9            about 20
+baseline sample        23.1            8.7
+supply                 68.2            16.0
+loop                   37.1            13.2
+=====================  ==============  =============
+
+The pulse and loop figures are with 200 iterations. With 1000 the pulse at tt takes 28 s
+instead of 19 s in a hand copy of the deck, and gives the same peak to 0.1 uV.
+
 Design failures
 ---------------
 
@@ -496,3 +529,22 @@ Design failures
   core, because the operating point needs about 9,300 Newton iterations of gmin stepping. A
   nodeset of every node from a converged run did not avoid the stepping, so the bench was made
   cheaper by running 10 decks instead of 16.
+
+* At ff and 0 C, gmin steps cut off at 200, 300 or 500 iterations stall near a diagonal gmin of
+  2.3e-10 S, and the search fell to source stepping. Its point is not at rest. OUT drifted
+  0.07 mV in the first 0.2 us and the noise bench's gain moved by 0.7 % (ENC 72.35 to 71.86 e-,
+  ``noise ff --at temp=0``). A finer gmin factor (2, 3 or 5, with 100 to 300 iterations) or
+  20 and 30 fixed gmin steps did not converge either (hand copies of ``pulse ff --at temp=0``). The benches that reach ff and 0 C keep 1000 iterations. The leakage
+  operating point at ff, 0 C and 1 nA falls to source stepping even with 1000 iterations, and
+  OUT drifts 0.28 mV in its first 0.5 us (``leakage ff --at temp=0``). That point is open.
+* The decay fits of the recovery bench follow the operating point search. With the faster search
+  the small-charge time constant moved from 83.20 to 83.14 us and the spread from 16.64 to
+  16.55 % (``recovery tt``, 450 fF, second drawing), and the 3 fC constant by 0.55 % at ss,
+  through a drift of 1 to 2 uV in CSA_OUT over 200 us. The recovery bench keeps the
+  configuration's search, and its 3 fC run keeps a 20 ns step, because 50 ns moved the peak by
+  0.73 % at ff_wcs and 250 fF.
+* A 50 ns step in the two-hit bench moved the second pulse's loss from -0.768 to -0.594 %
+  (``two_hit tt``), so that bench keeps 20 ns.
+* The loop harness decks first carried the faster search as a ``.option`` line, which the
+  corner's options, placed after the netlist by the script, overrode. The settings are
+  commands in those decks.

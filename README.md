@@ -22,36 +22,42 @@ The core (forward and feedback stages with Cf) is drawn and extracted, and every
 `signoff/tavrel.toml` runs with that extraction; the shaper and the bias are schematics. Figures
 below are from the extracted core at tt (1.2 V, 27 C), ss (1.08 V, 0 C, slow passives), ff
 (1.32 V, 70 C, fast passives) and the project's own corners ff_wcs (fast transistors, slow
-passives, 1.32 V, 70 C) and ss_bcs (slow transistors, fast passives, 1.08 V, 0 C). The runs are
-named beside each figure as `BENCH` (`signoff sim signoff/tavrel.toml BENCH` at every corner).
-The full table is in the sign-off report of the run (`build/signoff/tavrel/spec/table.md`).
+passives, 1.32 V, 70 C) and ss_bcs (slow transistors, fast passives, 1.08 V, 0 C). They come
+from the whole run of `.ci/run` on a clean clone of this state (`signoff run` on both
+configurations); the bench is named beside each figure. The full table is in the sign-off
+report of the run (`build/signoff/tavrel/spec/table.md`).
 
-| row | limit | worst | at | range | run |
+| row | limit | worst | at | range | bench |
 |---|---|---|---|---|---|
-| sensitivity (mV/fC) | 80 to 130 | 119.5 | ss_bcs, 250 fF | 95.0 to 119.5 | `pulse` |
-| ENC at 450 fF, 100 pA (e- rms) | at most 90 | 82.3 | ff_wcs, 70 C | 68.5 to 82.3 | `noise` |
-| ENC at 1.08 V, 70 C (e- rms) | at most 90 | 83.9 | ff_wcs | 78.5 to 83.9 | `noise --at vdd=1.08 --at temp=70` |
-| peaking time, untrimmed (ns) | 250 to 350 | 347.7 | ff_wcs, 450 fF | 254.9 to 347.7 | `pulse` |
-| peaking time at 0 and 70 C, trimmed (ns) | 250 to 350 | see note | | | `trim` |
-| supply step of 20 mV (e-), schematic core | at most 400 | 350 | ss, ss_bcs | 266 to 350 | `supply --schematic` |
-| supply step of 20 mV (e-), extracted core | at most 400 | 867 | ss | 774 to 867, missed | whole run |
-| spread of the CSA discharge time constant (%), extracted | at most 10 | 22.0 | ss_bcs, 250 fF | 8.1 to 22.0, missed | whole run |
-| CSA_OUT at rest, 0 and 1 nA (mV) | 200 to 300 | 217 | ff_wcs, 0 C, 1.08 V | 217 to 284 | `leakage --schematic` |
-| baseline spread, 30 samples (mV sigma) | at most 10 | 6.5 | tt | | `baseline --schematic` |
-| charge-loop phase margin, core alone (deg) | at least 60 | 87.0 | tt, 250 fF | 87.0 to 92.4 | `core_loop` |
-| stretch: ENC (e- rms) | at most 60 | 82.3 | ff_wcs, 70 C | missed | `noise` |
+| sensitivity (mV/fC) | 80 to 130 | 120.0 | ss_bcs, 250 fF | 100.1 to 120.0 | `pulse` |
+| ENC at 450 fF, 100 pA (e- rms) | at most 90 | 80.9 | ff_wcs, 70 C | 68.7 to 80.9 | `noise` |
+| ENC at 1.08 V, 70 C (e- rms) | at most 90 | 83.1 | ff_wcs | 77.3 to 83.1 | `noise` |
+| peaking time, untrimmed (ns) | 250 to 350 | 258.1 | ff, 250 fF | 258.1 to 339.7 | `pulse` |
+| peaking time at 0 and 70 C, trimmed (ns) | 250 to 350 | 282.1 | ff | 282.1 to 320.2 | `trim` |
+| trim pin below VDD at the chosen code (mV) | at least 300 | 746 | ss | 746 to 1025 | `trim` |
+| supply step of 20 mV (e-) | at most 400 | 263 | ss | 178 to 263 | `supply` |
+| spread of the CSA discharge time constant (%) | at most 10 | 2.07 | ff, 450 fF | 0.84 to 2.07 | `recovery` |
+| residual 3 us after 3 fC (% of peak) | at most 1 | 0.48 | ss_bcs, 450 fF | 0.32 to 0.48 | `recovery` |
+| CSA_OUT at rest, 0 and 1 nA (mV) | 200 to 300 | 229 | ff_wcs, 0 C | 229 to 267 | `leakage` |
+| baseline spread, 30 samples (mV sigma) | at most 10 | 4.9 | tt | | `baseline` |
+| power (mW) | at most 0.4 | 0.219 | tt | | `power` |
+| charge-loop phase margin, core alone (deg) | at least 60 | 83.9 | ff, 250 fF | 83.9 to 92.8 | `core_loop` |
+| stretch: ENC (e- rms) | at most 60 | 80.9 | ff_wcs, 70 C | missed | `noise` |
 
-Two rows met on the schematic core are missed with the second drawing of the core extracted:
-the supply step and the spread of the discharge time constant. Their causes in the layout are
-not mended yet, and both are on the pending list with their figures. The trimmed crossing rows
-hold only with the bench's ideal trim current: at ss the trim pin
-rests 181 mV above VDD at the code the search picks, and the search stops at the end of the
-range (run `trim --corner ss`). Those two rows are open, with the model, its row and fault, and
-the datasheet, in `signoff/pending`. The design notes (`doc/design_notes.rst`) give the reasons
-behind the sizes and every design failure met; the review table (`doc/design_review.rst`) gives
-each case with its fix and result.
+TRIM_TP is a current input for the chip's DAC: 63 steps of 100 nA (0.1 to 6.3 uA), default
+1 uA (code 10), sunk into a diode to VSS at 0.29 to 0.40 V. The `trim` bench finds the code once
+per corner at 1.2 V and 27 C (codes 5 to 22 at the five corners) and judges 0 and 70 C at that
+code; every other bench runs the default code, so the untrimmed figures stand beside the trimmed
+ones above.
 
-The drawn core is 107,800 um2 (figure `csa_core.area_um2` of `signoff run
+Every row of both configurations is met except the model's agreement, which waits for the
+model. `signoff run signoff/tavrel.toml` ends SIGNOFF OPEN with that row on the pending list,
+and `signoff run signoff/csa_core.toml` ends SIGNOFF PASS. The model, its row and its fault, and
+the datasheet are on `signoff/pending`, with the stretch ENC row. The design notes
+(`doc/design_notes.rst`) give the reasons behind the sizes and every design failure met; the
+review table (`doc/design_review.rst`) gives each case with its fix and result.
+
+The drawn core is 124,700 um2 (figure `csa_core.area_um2` of `signoff run
 signoff/csa_core.toml`), DRC-clean and LVS-matched.
 
 ![core layout](doc/csa_core_layout.png)
