@@ -233,20 +233,21 @@ Noise
 
 ENC is integrated from .noise of the whole channel at 450 fF. ngspice's current source is
 noiseless, so the bench gives the 100 pA leakage its shot noise from a resistor of
-2kT/(q I_leak) on IN, behind a capacitor that keeps it out of the operating point. With the drawn
-core extracted (run ``noise`` at every corner, and ``noise CORNER --at vdd=1.08 --at temp=70``):
+2kT/(q I_leak) on IN, behind a capacitor that keeps it out of the operating point. With the third
+drawing of the core extracted (``noise`` at every corner in the whole run of ``.ci/run``):
 
 ==========  ======  ======  ======  ========  ========
 ENC (e-)    tt      ss      ff      ff_wcs    ss_bcs
 ==========  ======  ======  ======  ========  ========
-0 C         71.1    71.3    72.4    75.1      68.5
-70 C        77.9    78.5    79.7    82.3      76.0
-1.08 V      78.5            81.2    83.9
+0 C         70.3    70.6    71.6    73.2      68.7
+70 C        77.8    78.4    79.7    80.9      77.3
+1.08 V      78.8    78.4    81.8    83.1      77.3
 ==========  ======  ======  ======  ========  ========
 
 The last line is at 70 C. The worst case is fast transistors with slow passives at 1.08 V and
-70 C, 6.1 e- inside the limit. The aim of 80 e- is met at the locked corners but not at ff_wcs.
-The first channel read 84.9 e- at ff and 70 C and 88.6 e- at ff, 1.08 V, 70 C on the schematic.
+70 C, 6.9 e- inside the limit. The aim of 80 e- is met at the locked corners but not at ff_wcs,
+nor at ff and 1.08 V. The first channel read 84.9 e- at ff and 70 C and 88.6 e- at ff, 1.08 V,
+70 C on the schematic.
 
 The breakdown by device at ff, 1.08 V and 70 C (share of the output noise power, a hand copy of
 the noise deck on the schematic) was made twice, once for the core's repairs with the old shaper
@@ -404,6 +405,12 @@ loop                   37.1            13.2
 
 The pulse and loop figures are with 200 iterations. With 1000 the pulse at tt takes 28 s
 instead of 19 s in a hand copy of the deck, and gives the same peak to 0.1 uV.
+
+The runs of a whole sign-off start in the order of the rows, and the trim bench runs its 10
+decks one after another, so its rows stand ahead of the project's other rows. With the trim
+last, ``.ci/run`` on a clean clone took 1959 s, and with it ahead 1327 s (22 minutes on 8
+cores, against 54 minutes before these changes), with the same figures in every row. The trim
+decks skip the Newton attempt too, which left every figure of ``trim ff`` unchanged.
 
 Design failures
 ---------------

@@ -92,8 +92,11 @@ the machine. The planted faults are a slipped Miller capacitor in the shaper (ca
 shaper loop margin) and a replica array one unit short in the layout script (caught by LVS). The
 channel has no logic, so there is no logic fault and no flow.
 
-The whole run of `.ci/run` on a clean clone, with an empty HOME, took 54 minutes on 8 cores,
-over the 30 minutes aimed at. Most of it is the trim search and the mismatch samples on the
-extracted core. It ended SIGNOFF FAIL on the two extracted rows above, which are now pending;
-the configuration of the drawn core, run after it on its own, ended SIGNOFF PASS (DRC, LVS,
-extraction, the core's loop margin at tt, ss and ff, and the planted layout fault).
+The whole run of `.ci/run` on a clean clone of this state, with an empty HOME, took 22 minutes
+(1327 s) on 8 cores. It ended SIGNOFF OPEN on `signoff/tavrel.toml`, whose one failing row, the
+model's agreement, is on the pending list, and SIGNOFF PASS on `signoff/csa_core.toml` (DRC,
+LVS, extraction, the core's loop margin at tt, ss and ff, and the planted layout fault).
+
+The sign-off table labels every figure of `signoff/tavrel.toml` as met on the schematic,
+because the shaper and the bias are schematics. The core in every one of those runs is its
+extraction: each run's `cells.spice` opens with `csa_core, extracted by Magic`.
