@@ -300,18 +300,19 @@ net (fF)   first drawing  second drawing  third drawing
 =========  =============  ==============  =============
 IN         38.2           25.6            24.8
 IN-VDD                    4.16            1.92
-OUT        56.4           71.9            75.8
+OUT        56.4           71.9            76.4
 PZ         91.6           31.7            34.1
-F          58.9           75.2            77.8
-VCAS       71.8           90.8            94.1
+F          58.9           75.2            78.4
+VCAS       71.8           90.8            94.8
 NK-D1                     31.9            3.88
 IN-OUT     0.71           0.61            0.61
 =========  =============  ==============  =============
 
 With the first drawing, ``pulse tt`` gave 102.7 mV/fC and 306 ns at 450 fF against 109.0 mV/fC
 and 298 ns on the schematic, and ENC at tt and 70 C rose from 83 to 87 e-. The second drawing
-gives 104.3 mV/fC and 297 ns, and the peaking time moves by about 1 % from the schematic at
-every corner.
+gave 104.3 mV/fC and 297 ns, and the peaking time moved by about 1 % from the schematic at
+every corner. With the third drawing and the third trim circuit, ``pulse tt`` reads 108.1 mV/fC
+and 292.8 ns at 450 fF (whole run of ``.ci/run``).
 
 Failures met while drawing:
 
@@ -480,8 +481,9 @@ Design failures
   4 MOhm of rhigh and 5 pF of MIM (a 20 us corner), and the channel reads 266 to 350 e-
   (``supply CORNER --schematic`` at all five corners). Doubling the cascode's gate capacitor
   took the worst corner from 405 to 350 e-. With the second drawing extracted the channel reads
-  774 to 867 e- (whole run), which is not mended yet. The second drawing put about 120 fF of
-  wiring on VCN, beside supply shields, and VCN's step through the cascode sets D0's step.
+  774 to 867 e- (whole run). We first suspected the 120 fF of wiring on VCN, but the cause was
+  the 4.2 fF of wiring between IN and VDD (section Core layout). The third drawing reads 178 to
+  263 e- (whole run of ``.ci/run``).
 * With its body on VSS, the T1 gate filter resistor let G1 lag a supply step by 2 %, so T1 gave
   0.37 uA more for about 7 us. The resistor body is on VDD now.
 * At ff and 70 C with no leakage, T0's gate-drain leakage (89 pA with F at 1 V) exceeded the
