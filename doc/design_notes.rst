@@ -367,9 +367,18 @@ is now a row of ``signoff/tavrel.toml`` or on the pending list.
 - ``supply``, ``loop``, ``boost``, ``shaper_loop``, ``startup``, ``two_hit``, ``leakage`` and
   ``recovery`` at all five corners (the whole CI run, extracted core).
 - ``make crossings`` runs startup, the three loops and the pulse at ss and ff at 0 and 70 C and
-  1.08 and 1.32 V, and at ff_wcs and ss_bcs at 0 and 70 C. Its core part (``startup``, ``loop``
-  and ``boost`` at those 12 points, third drawing extracted) met every row: charge-loop phase
-  margin 83.4 to 93.8 deg, booster loop 73.9 to 77.2 deg, start-up current 2.95 to 5.24 uA.
+  1.08 and 1.32 V, and at ff_wcs and ss_bcs at 0 and 70 C, all at the default trim code. On the
+  final design (third drawing extracted, third trim circuit) every row is met at all 12 points
+  but the untrimmed peaking row: charge-loop phase margin 83.6 to 94.1 deg, shaper loop 85.5 to
+  100.0 deg, booster loop 74.0 to 77.3 deg, start-up current 2.95 to 5.24 uA, sensitivity 98.1
+  to 122.9 mV/fC. Untrimmed, the peaking time spans 237.5 to 358.8 ns. It misses at ff and 0 C
+  (237.5 to 249.7 ns) and at ss, 70 C and 1.08 V (354.6 and 358.8 ns), and holds at ff_wcs and
+  ss_bcs (258.7 to 336.0 ns). Those cases are the temperature crossings that rows
+  ``peaking_trimmed_low`` and ``peaking_trimmed_high`` judge at the trim code, 282.1 to 320.2 ns.
+  The target exits with an error on those misses after running both parts.
+- ``make baseline-300`` (300 samples at tt, final design): baseline spread 6.26 mV sigma, and
+  CSA_OUT at rest with no leakage 168 to 323 mV over the samples (rows ``baseline_spread`` and
+  ``csa_rest_mismatch`` met). The 30 samples of CI read 4.91 mV.
 - ``noise ff,ff_wcs --at temp=70 --at vdd=1.08,1.32 --schematic``: 77.5 and 79.3 e- at ff,
   80.4 and 82.2 e- at ff_wcs (1.32 and 1.08 V). The aim of 80 e- on the schematic is missed at
   ff_wcs by 0.4 and 2.2 e-.

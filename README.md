@@ -40,6 +40,7 @@ report of the run (`build/signoff/tavrel/spec/table.md`).
 | residual 3 us after 3 fC (% of peak) | at most 1 | 0.48 | ss_bcs, 450 fF | 0.32 to 0.48 | `recovery` |
 | CSA_OUT at rest, 0 and 1 nA (mV) | 200 to 300 | 229 | ff_wcs, 0 C | 229 to 267 | `leakage` |
 | baseline spread, 30 samples (mV sigma) | at most 10 | 4.9 | tt | | `baseline` |
+| baseline spread, 300 samples (mV sigma), not in CI | at most 10 | 6.26 | tt | | `make baseline-300` |
 | power (mW) | at most 0.4 | 0.219 | tt | | `power` |
 | charge-loop phase margin, core alone (deg) | at least 60 | 83.9 | ff, 250 fF | 83.9 to 92.8 | `core_loop` |
 | stretch: ENC (e- rms) | at most 60 | 80.9 | ff_wcs, 70 C | missed | `noise` |
