@@ -21,10 +21,6 @@ iref dacref 0 {itrim}
 xpdacref dacref dacref vdd vdd sg13_lv_pmos w=16u l=2u ng=4 ad=5.44p as=5.44p pd=33.36u ps=33.36u
 xpdacout trim dacref vdd vdd sg13_lv_pmos w=16u l=2u ng=4 ad=5.44p as=5.44p pd=33.36u ps=33.36u
 
-* OPERATING POINT
-* The plain Newton attempt never converges here, so the search starts with gmin stepping.
-.option noopiter
-
 .control
 optran 1 1 1 0 0 0
 set num_threads=1

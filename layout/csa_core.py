@@ -273,7 +273,7 @@ def mos(row, name, gate, source, drain, w=None, ng=None, gap=1.0, top_y=None, fa
     metal_top = max(b.top for b in strips)
     yc = max(poly_top + 0.15, metal_top + 0.4)
     width = active.width()
-    span = max(width + 0.4, 3 * PITCH + 0.4) + (3.0 if far else 0.0)
+    span = max(width + 0.4, 3 * PITCH + 0.4)
     x0 = snap(row.x)
     y0 = snap((row.top if top_y is None else top_y) - (yc + 0.2))
     top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x0, y0)))
@@ -296,15 +296,15 @@ def mos(row, name, gate, source, drain, w=None, ng=None, gap=1.0, top_y=None, fa
     for k, net in ((0, source), (1, drain)):
         xs = [x0 + s.center().x for n, s in enumerate(strips) if n % 2 == k]
         bus_left, bus_right = min(xs) - 0.2, max(max(xs) + 0.2, x0 + span - 0.2)
-        if far and net != far:
-            bus_right = max(max(xs) + 0.2, x0 + span - 3.2)
+        if net == far:
+            bus_right += 3.0
         rect("M2", bus_left, levels[k] - 0.2, bus_right, levels[k] + 0.2)
         if net == far:
             row.stub(net, row.take(snap(bus_right - 0.2)), levels[k], 2)
         else:
             row.stub(net, row.slot(bus_left + 0.2, bus_right - 0.2), levels[k], 2)
     row.extent(bottom - 1.6)
-    row.x = x0 + max(width, span) + gap
+    row.x = x0 + max(width, span) + (3.0 if far else 0.0) + gap
     return x0, y0, bottom - 1.6
 
 
