@@ -145,7 +145,7 @@ setting.
 
 R1 is 23 kOhm of rppd (xr1, 45 um) in series with 360 kOhm (xr1b, 700 um), which a triode NMOS
 (xrtrim, 1.7 um / 3 um) shunts. TRIM_TP feeds only an NMOS diode to VSS, so the pin rests at 0.29
-to 0.40 V. Its current is mirrored through a PMOS pair onto TG, where it crosses xngd, a diode of
+to 0.40 V (hand copies of the trim deck over the code range at the five corners). Its current is mirrored through a PMOS pair onto TG, where it crosses xngd, a diode of
 the shunt's own size that stands on TS, so the shunt's threshold cancels. TS is a copy of T0 that
 carries only the trim current. It sits 24 to 62 mV below VG at the default code, more when fast
 and hot, which weakens the shunt at ff and 70 C about as much as the process strengthens it. More
@@ -568,3 +568,7 @@ Design failures
 * The loop harness decks first carried the faster search as a ``.option`` line, which the
   corner's options, placed after the netlist by the script, overrode. The settings are
   commands in those decks.
+* ``make crossings`` stopped after its first part, because ``signoff sim`` exits with an error
+  on the expected untrimmed peaking misses, so the passives crossings never ran. Its pulse run
+  also drew the 30 mismatch samples of the pulse mismatch row at a crossing point. The target
+  now passes ``--samples 0``, runs both parts, and fails at the end if either printed a miss.

@@ -46,7 +46,8 @@ report of the run (`build/signoff/tavrel/spec/table.md`).
 | stretch: ENC (e- rms) | at most 60 | 80.9 | ff_wcs, 70 C | missed | `noise` |
 
 TRIM_TP is a current input for the chip's DAC: 63 steps of 100 nA (0.1 to 6.3 uA), default
-1 uA (code 10), sunk into a diode to VSS at 0.29 to 0.40 V. The `trim` bench finds the code once
+1 uA (code 10), sunk into a diode to VSS at 0.29 to 0.40 V (hand copies of the trim deck at
+the five corners, design notes). The `trim` bench finds the code once
 per corner at 1.2 V and 27 C (codes 5 to 22 at the five corners) and judges 0 and 70 C at that
 code; every other bench runs the default code, so the untrimmed figures stand beside the trimmed
 ones above.
