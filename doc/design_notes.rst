@@ -341,6 +341,9 @@ Failures met while drawing:
   about 1.1 fF each, and those nodes follow VDD. Removing these four capacitances from the
   extracted netlist cut ``supply ss`` from 362 to 91 e-. The island's IN buses now leave at their
   far ends, 3 um from the other stubs, and ``supply`` reads 268 e- at ss and 229 e- at tt.
+- The island's own tie first sat 0.4 um under its lowest bus, and its via left 0.20 um of Metal2
+  space to the drain bus above (M2.b asks 0.21 um, ``signoff run signoff/csa_core.toml``). The
+  tie sits 0.6 um under the bus now.
 - The second drawing ran the NK track between the D1 and S1 tracks, 0.5 um apart, so 32 fF
   from D1 and 21 fF from S1 sat on NK, against the 55 fF of xcnk. NK then followed the side-1
   signal, and the sink's share of the discharge grew with the step. The CSA discharge time
