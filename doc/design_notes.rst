@@ -422,7 +422,9 @@ instead of 19 s in a hand copy of the deck, and gives the same peak to 0.1 uV.
 The runs of a whole sign-off start in the order of the rows, and the trim bench runs its 10
 decks one after another, so its rows stand ahead of the project's other rows. With the trim
 last, ``.ci/run`` on a clean clone took 1959 s, and with it ahead 1327 s (22 minutes on 8
-cores, against 54 minutes before these changes), with the same figures in every row.
+cores, against 54 minutes before these changes), with the same figures in every row. A later
+clean-clone run of the same benches took 1731 s on a slower machine state, so the margin to
+30 minutes is thin.
 A ``.option noopiter`` line in the trim deck had no effect, because the deck's own ``optran
 1 1 1 0 0 0`` command, which comes after the netlist, sets the initial iteration again. It was
 taken out; ``trim ff`` gave the same figures with it and without it.

@@ -94,8 +94,11 @@ the machine. The planted faults are a slipped Miller capacitor in the shaper (ca
 shaper loop margin) and a replica array one unit short in the layout script (caught by LVS). The
 channel has no logic, so there is no logic fault and no flow.
 
-The whole run of `.ci/run` on a clean clone of this state, with an empty HOME, took 22 minutes
-(1327 s) on 8 cores. It ended SIGNOFF OPEN on `signoff/tavrel.toml`, whose one failing row, the
+The whole run of `.ci/run` on a clean clone, with an empty HOME, took 29 minutes (1731 s) on 8
+cores for the last state of the circuits and benches, and 22 minutes (1327 s) for the state
+before it, which differs only in a trim-deck option that had no effect. Both gave the same
+figure in every row; the machine ran slower in the later run (the drawn core's DRC took 30 s
+against 12 s). It ended SIGNOFF OPEN on `signoff/tavrel.toml`, whose one failing row, the
 model's agreement, is on the pending list, and SIGNOFF PASS on `signoff/csa_core.toml` (DRC,
 LVS, extraction, the core's loop margin at tt, ss and ff, and the planted layout fault).
 
