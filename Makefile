@@ -3,10 +3,13 @@ CONFIGS = signoff/tavrel.toml signoff/csa_core.toml
 JOBS ?= 2
 KLAYOUT_PATH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: deps layout pulse test signoff baseline-300 crossings
+.PHONY: deps plot-deps layout pulse test signoff baseline-300 crossings plots
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
+
+plot-deps: deps
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 
 layout: build/csa_core.gds
 
@@ -37,3 +40,15 @@ crossings: deps layout
 	signoff sim signoff/tavrel.toml startup loop boost shaper_loop pulse --corner ff_wcs,ss_bcs --samples 0 \
 		--at temp=0,70 -j $(JOBS) --out build/crossings-passives || status=1; \
 	exit $$status
+
+# DATASHEET PLOTS
+# The --at values replace the noise rows' own, and vdd=1.2 keeps the low-supply row at tt's
+# supply, so the rows share one run per capacitance. They then judge every capacitance, and the
+# 1 pF point misses the 90 e- limit, so signoff sim exits 1 although every run finished. Its
+# status is ignored, and the script fails on a run that printed no ENC.
+plots: plot-deps layout
+	signoff sim signoff/tavrel.toml pulse --corner tt,ss,ff --samples 0 --at cdet=450f -j $(JOBS) --out build/plots-pulse
+	-signoff sim signoff/tavrel.toml noise --corner tt --samples 0 --at cdet=0,150f,250f,450f,700f,1p \
+		--at ileak=100p --at temp=27 --at vdd=1.2 -j $(JOBS) --out build/plots-noise
+	signoff sim signoff/tavrel.toml residual --corner tt --samples 0 --at cdet=450f -j $(JOBS) --out build/plots-residual
+	$(PYTHON) scripts/plots.py

@@ -87,6 +87,7 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is on the pending l
 | `make test` | the script tests, then `signoff run` whole on `signoff/tavrel.toml` and `signoff/csa_core.toml` |
 | `make baseline-300` | the baseline spread over 300 samples at tt (recorded, not in CI) |
 | `make crossings` | the short benches at the temperature, supply and passives crossings (recorded, not in CI) |
+| `make plots` | the plots in `doc/` (pulse at three corners, ENC against detector capacitance, noise spectrum, recovery after 3 fC, core layout), drawn by `scripts/plots.py` from short runs of the pulse, noise and residual benches (installs matplotlib, not in CI) |
 
 `.ci/run` installs numpy and pytest (and make, ngspice, python3 or KLayout from Debian where one
 is missing) and runs `make test`. `signoff` and the IHP SG13G2 PDK under `$PDK_ROOT` must be on
