@@ -3,7 +3,7 @@ CONFIGS = signoff/tavrel.toml signoff/csa_core.toml
 JOBS ?= 2
 KLAYOUT_PATH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: deps layout pulse test signoff baseline-300 crossings
+.PHONY: deps layout pulse model-test test signoff baseline-300 crossings
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
@@ -16,7 +16,13 @@ build/csa_core.gds: layout/csa_core.py
 pulse: deps layout
 	signoff sim signoff/tavrel.toml pulse --corner tt
 
-test: deps layout
+model-test:
+	mkdir -p build/model
+	iverilog -g2012 -o build/model/tb_tavrel_channel.vvp model/tavrel_channel.sv model/tb_tavrel_channel.sv
+	cd build/model && vvp -n tb_tavrel_channel.vvp > tb_tavrel_channel.log; status=$$?; \
+		cat tb_tavrel_channel.log; [ $$status -eq 0 ] && [ "$$(tail -n 1 tb_tavrel_channel.log)" = "TB PASS" ]
+
+test: deps layout model-test
 	$(PYTHON) -m pytest -q tests
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
@@ -37,3 +43,4 @@ crossings: deps layout
 	signoff sim signoff/tavrel.toml startup loop boost shaper_loop pulse --corner ff_wcs,ss_bcs --samples 0 \
 		--at temp=0,70 -j $(JOBS) --out build/crossings-passives || status=1; \
 	exit $$status
+
