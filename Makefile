@@ -2,8 +2,9 @@ PYTHON ?= python3
 CONFIGS = signoff/tavrel.toml signoff/csa_core.toml
 JOBS ?= 2
 KLAYOUT_PATH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+PARAMS ?= build/model-tt/spec/model/tt/model_params.txt
 
-.PHONY: deps layout pulse model-test test signoff baseline-300 crossings
+.PHONY: deps layout pulse model-test test signoff baseline-300 crossings model-transfer model-rate
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
@@ -44,3 +45,9 @@ crossings: deps layout
 		--at temp=0,70 -j $(JOBS) --out build/crossings-passives || status=1; \
 	exit $$status
 
+# The model's sweeps read the parameters that the model bench writes at tt.
+model-transfer:
+	$(PYTHON) scripts/model_sim.py transfer $(PARAMS) --folder build/model-transfer --out build/records/model_transfer.txt
+
+model-rate:
+	$(PYTHON) scripts/model_sim.py rate $(PARAMS) --folder build/model-rate --out build/records/model_rate.txt --jobs $(JOBS)

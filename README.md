@@ -84,15 +84,18 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is on the pending l
 |---|---|
 | `make layout` | draws the core into `build/csa_core.gds` with KLayout |
 | `make pulse` | the pulse bench at tt, printing its figures |
-| `make test` | the script tests, then `signoff run` whole on `signoff/tavrel.toml` and `signoff/csa_core.toml` |
+| `make model-test` | the testbench of the real-number model (`model/tb_tavrel_channel.sv`) in Icarus Verilog |
+| `make test` | the model testbench and the script tests, then `signoff run` whole on `signoff/tavrel.toml` and `signoff/csa_core.toml` |
 | `make baseline-300` | the baseline spread over 300 samples at tt (recorded, not in CI) |
 | `make crossings` | the short benches at the temperature, supply and passives crossings (recorded, not in CI) |
+| `make model-transfer` | the model's peak against charge from 0.1 to 6 fC, with its INL (recorded, not in CI) |
+| `make model-rate` | the model's pulse heights at random hit rates from 1 kHz to 10 MHz (recorded, not in CI) |
 
-`.ci/run` installs numpy and pytest (and make, ngspice, python3 or KLayout from Debian where one
-is missing) and runs `make test`. `signoff` and the IHP SG13G2 PDK under `$PDK_ROOT` must be on
-the machine. The planted faults are a slipped Miller capacitor in the shaper (caught by the
-shaper loop margin) and a replica array one unit short in the layout script (caught by LVS). The
-channel has no logic, so there is no logic fault and no flow.
+`.ci/run` installs numpy and pytest (and make, ngspice, python3, KLayout or Icarus Verilog from
+Debian where one is missing) and runs `make test`. `signoff` and the IHP SG13G2 PDK under
+`$PDK_ROOT` must be on the machine. The planted faults are a slipped Miller capacitor in the
+shaper (caught by the shaper loop margin) and a replica array one unit short in the layout script
+(caught by LVS). The channel has no logic, so there is no logic fault and no flow.
 
 The whole run of `.ci/run` on a clean clone, with an empty HOME, took 29 minutes (1731 s) on 8
 cores for the last state of the circuits and benches, and 22 minutes (1327 s) for the state
