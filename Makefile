@@ -2,8 +2,9 @@ PYTHON ?= python3
 CONFIGS = signoff/tavrel.toml signoff/csa_core.toml
 JOBS ?= 2
 KLAYOUT_PATH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+PARAMS ?= build/model-tt/spec/model/tt/model_params.txt
 
-.PHONY: deps plot-deps layout pulse test signoff baseline-300 crossings plots
+.PHONY: deps plot-deps layout pulse model-test test signoff baseline-300 crossings plots model-transfer model-rate
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
@@ -19,7 +20,13 @@ build/csa_core.gds: layout/csa_core.py
 pulse: deps layout
 	signoff sim signoff/tavrel.toml pulse --corner tt
 
-test: deps layout
+model-test:
+	mkdir -p build/model
+	iverilog -g2012 -o build/model/tb_tavrel_channel.vvp model/tavrel_channel.sv model/tb_tavrel_channel.sv
+	cd build/model && vvp -n tb_tavrel_channel.vvp > tb_tavrel_channel.log; status=$$?; \
+		cat tb_tavrel_channel.log; [ $$status -eq 0 ] && [ "$$(tail -n 1 tb_tavrel_channel.log)" = "TB PASS" ]
+
+test: deps layout model-test
 	$(PYTHON) -m pytest -q tests
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
@@ -52,3 +59,10 @@ plots: plot-deps layout
 		--at ileak=100p --at temp=27 --at vdd=1.2 -j $(JOBS) --out build/plots-noise
 	signoff sim signoff/tavrel.toml residual --corner tt --samples 0 --at cdet=450f -j $(JOBS) --out build/plots-residual
 	$(PYTHON) scripts/plots.py
+
+# The model's sweeps read the parameters that the model bench writes at tt.
+model-transfer:
+	$(PYTHON) scripts/model_sim.py transfer $(PARAMS) --folder build/model-transfer --out build/records/model_transfer.txt
+
+model-rate:
+	$(PYTHON) scripts/model_sim.py rate $(PARAMS) --folder build/model-rate --out build/records/model_rate.txt --jobs $(JOBS)
