@@ -34,7 +34,7 @@ signoff: layout
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # RECORDED RUNS
-# Too long for CI. Their results are in doc/design_notes.rst.
+# Too long for CI. Their results are in doc/design_notes.rst and doc/datasheet.rst.
 baseline-300: deps layout
 	signoff sim signoff/tavrel.toml baseline --corner tt --samples 300 -j $(JOBS) --out build/baseline-300
 
@@ -61,8 +61,11 @@ plots: plot-deps layout
 	$(PYTHON) scripts/plots.py
 
 # The model's sweeps read the parameters that the model bench writes at tt.
-model-transfer:
+build/model-tt/spec/model/tt/model_params.txt: build/csa_core.gds
+	signoff sim signoff/tavrel.toml model --corner tt --samples 0 --out build/model-tt
+
+model-transfer: $(PARAMS)
 	$(PYTHON) scripts/model_sim.py transfer $(PARAMS) --folder build/model-transfer --out build/records/model_transfer.txt
 
-model-rate:
+model-rate: $(PARAMS)
 	$(PYTHON) scripts/model_sim.py rate $(PARAMS) --folder build/model-rate --out build/records/model_rate.txt --jobs $(JOBS)

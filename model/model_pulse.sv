@@ -6,6 +6,8 @@ module model_pulse #(
     parameter real CSA_V_PER_E = 6.4e-6,
     parameter real CSA_TOP_V = 0.95,
     parameter real TAU_F_S = 66.6e-6,
+    parameter real CSA_SETTLE_SHARE = 0.0,
+    parameter real CSA_SETTLE_S = 300e-9,
     parameter real CIN_F = 1.0e-12,
     parameter real PZ_RATIO = 1.0,
     parameter real TAU_1_S = 350e-9,
@@ -28,7 +30,8 @@ module model_pulse #(
   real out_v, csa_out_v;
 
   tavrel_channel #(.CSA_REST_V(CSA_REST_V), .CSA_V_PER_E(CSA_V_PER_E), .CSA_TOP_V(CSA_TOP_V),
-                   .TAU_F_S(TAU_F_S), .CIN_F(CIN_F), .PZ_RATIO(PZ_RATIO), .TAU_1_S(TAU_1_S),
+                   .TAU_F_S(TAU_F_S),
+                   .CSA_SETTLE_SHARE(CSA_SETTLE_SHARE), .CSA_SETTLE_S(CSA_SETTLE_S), .CIN_F(CIN_F), .PZ_RATIO(PZ_RATIO), .TAU_1_S(TAU_1_S),
                    .TAU_2_S(TAU_2_S), .SHAPER_V_PER_C(SHAPER_V_PER_C), .OUT_REST_V(OUT_REST_V),
                    .OUT_LOW_V(OUT_LOW_V), .ENC_E(0.0), .STEP_S(STEP_S), .SEED(SEED))
     channel (.hit(hit), .charge_e(charge_e), .out_v(out_v), .csa_out_v(csa_out_v));

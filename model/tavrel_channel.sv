@@ -7,6 +7,8 @@ module tavrel_channel #(
     parameter real CSA_V_PER_E = 6.4e-6,
     parameter real CSA_TOP_V = 0.95,
     parameter real TAU_F_S = 66.6e-6,
+    parameter real CSA_SETTLE_SHARE = 0.0,  // share of the step that arrives late, under the shaper's load
+    parameter real CSA_SETTLE_S = 300e-9,
     parameter real CIN_F = 1.0e-12,       // shaper charge per volt of CSA step
     parameter real PZ_RATIO = 1.0,        // replica charge over step charge
     parameter real TAU_1_S = 350e-9,      // CR pole
@@ -30,6 +32,10 @@ module tavrel_channel #(
   localparam real T1 = TAU_1_S;
   localparam real T2 = TAU_2_S;
   localparam real TF = TAU_F_S;
+  localparam real TS = CSA_SETTLE_S;
+  localparam logic SETTLES = CSA_SETTLE_SHARE != 0.0;
+  localparam real SETTLE_1 = SETTLES ? TS / (TS - T1) : 0.0;
+  localparam real SETTLE_2 = SETTLES ? TS / (TS - T2) : 0.0;
   localparam real PEAK_S = $ln(T1 / T2) * T1 * T2 / (T1 - T2);
   localparam real PEAK_RESPONSE = ($exp(-PEAK_S / T1) - $exp(-PEAK_S / T2)) / (T1 - T2);
   localparam real OUT_V_PER_A = SHAPER_V_PER_C / PEAK_RESPONSE;
@@ -45,7 +51,9 @@ module tavrel_channel #(
 
   // STATES
   real csa_step = 0.0;                    // CSA_OUT above rest, volts
+  real csa_late = 0.0;                    // part of the step still to arrive, volts
   real tail = 0.0;                        // pole-zero error current, amperes
+  real late = 0.0;                        // current of the late part of the step, amperes
   real node_1 = 0.0;                      // after the CR pole
   real node_2 = 0.0;                      // after the RC pole, drives OUT
   real state_s = 0.0;                     // time the states refer to
@@ -61,24 +69,29 @@ module tavrel_channel #(
 
   // exact solution over any interval
   task automatic advance(input real time_s);
-    real dt, e1, e2, ef, forced, free;
+    real dt, e1, e2, ef, es, forced, settling, free;
     dt = time_s - state_s;
     if (dt > 0.0) begin
       e1 = $exp(-dt / T1);
       e2 = $exp(-dt / T2);
       ef = $exp(-dt / TF);
+      es = $exp(-dt / TS);
       forced = tail * TF / (TF - T1);
-      free = node_1 - forced;
-      node_2 = node_2 * e2 + free * T1 / (T1 - T2) * (e1 - e2) + forced * TF / (TF - T2) * (ef - e2);
-      node_1 = free * e1 + forced * ef;
+      settling = late * SETTLE_1;
+      free = node_1 - forced - settling;
+      node_2 = node_2 * e2 + free * T1 / (T1 - T2) * (e1 - e2) + forced * TF / (TF - T2) * (ef - e2)
+               + settling * SETTLE_2 * (es - e2);
+      node_1 = free * e1 + forced * ef + settling * es;
       tail = tail * ef;
+      late = late * es;
       csa_step = csa_step * ef;
+      csa_late = csa_late * es;
       state_s = time_s;
     end
   endtask
 
   task automatic refresh();
-    csa_out_v = CSA_REST_V + csa_step;
+    csa_out_v = CSA_REST_V + csa_step - csa_late;
     out_v = OUT_REST_V - OUT_V_PER_A * node_2;
     if (out_v < OUT_LOW_V) out_v = OUT_LOW_V;
   endtask
@@ -90,19 +103,21 @@ module tavrel_channel #(
     step_v = CSA_V_PER_E * charge_e;
     if (step_v > CSA_TOP_V - CSA_REST_V - csa_step) step_v = CSA_TOP_V - CSA_REST_V - csa_step;
     csa_step = csa_step + step_v;
+    csa_late = csa_late + CSA_SETTLE_SHARE * step_v;
     charge_c = CIN_F * step_v;
-    node_1 = node_1 + charge_c / T1;
+    node_1 = node_1 + (1.0 - CSA_SETTLE_SHARE) * charge_c / T1;
+    late = late + CSA_SETTLE_SHARE * charge_c / TS;
     tail = tail + (PZ_RATIO - 1.0) * charge_c / TF;
     refresh();
   end
 
   // GRID AND NOISE
   initial begin
-    if (!(T1 > 0.0 && T2 > 0.0 && TF > 0.0 && STEP_S > 0.0))
-      $fatal(1, "tavrel_channel: TAU_1_S, TAU_2_S, TAU_F_S and STEP_S must be positive");
-    if (near(T2, T1) || near(TF, T1) || near(TF, T2))
-      $fatal(1, "tavrel_channel: TAU_1_S, TAU_2_S and TAU_F_S (%g, %g, %g) must differ by 0.1 %% %s",
-             T1, T2, TF, "or more, because the exact solution divides by their differences");
+    if (!(T1 > 0.0 && T2 > 0.0 && TF > 0.0 && TS > 0.0 && STEP_S > 0.0))
+      $fatal(1, "tavrel_channel: TAU_1_S, TAU_2_S, TAU_F_S, CSA_SETTLE_S and STEP_S must be positive");
+    if (near(T2, T1) || near(TF, T1) || near(TF, T2) || (SETTLES && (near(TS, T1) || near(TS, T2))))
+      $fatal(1, "tavrel_channel: TAU_2_S, TAU_F_S and CSA_SETTLE_S (%g, %g, %g) must differ from the poles %s",
+             T2, TF, TS, "by 0.1 % or more, because the exact solution divides by their differences");
     refresh();
 
     forever begin

@@ -15,6 +15,8 @@ module tb_tavrel_channel;
   localparam real OUT_REST = 0.6;
   localparam real OUT_LOW = 0.1;
   localparam real GAIN_V_PER_E = V_PER_E * CIN * V_PER_C;  // 10 uV per electron
+  localparam real LATE_SHARE = 0.1;
+  localparam real LATE_TAU = 100e-9;
 
   // The noise channels have ten times shorter poles, because 200 us of samples then pin the rms
   // to about 1.3 % (one sigma) where the 300 ns shaper would need 2 ms.
@@ -25,9 +27,9 @@ module tb_tavrel_channel;
   localparam real NOISE_END_NS = 202000.0;
 
   // CHANNELS
-  logic hit_main = 0, hit_over = 0, hit_under = 0, hit_none = 0;
-  real charge_main = 0.0, charge_over = 0.0, charge_under = 0.0, charge_none = 0.0;
-  real out_main, csa_main, out_over, csa_over, out_under, csa_under;
+  logic hit_main = 0, hit_over = 0, hit_under = 0, hit_late = 0, hit_none = 0;
+  real charge_main = 0.0, charge_over = 0.0, charge_under = 0.0, charge_late = 0.0, charge_none = 0.0;
+  real out_main, csa_main, out_over, csa_over, out_under, csa_under, out_late, csa_late;
   real out_noise, csa_noise, out_same, csa_same, out_other, csa_other;
 
   tavrel_channel #(.CSA_REST_V(REST_V), .CSA_V_PER_E(V_PER_E), .CSA_TOP_V(TOP_V), .TAU_F_S(TAU_F),
@@ -44,6 +46,12 @@ module tb_tavrel_channel;
                    .CIN_F(CIN), .PZ_RATIO(0.95), .TAU_1_S(T1), .TAU_2_S(T2), .SHAPER_V_PER_C(V_PER_C),
                    .OUT_REST_V(OUT_REST), .OUT_LOW_V(OUT_LOW), .ENC_E(0.0), .STEP_S(1e-9))
     under (.hit(hit_under), .charge_e(charge_under), .out_v(out_under), .csa_out_v(csa_under));
+
+  tavrel_channel #(.CSA_REST_V(REST_V), .CSA_V_PER_E(V_PER_E), .CSA_TOP_V(TOP_V), .TAU_F_S(TAU_F),
+                   .CSA_SETTLE_SHARE(LATE_SHARE), .CSA_SETTLE_S(LATE_TAU), .CIN_F(CIN), .PZ_RATIO(1.0),
+                   .TAU_1_S(T1), .TAU_2_S(T2), .SHAPER_V_PER_C(V_PER_C), .OUT_REST_V(OUT_REST),
+                   .OUT_LOW_V(OUT_LOW), .ENC_E(0.0), .STEP_S(1e-9))
+    late (.hit(hit_late), .charge_e(charge_late), .out_v(out_late), .csa_out_v(csa_late));
 
   tavrel_channel #(.CSA_REST_V(REST_V), .CSA_V_PER_E(V_PER_E), .TAU_F_S(TAU_F), .CIN_F(CIN),
                    .TAU_1_S(NOISE_T1), .TAU_2_S(NOISE_T2), .SHAPER_V_PER_C(V_PER_C), .OUT_REST_V(OUT_REST),
@@ -72,6 +80,18 @@ module tb_tavrel_channel;
   // unit peak
   function automatic real shape(input real t_s);
     return response(t_s, T1, T2) / response(peak_s(T1, T2), T1, T2);
+  endfunction
+
+  // response to a current exp(-t/tau_s) / tau_s, through both poles
+  function automatic real overlap(input real t_s, input real tau_a, input real tau_s);
+    return ($exp(-t_s / tau_s) - $exp(-t_s / tau_a)) / (1.0 / tau_a - 1.0 / tau_s);
+  endfunction
+
+  function automatic real late_shape(input real t_s);
+    real settled;
+    if (t_s <= 0.0) return 0.0;
+    settled = (overlap(t_s, T1, LATE_TAU) - overlap(t_s, T2, LATE_TAU)) / (LATE_TAU * (T1 - T2));
+    return ((1.0 - LATE_SHARE) * response(t_s, T1, T2) + LATE_SHARE * settled) / response(peak_s(T1, T2), T1, T2);
   endfunction
 
   // OUT from the pole-zero tail current, once the pulse itself has decayed
@@ -111,7 +131,8 @@ module tb_tavrel_channel;
     #0.5;
     forever begin
       if (out_main != out_main || csa_main != csa_main || out_over != out_over || csa_over != csa_over ||
-          out_under != out_under || csa_under != csa_under || out_noise != out_noise ||
+          out_under != out_under || csa_under != csa_under || out_late != out_late ||
+          csa_late != csa_late || out_noise != out_noise ||
           csa_noise != csa_noise || out_same != out_same || out_other != out_other)
         bad_values = bad_values + 1;
       if ($realtime > 1000.0 && $realtime < 3000.0 && out_main < lone_low) begin
@@ -147,8 +168,18 @@ module tb_tavrel_channel;
     charge_main = 2000.0;
     charge_over = 20000.0;
     charge_under = 20000.0;
-    {hit_main, hit_over, hit_under} = 3'b111;
-    {hit_main, hit_over, hit_under} <= #0.2 3'b000;
+    charge_late = 2000.0;
+    {hit_main, hit_over, hit_under, hit_late} = 4'b1111;
+    {hit_main, hit_over, hit_under, hit_late} <= #0.2 4'b0000;
+
+    // late share of the step
+    for (k = 0; k < 4; k = k + 1) begin
+      wait_until(1000.5 + pile_ns[k] - 10000.0);
+      want = OUT_REST - GAIN_V_PER_E * 2000.0 * late_shape((pile_ns[k] - 10000.0) * NS);
+      check($sformatf("late share, OUT %0.0f ns after the hit (V)", pile_ns[k] - 10000.0), out_late, want, 2e-6);
+    end
+    want = REST_V + 2000.0 * V_PER_E * ($exp(-450e-9 / TAU_F) - LATE_SHARE * $exp(-450e-9 / LATE_TAU));
+    check("late share, CSA_OUT 450 ns after the hit (V)", csa_late, want, 1e-9);
     wait_until(3000.5);
     check_share("lone peak (V)", OUT_REST - lone_low, 2000.0 * GAIN_V_PER_E, 0.005);
     check("lone peaking time (ns)", lone_low_ns - 1000.0, peak_s(T1, T2) / NS, 2.0);
