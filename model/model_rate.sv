@@ -8,10 +8,12 @@ module model_rate #(
     parameter real TAU_F_S = 66.6e-6,
     parameter real CSA_SETTLE_SHARE = 0.0,
     parameter real CSA_SETTLE_S = 300e-9,
+    parameter real CSA_RISE_S = 0.0,
     parameter real CIN_F = 1.0e-12,
     parameter real PZ_RATIO = 1.0,
-    parameter real TAU_1_S = 350e-9,
-    parameter real TAU_2_S = 240e-9,
+    parameter real TAU_1_S = 50e-9,
+    parameter real TAU_0_S = 230e-9,
+    parameter real SHAPER_Q = 0.7,
     parameter real SHAPER_V_PER_C = 2.7e12,
     parameter real OUT_REST_V = 0.660,
     parameter real OUT_LOW_V = 0.15,
@@ -24,8 +26,6 @@ module model_rate #(
   localparam real NS = 1e-9;
   localparam real EDGE_NS = 1e-3;
   localparam real PROBE_NS = STEP_S / NS;
-  localparam real PEAK_NS = $ln(TAU_1_S / TAU_2_S) * TAU_1_S * TAU_2_S / (TAU_1_S - TAU_2_S) / NS;
-  localparam real WINDOW_NS = 2.0 * PEAK_NS;
   localparam real SETTLE_NS = 20.0 * TAU_F_S / NS;
 
   // A train of 2000 hits at 1 kHz lasts 2 s, too long for a 1 ns grid. The noise is off and the
@@ -39,8 +39,9 @@ module model_rate #(
 
   tavrel_channel #(.CSA_REST_V(CSA_REST_V), .CSA_V_PER_E(CSA_V_PER_E), .CSA_TOP_V(CSA_TOP_V),
                    .TAU_F_S(TAU_F_S),
-                   .CSA_SETTLE_SHARE(CSA_SETTLE_SHARE), .CSA_SETTLE_S(CSA_SETTLE_S), .CIN_F(CIN_F), .PZ_RATIO(PZ_RATIO), .TAU_1_S(TAU_1_S),
-                   .TAU_2_S(TAU_2_S), .SHAPER_V_PER_C(SHAPER_V_PER_C), .OUT_REST_V(OUT_REST_V),
+                   .CSA_SETTLE_SHARE(CSA_SETTLE_SHARE), .CSA_SETTLE_S(CSA_SETTLE_S), .CSA_RISE_S(CSA_RISE_S),
+                   .CIN_F(CIN_F), .PZ_RATIO(PZ_RATIO), .TAU_1_S(TAU_1_S),
+                   .TAU_0_S(TAU_0_S), .SHAPER_Q(SHAPER_Q), .SHAPER_V_PER_C(SHAPER_V_PER_C), .OUT_REST_V(OUT_REST_V),
                    .OUT_LOW_V(OUT_LOW_V), .ENC_E(0.0), .STEP_S(GRID_S), .SEED(SEED))
     channel (.hit(hit), .charge_e(charge_e), .out_v(out_v), .csa_out_v(csa_out_v));
 
@@ -67,7 +68,7 @@ module model_rate #(
   endtask
 
   // RUN
-  real rest_v, lone_v, start_ns, next_ns, probe_ns, height, sum, square_sum, mean, spread;
+  real window_ns, rest_v, lone_v, start_ns, next_ns, probe_ns, height, sum, square_sum, mean, spread;
   integer count, open, off;
 
   initial begin
@@ -79,12 +80,13 @@ module model_rate #(
     hit_ns = new[hits];
     low_v = new[hits];
 
-    // lone hit
+    // lone hit, the window twice its peaking time
     #1000.0;
+    window_ns = 2.0 * channel.peak_s / NS;
     rest_v = out_v;
     strike(1000.0, electrons);
     lone_v = out_v;
-    for (probe_ns = 1000.0 + PROBE_NS; probe_ns <= 1000.0 + WINDOW_NS; probe_ns += PROBE_NS) begin
+    for (probe_ns = 1000.0 + PROBE_NS; probe_ns <= 1000.0 + window_ns; probe_ns += PROBE_NS) begin
       strike(probe_ns, 0.0);
       if (out_v < lone_v) lone_v = out_v;
     end
@@ -107,7 +109,7 @@ module model_rate #(
       for (int index = open; index < count; index++)
         if (out_v < low_v[index]) low_v[index] = out_v;
       probe_ns += PROBE_NS;
-      while (open < count && probe_ns > hit_ns[open] + WINDOW_NS) open++;
+      while (open < count && probe_ns > hit_ns[open] + window_ns) open++;
     end
 
     // FIGURES
@@ -121,7 +123,8 @@ module model_rate #(
       if (height > 1.05 || height < 0.95) off++;
     end
     mean = sum / hits;
-    spread = $sqrt(square_sum / hits - mean * mean);
+    spread = square_sum / hits - mean * mean;
+    spread = spread > 0.0 ? $sqrt(spread) : 0.0;  // rounding can leave equal heights a tiny negative variance
     $display("rate_hz = %g", rate_hz);
     $display("train_rate_hz = %g", (hits - 1) / ((hit_ns[hits - 1] - hit_ns[0]) * NS));
     $display("lone_mv = %.4f", (rest_v - lone_v) * 1e3);

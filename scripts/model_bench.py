@@ -24,11 +24,11 @@ DECAY_START = 2e-6     # the replica and the discharge have settled
 DECAY_END = 11e-6
 SETTLE_START = 50e-9   # after the fast edge of CSA_OUT
 SETTLE_END = 1e-6
+RISE_END = 200e-9
 SETTLE_CANDIDATES = np.exp(np.linspace(np.log(20e-9), np.log(2e-6), 400))
-SETTLE_GAP = 5e-3
 CORE_RECORD = 12.9e-6  # the large charge goes in at 13 us
 SHAPER_RECORD = 4.9e-6  # the large step comes at 5 us
-SHAPE_SPAN = 1.0       # pulse fitted up to this many peaking times after the peak
+SHAPE_SPAN = 5.0       # pulse fitted up to this many peaking times after the step
 
 
 def fail(message):
@@ -105,6 +105,14 @@ def core_figures(time, csa_out, inject, cap_current, replica_current):
     deficit = step * np.exp(-(time[early] - t_inject) / tau) - deviation[early]
     late, settle_tau = settling(time[early] - t_inject, deficit, SETTLE_CANDIDATES)
 
+    # The fast edge is one pole with the same delay, the area of what it still lacks.
+    edge = (time >= t_inject) & (time <= t_inject + RISE_END)
+    missing = (step * (np.exp(-(time[edge] - t_inject) / tau) - late / step * np.exp(-(time[edge] - t_inject) / settle_tau))
+               - deviation[edge])
+    rise = float(cumulative_charge(time[edge], missing)[-1]) / (step - late)
+    if not rise >= 0:
+        fail("CSA_OUT leads the injection")
+
     start, end = np.nonzero(after)[0][[0, -1]]
     lost = cap_charge[start] - cap_charge[end]
     if not lost > 0:
@@ -112,38 +120,71 @@ def core_figures(time, csa_out, inject, cap_current, replica_current):
     ratio = (replica_charge[end] - replica_charge[start]) / lost
     return {"rest": rest, "step": step, "tau": tau, "capacitance": float(capacitance),
             "ratio": float(ratio), "replica_standing": replica_standing,
-            "settle_share": late / step, "settle_tau": settle_tau}
+            "settle_share": late / step, "settle_tau": settle_tau, "rise": rise}
 
 
-def two_pole_pulse(time, tau_1, tau_2):
-    """Unit-peak pulse of two cascaded real poles, zero before time 0."""
-    t = np.clip(time, 0.0, None)
-    peak_time = np.log(tau_1 / tau_2) * tau_1 * tau_2 / (tau_1 - tau_2)
-    return ((np.exp(-t / tau_1) - np.exp(-t / tau_2))
-            / (np.exp(-peak_time / tau_1) - np.exp(-peak_time / tau_2)))
+def shaper_pulse(time, tau_1, tau_0, quality):
+    """Unit-charge response of a real pole and a pole pair, each of unit gain, zero before 0.
+
+    The response is the sum of the residues of the three poles, H(s) = 1 / ((1 + s tau_1)
+    (1 + s tau_0 / quality + s^2 tau_0^2)), so it holds for a pair that rings or not.
+    """
+    poles = [complex(-1 / tau_1)] + list(np.roots([tau_0 ** 2, tau_0 / quality, 1.0]).astype(complex))
+    t = np.clip(np.asarray(time, dtype=float), 0.0, None)
+    response = np.zeros(t.size)
+    for index, pole in enumerate(poles):
+        others = np.prod([pole - other for number, other in enumerate(poles) if number != index])
+        response += (np.exp(pole * t) / (tau_1 * tau_0 ** 2 * others)).real
+    return response
 
 
-def poles_for_peaking(ratio, peaking):
-    """The two poles, the longer first, of a given ratio whose pulse peaks at `peaking`."""
-    tau_2 = peaking * (ratio - 1) / (ratio * np.log(ratio))
-    return ratio * tau_2, tau_2
+def unit_pulse(tau_1, tau_0, quality):
+    """Peak time and peak of the response, from a scan of 2000 points and a parabola."""
+    span = tau_1 + tau_0 / quality + 2 * quality * tau_0 + tau_0
+    step = 2 * span / 2000
+    response = shaper_pulse(np.arange(2000) * step, tau_1, tau_0, quality)
+    index = int(np.argmax(response))
+    if not 0 < index < 1999 or not np.all(np.isfinite(response)):
+        return None
+    before, peak, after = response[index - 1:index + 2]
+    curvature = before - 2 * peak + after
+    if not curvature < 0:
+        return None
+    return ((index + 0.5 * (before - after) / curvature) * step,
+            peak - 0.125 * (after - before) ** 2 / curvature)
 
 
-def fit_two_poles(time, pulse, peaking):
-    """Poles of the two-pole pulse that peaks where the measured one does and fits its shape best.
+def fit_shaper(time, pulse, peaking):
+    """Real pole, pole pair and rms misfit of the shaper model fitted to a unit-peak pulse.
 
-    `pulse` is the measured pulse scaled to a peak of 1, against the time from the step. The
-    pole ratio is searched on a grid from 1.02 to 20, so the fitted pulse keeps the measured
-    peaking time exactly. Returns the poles and the rms misfit.
+    `pulse` is the measured pulse scaled to a peak of 1, against the time from the step. For
+    each pole ratio tau_1 / tau_0 and quality factor on a grid, tau_0 is set so that the model
+    peaks where the measured pulse does, and the pair with the least rms misfit is refined on
+    a finer grid around it.
     """
     if not peaking > 0:
         fail("the pulse has no peaking time")
-    ratios = np.exp(np.linspace(np.log(1.02), np.log(20.0), 2000))
-    misfits = [np.sqrt(np.mean((two_pole_pulse(time, *poles_for_peaking(ratio, peaking)) - pulse) ** 2))
-               for ratio in ratios]
-    best = int(np.argmin(misfits))
-    tau_1, tau_2 = poles_for_peaking(ratios[best], peaking)
-    return float(tau_1), float(tau_2), float(misfits[best])
+
+    def misfit(ratio, quality):
+        found = unit_pulse(ratio, 1.0, quality)
+        if found is None:
+            return np.inf, 0.0
+        tau_0 = peaking / found[0]
+        model = shaper_pulse(time, ratio * tau_0, tau_0, quality) * tau_0 / found[1]
+        return float(np.sqrt(np.mean((model - pulse) ** 2))), tau_0
+
+    ratios = np.geomspace(0.01, 10.0, 40)
+    qualities = np.linspace(0.313, 2.013, 35)
+    best = min((misfit(ratio, quality)[0], ratio, quality) for ratio in ratios for quality in qualities)
+    if not np.isfinite(best[0]):
+        fail("the shaper fit found no pulse")
+    _, ratio, quality = best
+    finer = min((misfit(r, q)[0], r, q)
+                for r in np.geomspace(ratio / 1.2, ratio * 1.2, 11)
+                for q in np.linspace(max(0.2, quality - 0.05), quality + 0.05, 11))
+    error, ratio, quality = finer
+    tau_0 = misfit(ratio, quality)[1]
+    return float(ratio * tau_0), float(tau_0), float(quality), error
 
 
 def settling(time, deficit, candidates):
@@ -171,19 +212,19 @@ def shaper_figures(time, out, drive, drive_current):
     pulse = baseline - out
     index = int(np.argmax(pulse))
     peak = float(pulse[index])
-    if not peak > 0:
-        fail("OUT does not fall after the step")
+    if not peak > 0 or np.max(-pulse) > peak:
+        fail("OUT does not fall after the step further than it rises")
     peaking = pulse_shape.peaking_time(time, out, drive)
     rest_current = standing(time, drive_current, t_step)
     charge = -float(cumulative_charge(time, drive_current - rest_current)[-1])
     if not charge > 0:
         fail("the step drives no charge into the shaper")
 
-    span = (time >= t_step) & (time <= t_step + peaking + SHAPE_SPAN * peaking)
-    tau_1, tau_2, residual = fit_two_poles(time[span] - t_step, pulse[span] / peak, peaking)
+    span = (time >= t_step) & (time <= t_step + SHAPE_SPAN * peaking)
+    tau_1, tau_0, quality, residual = fit_shaper(time[span] - t_step, pulse[span] / peak, peaking)
     step = standing(time, drive, time[-1] + 10e-9) - standing(time, drive, t_step)
     return {"baseline": baseline, "peak": peak, "charge": charge, "step": step, "peaking": peaking,
-            "tau_1": tau_1, "tau_2": tau_2, "residual": residual}
+            "tau_1": tau_1, "tau_0": tau_0, "quality": quality, "residual": residual}
 
 
 def strip_cells(text):
@@ -246,19 +287,15 @@ def main():
         fail("the channel gives no pulse")
 
     # MODEL
-    # The model's exact solution divides by the gap between the settling time constant and each
-    # shaper pole, so a fit that lands within 0.5 % of a pole is moved 0.5 % away from it.
-    for pole in (shaper["tau_1"], shaper["tau_2"]):
-        if abs(core["settle_tau"] / pole - 1) < SETTLE_GAP:
-            core["settle_tau"] = pole * (1 + SETTLE_GAP if core["settle_tau"] >= pole else 1 - SETTLE_GAP)
     volts_per_electron = core["step"] / ELECTRONS
     shaper_gain = shaper["peak"] / (core["capacitance"] * shaper["step"])
     peak_per_electron = volts_per_electron * core["capacitance"] * shaper_gain
     params = {
         "CSA_REST_V": core["rest"], "CSA_V_PER_E": volts_per_electron, "CSA_TOP_V": csa_top,
         "TAU_F_S": core["tau"], "CSA_SETTLE_SHARE": core["settle_share"],
-        "CSA_SETTLE_S": core["settle_tau"], "CIN_F": core["capacitance"], "PZ_RATIO": core["ratio"],
-        "TAU_1_S": shaper["tau_1"], "TAU_2_S": shaper["tau_2"], "SHAPER_V_PER_C": shaper_gain,
+        "CSA_SETTLE_S": core["settle_tau"], "CSA_RISE_S": core["rise"], "CIN_F": core["capacitance"], "PZ_RATIO": core["ratio"],
+        "TAU_1_S": shaper["tau_1"], "TAU_0_S": shaper["tau_0"], "SHAPER_Q": shaper["quality"],
+        "SHAPER_V_PER_C": shaper_gain,
         "OUT_REST_V": shaper["baseline"], "OUT_LOW_V": out_low,
         "ENC_E": out_noise / peak_per_electron, "STEP_S": 1e-9, "SEED": 1,
     }
@@ -273,11 +310,13 @@ def main():
     print(f"tau_f_us = {core['tau'] * 1e6:.3f}")
     print(f"settle_share_pct = {core['settle_share'] * 100:.3f}")
     print(f"settle_ns = {core['settle_tau'] * 1e9:.1f}")
+    print(f"rise_ns = {core['rise'] * 1e9:.2f}")
     print(f"cin_ff = {core['capacitance'] * 1e15:.2f}")
     print(f"cin_shaper_ff = {shaper['charge'] / core['step'] * 1e15:.2f}")
     print(f"pz_ratio = {core['ratio']:.4f}")
     print(f"tau_1_ns = {shaper['tau_1'] * 1e9:.2f}")
-    print(f"tau_2_ns = {shaper['tau_2'] * 1e9:.2f}")
+    print(f"tau_0_ns = {shaper['tau_0'] * 1e9:.2f}")
+    print(f"shaper_q = {shaper['quality']:.3f}")
     print(f"shape_residual_pct = {shaper['residual'] * 100:.3f}")
     print(f"shaper_mv_fc = {shaper_gain * 1e-12:.4f}")
     print(f"enc_e = {params['ENC_E']:.2f}")

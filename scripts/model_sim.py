@@ -10,8 +10,9 @@ from concurrent.futures import ThreadPoolExecutor
 SCRIPT = "model_sim"
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 MODEL = os.path.join(ROOT, "model", "tavrel_channel.sv")
-NAMES = ("CSA_REST_V", "CSA_V_PER_E", "CSA_TOP_V", "TAU_F_S", "CSA_SETTLE_SHARE", "CSA_SETTLE_S", "CIN_F",
-         "PZ_RATIO", "TAU_1_S", "TAU_2_S", "SHAPER_V_PER_C", "OUT_REST_V", "OUT_LOW_V", "ENC_E", "STEP_S", "SEED")
+NAMES = ("CSA_REST_V", "CSA_V_PER_E", "CSA_TOP_V", "TAU_F_S", "CSA_SETTLE_SHARE", "CSA_SETTLE_S", "CSA_RISE_S",
+         "CIN_F", "PZ_RATIO", "TAU_1_S", "TAU_0_S", "SHAPER_Q", "SHAPER_V_PER_C", "OUT_REST_V", "OUT_LOW_V",
+         "ENC_E", "STEP_S", "SEED")
 INTEGERS = ("SEED",)
 LINE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(\S+)$")
 FIGURE = re.compile(r"^(\w+) = (\S+)$")

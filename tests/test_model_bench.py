@@ -14,15 +14,16 @@ C1 = 1.0e-12
 
 
 def core_time():
-    return np.concatenate([np.linspace(0, 2e-6, 4001)[:-1], np.linspace(2e-6, 21e-6, 3801)])
+    return np.concatenate([np.linspace(0, 2e-6, 20001)[:-1], np.linspace(2e-6, 21e-6, 3801)])
 
 
-def core_run(ratio=1.2, share=0.05, settle=300e-9, standing=-1.2e-9):
+def core_run(ratio=1.2, share=0.05, settle=300e-9, rise=10e-9, standing=-1.2e-9):
     """CSA_OUT, injection, C1 current and replica current of a core with known figures."""
     time = core_time()
     rel = np.clip(time - T_INJECT, 0, None)
     after = time >= T_INJECT
-    deviation = np.where(after, STEP * (np.exp(-rel / TAU_F) - share * np.exp(-rel / settle)), 0.0)
+    deviation = np.where(after, STEP * (np.exp(-rel / TAU_F) - share * np.exp(-rel / settle)
+                                        - (1 - share) * np.exp(-rel / rise)), 0.0)
     csa_out = 0.243 + deviation
     inject = np.where(after, -0.026, 0.0)
     cap_current = C1 * np.gradient(deviation, time)
@@ -39,6 +40,7 @@ def test_core_figures_known_answer():
     assert figures["ratio"] == pytest.approx(1.2, rel=1e-2)
     assert figures["settle_share"] == pytest.approx(0.05, rel=0.05)
     assert figures["settle_tau"] == pytest.approx(300e-9, rel=0.05)
+    assert figures["rise"] == pytest.approx(10e-9, rel=0.05)
     assert figures["replica_standing"] == pytest.approx(-1.2e-9, rel=1e-6)
 
 
@@ -63,22 +65,30 @@ def test_core_without_injection_fails():
         model_bench.core_figures(time, csa_out, np.zeros_like(inject), cap_current, replica)
 
 
-def shaper_run(tau_1=350e-9, tau_2=240e-9, peak=0.03, step=9.4e-3):
+def shaper_run(tau_1=40e-9, tau_0=200e-9, quality=0.8, peak=0.03, step=9.4e-3):
     time = np.linspace(0, 7.9e-6, 7901)
     after = time >= T_INJECT
-    pulse = peak * np.where(after, model_bench.two_pole_pulse(time - T_INJECT, tau_1, tau_2), 0.0)
+    peak_time, height = model_bench.unit_pulse(tau_1, tau_0, quality)
+    pulse = peak * np.where(after, model_bench.shaper_pulse(time - T_INJECT, tau_1, tau_0, quality), 0.0) / height
     out = 0.66 - pulse
     drive = 0.25 + np.where(after, step, 0.0)
     current = -C1 * np.gradient(drive, time)
     return time, out, drive, current
 
 
-def test_two_pole_pulse_peaks_at_one():
-    time = np.linspace(0, 3e-6, 30001)
-    pulse = model_bench.two_pole_pulse(time, 350e-9, 240e-9)
-    peak_time = np.log(350 / 240) * 350e-9 * 240e-9 / 110e-9
-    assert np.max(pulse) == pytest.approx(1.0, abs=1e-6)
-    assert time[np.argmax(pulse)] == pytest.approx(peak_time, abs=0.2e-9)
+def test_shaper_pulse_of_real_poles_known_answer():
+    # a pair with Q = 0.4 and tau_0 = 100 ns is two poles of 200 and 50 ns
+    time = np.linspace(0, 2e-6, 2001)
+    taus = (300e-9, 200e-9, 50e-9)
+    want = sum(tau * np.exp(-time / tau) / np.prod([tau - other for other in taus if other != tau]) for tau in taus)
+    assert np.allclose(model_bench.shaper_pulse(time, 300e-9, 100e-9, 0.4), want, rtol=1e-9, atol=1e-3)
+
+
+def test_unit_pulse_peak_scales_with_time():
+    peak_time, height = model_bench.unit_pulse(40e-9, 200e-9, 0.8)
+    longer_time, longer_height = model_bench.unit_pulse(80e-9, 400e-9, 0.8)
+    assert longer_time == pytest.approx(2 * peak_time, rel=1e-6)
+    assert longer_height == pytest.approx(height / 2, rel=1e-6)
 
 
 def test_shaper_figures_known_answer():
@@ -87,9 +97,16 @@ def test_shaper_figures_known_answer():
     assert figures["peak"] == pytest.approx(0.03, rel=1e-3)
     assert figures["step"] == pytest.approx(9.4e-3, rel=1e-6)
     assert figures["charge"] == pytest.approx(C1 * 9.4e-3, rel=1e-3)
-    assert figures["tau_1"] == pytest.approx(350e-9, rel=0.05)
-    assert figures["tau_2"] == pytest.approx(240e-9, rel=0.05)
+    assert figures["tau_0"] == pytest.approx(200e-9, rel=0.05)
+    assert figures["quality"] == pytest.approx(0.8, rel=0.05)
     assert figures["residual"] < 0.01
+
+
+def test_shaper_fit_sees_a_ringing_pair():
+    figures = model_bench.shaper_figures(*shaper_run(tau_1=100e-9, tau_0=150e-9, quality=1.5))
+    assert figures["quality"] == pytest.approx(1.5, rel=0.05)
+    assert figures["tau_0"] == pytest.approx(150e-9, rel=0.05)
+    assert figures["tau_1"] == pytest.approx(100e-9, rel=0.2)
 
 
 def test_shaper_pulse_of_wrong_sign_fails():

@@ -2,6 +2,7 @@ import math
 import os
 import sys
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
@@ -16,8 +17,17 @@ def typical():
 
 
 def peaking_ns(params):
-    t1, t2 = params["TAU_1_S"], params["TAU_2_S"]
-    return math.log(t1 / t2) * t1 * t2 / (t1 - t2) * 1e9
+    """Peak time of the real pole and the pole pair, from the residues of their three poles."""
+    tau_1, tau_0, quality = params["TAU_1_S"], params["TAU_0_S"], params["SHAPER_Q"]
+    poles = [complex(-1 / tau_1)] + list(np.roots([tau_0 ** 2, tau_0 / quality, 1.0]).astype(complex))
+    time = np.arange(0, 3e-6, 0.01e-9)
+    response = np.zeros(time.size)
+    for index, pole in enumerate(poles):
+        others = np.prod([pole - other for number, other in enumerate(poles) if number != index])
+        response += (np.exp(pole * time) / (tau_1 * tau_0 ** 2 * others)).real
+    index = int(np.argmax(response))
+    before, peak, after = response[index - 1:index + 2]
+    return (time[index] + 0.5 * (before - after) / (before - 2 * peak + after) * 0.01e-9) * 1e9
 
 
 def peak_mv(params, electrons):
@@ -33,7 +43,7 @@ def pulse(folder, params, electrons=1640.0, source=None):
 def test_typical_file():
     params = typical()
     assert list(params) == list(model_sim.NAMES)
-    assert params["TAU_1_S"] == 350e-9
+    assert params["TAU_1_S"] == 30e-9
     assert params["SHAPER_V_PER_C"] == 2.7e12
     assert params["SEED"] == 1 and isinstance(params["SEED"], int)
 
@@ -53,13 +63,13 @@ def edit(text, name, line):
 
 
 @pytest.mark.parametrize("name, line", [
-    ("TAU_2_S", None),
-    ("TAU_2_S", "TAU_2_S = 240e-9\nTAU_2_S = 240e-9"),
-    ("TAU_2_S", "TAU_2_S = 240e-9\nTAU_3_S = 1e-6"),
-    ("TAU_2_S", "TAU_2_S 240e-9"),
-    ("TAU_2_S", "TAU_2_S = fast"),
-    ("TAU_2_S", "TAU_2_S = 240e-9 s"),
-    ("TAU_2_S", "TAU_2_S = nan"),
+    ("TAU_0_S", None),
+    ("TAU_0_S", "TAU_0_S = 230e-9\nTAU_0_S = 230e-9"),
+    ("TAU_0_S", "TAU_0_S = 230e-9\nTAU_3_S = 1e-6"),
+    ("TAU_0_S", "TAU_0_S 230e-9"),
+    ("TAU_0_S", "TAU_0_S = fast"),
+    ("TAU_0_S", "TAU_0_S = 230e-9 s"),
+    ("TAU_0_S", "TAU_0_S = nan"),
     ("ENC_E", "ENC_E = inf"),
     ("SEED", "SEED = 1.5"),
     ("SEED", "SEED ="),
@@ -101,7 +111,7 @@ def test_pulse_known_answers(tmp_path):
 
 
 def test_pulse_follows_the_parameters(tmp_path):
-    params = dict(typical(), SHAPER_V_PER_C=5.4e12, TAU_1_S=700e-9, TAU_2_S=480e-9, OUT_REST_V=0.7)
+    params = dict(typical(), SHAPER_V_PER_C=5.4e12, TAU_1_S=60e-9, TAU_0_S=460e-9, OUT_REST_V=0.7)
     values = pulse(tmp_path, params, electrons=3280.0)
     assert values["baseline_mv"] == pytest.approx(700.0, abs=1e-3)
     assert values["peak_mv"] == pytest.approx(4 * peak_mv(typical(), 1640.0), rel=1e-4)
@@ -114,8 +124,8 @@ def test_pulse_clips_at_the_low_limit(tmp_path):
     assert values["peak_mv"] == pytest.approx((params["OUT_REST_V"] - params["OUT_LOW_V"]) * 1e3, abs=1e-3)
 
 
-@pytest.mark.parametrize("change", [{"TAU_2_S": 350e-9}, {"TAU_2_S": 350.2e-9}, {"TAU_F_S": 240.1e-9}])
-def test_equal_time_constants_stop_the_run(tmp_path, change):
+@pytest.mark.parametrize("change", [{"TAU_0_S": 0.0}, {"SHAPER_Q": -0.7}, {"TAU_F_S": -1e-6}])
+def test_non_positive_constants_stop_the_run(tmp_path, change):
     with pytest.raises(SystemExit, match="fatal|FATAL"):
         pulse(tmp_path, dict(typical(), **change))
 

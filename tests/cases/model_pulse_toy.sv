@@ -3,8 +3,8 @@
 
 module model_pulse #(
     parameter real CSA_REST_V = 0.0, CSA_V_PER_E = 0.0, CSA_TOP_V = 0.0, TAU_F_S = 0.0, CSA_SETTLE_SHARE = 0.0,
-    parameter real CSA_SETTLE_S = 0.0, CIN_F = 0.0,
-    parameter real PZ_RATIO = 0.0, TAU_1_S = 0.0, TAU_2_S = 0.0, SHAPER_V_PER_C = 0.0, OUT_REST_V = 0.0,
+    parameter real CSA_SETTLE_S = 0.0, CSA_RISE_S = 0.0, CIN_F = 0.0,
+    parameter real PZ_RATIO = 0.0, TAU_1_S = 0.0, TAU_0_S = 0.0, SHAPER_Q = 0.0, SHAPER_V_PER_C = 0.0, OUT_REST_V = 0.0,
     parameter real OUT_LOW_V = 0.0, ENC_E = 0.0, STEP_S = 0.0,
     parameter integer SEED = 0
 );
