@@ -429,6 +429,32 @@ A ``.option noopiter`` line in the trim deck had no effect, because the deck's o
 1 1 1 0 0 0`` command, which comes after the netlist, sets the initial iteration again. It was
 taken out; ``trim ff`` gave the same figures with it and without it.
 
+Model
+-----
+
+The real-number model (``model/tavrel_channel.sv``) keeps the channel's structure: a CSA step
+that decays, the shaper's drive as the charge into C1 plus the replica's error, and the shaper
+as a real pole and a pole pair. Its states move by the matrix exponential of their equations,
+which is exact for any interval and needs no special case where two time constants meet. The
+``model`` bench takes every parameter from block runs at the corner. The whole-channel pulse is
+simulated only to be compared.
+
+The core is run with the shaper as its load, joined as in the channel through zero-volt sources
+in CSA_OUT and PZ. The C1 current and the replica current are then the Norton drive of the
+shaper's PZ node, because the replica is a high-impedance output. The shaper is run from a
+source step through 1 kOhm, with the core at rest beside it, so the replica's standing current
+reaches PZ as in the channel. The ``.noise`` run is of the whole channel, because the noise of
+the core and the shaper add at OUT; only its rms is used.
+
+At tt (``model tt``, extracted core) the fits give a step of 9.35 mV for 1640 electrons, a
+discharge of 131 us over 3 to 12 us, a fast edge of 9.4 ns and a late share of 5.5 % over
+245 ns. The shaper fits a real pole of 9.8 ns and a pair of 236 ns with Q = 0.753, to 0.44 % rms.
+The replica gives 1.83 times the charge that C1 loses over 3 to 12 us. Because the discharge is
+131 us long against a 300 ns pulse, that error leaves a tail of about 0.3 % of the peak, as the
+recovery bench shows. The model's pulse lies within 0.35 mV of the channel's from the edge to
+2 us after it, and overshoots by 1.5 mV at 1.3 us as the channel does (hand run of the model
+with the bench's parameters against ``pulse tt``).
+
 Design failures
 ---------------
 
@@ -577,3 +603,31 @@ Design failures
   on the expected untrimmed peaking misses, so the passives crossings never ran. Its pulse run
   also drew the 30 mismatch samples of the pulse mismatch row at a crossing point. The target
   now passes ``--samples 0``, runs both parts, and fails at the end if either printed a miss.
+* The first model took the core's step with C1 tied to a fixed node and the shaper's response
+  to an ideal step. Its pulse was 3.3 % above the channel's at tt (29.33 against 28.40 mV).
+  Under the real load, CSA_OUT rises fast to 95 % and the rest follows over about 250 ns, as
+  PZ falls back and C1 draws charge through the CSA's output resistance. The core now runs
+  with the shaper as its load, and the late share is a parameter of the model. The error fell
+  to 0.26 to 0.73 % over the five corners (``model`` at each corner).
+* The rest level of the C1 current was averaged up to the midpoint of the injection edge, and
+  the first half of the edge's current (369 nA) made C1 read 3.9 pF. The rest window of every
+  current now ends 10 ns before the edge.
+* The first shaper model had two real poles. The best fit missed the pulse by 6 % rms, was
+  twice as wide 800 ns after the edge (13.2 against 6.1 mV at tt) and had no overshoot. A real
+  pole and a pole pair fit to 0.3 to 0.44 % rms at every corner and give the overshoot.
+* The model then peaked 9 to 10 ns before the channel at every corner, 252.2 ns at ff against
+  the row's 250 ns. The CSA's own edge was missing. Its delay, the area of what the edge still
+  lacks over the first 200 ns, enters the model as one pole of 9.3 to 10.4 ns, and the model
+  peaks within 0.6 ns of the channel.
+* A discharge fitted over 3 to 76 us (91 us at tt, nearer the recovery bench's 68 us) moved the
+  step and late share so that the model's OUT stood 0.32 mV off the channel's 2 us after the
+  edge, against 0.07 mV with the fit over 3 to 12 us. We kept the short fit. The model's CSA_OUT
+  therefore returns more slowly than the channel's after tens of microseconds.
+* The rate record took 74 s for 40 hits at 1 kHz (the test's parameters). Event times carry
+  rounding, so the exact comparison of each interval with the last one failed and the matrix
+  exponential was made again at every probe. Intervals within 1 ppm now share it, and the
+  test's two rates of 40 hits take 3.5 s. The model had also searched its peak on the output
+  grid, 10 us in the rate record, so the peak search now has its own fine grid.
+* The transfer record stopped at 6 fC and found no point 1 % below the line, because OUT's swing
+  reaches 5 mV and clips only near 6.04 fC at tt. The record now runs to 10 fC.
+

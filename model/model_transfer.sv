@@ -20,7 +20,7 @@ module model_transfer #(
     parameter real ENC_E = 75.0,          // accepted for a uniform command line, the run is noiseless
     parameter real STEP_S = 1e-9,
     parameter integer SEED = 1,
-    parameter integer POINTS = 119,       // 0.1 to 6 fC
+    parameter integer POINTS = 199,       // 0.1 to 10 fC
     parameter real FIRST_FC = 0.1,
     parameter real STEP_FC = 0.05
 );

@@ -4,6 +4,8 @@ Usage: datasheet_table.py CONFIG VALUES [CONFIG VALUES ...]
 """
 import csv
 import math
+import os
+import re
 import sys
 import tomllib
 
@@ -23,13 +25,13 @@ def load_config(path):
     except (OSError, tomllib.TOMLDecodeError) as error:
         fail(f"cannot read {path}: {error}")
     rows = {}
-    for spec in config.get("spec", []):
-        rows[spec["name"]] = spec
     include = config.get("include")
     if include:
-        included, _ = load_config(include)
-        for name, spec in included.items():
-            rows.setdefault(name, spec)
+        rows, _ = load_config(include)
+    for spec in config.get("spec", []):
+        if spec["name"] in rows:
+            fail(f"row {spec['name']} is written twice")
+        rows[spec["name"]] = spec
     models = {bench["name"] for bench in config.get("bench", []) if "model" in bench["name"]}
     return rows, models
 
@@ -49,7 +51,8 @@ def load_values(path):
                     fail(f"{path}: the value of {line['row']} at {line['where']} is not a number")
                 if not math.isfinite(value):
                     fail(f"{path}: the value of {line['row']} at {line['where']} is not finite")
-                values.setdefault(line["row"], []).append((line["where"].split()[0], value, line["netlist"]))
+                corner = re.split(r"[ ,]", line["where"].strip())[0]
+                values.setdefault(line["row"], []).append((corner, value, line["netlist"]))
     except OSError as error:
         fail(f"cannot read {path}: {error}")
     if not values:
@@ -76,9 +79,23 @@ def source(spec, netlists, models):
     bench = spec["figure"].split(".")[0]
     if bench in models:
         return "model"
-    if netlists == {"extracted"}:
+    if netlists == {"layout"}:
         return "extracted layout"
-    return "extracted core"
+    if netlists == {"schematic"}:
+        return "extracted core"
+    fail(f"row {spec['name']} mixes netlists {sorted(netlists)}")
+
+
+def typical_text(spec, found):
+    """The value at the typical corner, the mean of a mismatch run, or a range where there are several."""
+    values = [value for corner, value, _ in found if corner == TYPICAL]
+    if not values:
+        return ""
+    if spec.get("samples") and len(values) > 1:
+        return number(sum(values) / len(values)) + " (mean)"
+    if len(set(values)) == 1:
+        return number(values[0])
+    return f"{number(min(values))} to {number(max(values))}"
 
 
 def table(pairs):
@@ -86,24 +103,25 @@ def table(pairs):
     for config_path, values_path in pairs:
         rows, models = load_config(config_path)
         values = load_values(values_path)
+        run = os.path.splitext(os.path.basename(config_path))[0]
         for name, spec in rows.items():
             if name not in values:
                 fail(f"{values_path} holds no value of row {name}")
             found = values[name]
             numbers = [value for _, value, _ in found]
-            typical = [value for corner, value, _ in found if corner == TYPICAL]
-            typical_text = "" if not typical else (
-                number(typical[0]) if len(set(typical)) == 1 else f"{number(min(typical))} to {number(max(typical))}")
-            note = " (stretch)" if spec.get("stretch") else ""
-            lines.append([name + note, number(min(numbers)), typical_text, number(max(numbers)),
-                          spec.get("unit", ""), limit(spec), source(spec, {n for _, _, n in found}, models),
-                          config_path])
-    header = ["row", "min", "typ", "max", "unit", "limit", "source", "run of"]
-    widths = [max(len(header[i]), *(len(line[i]) for line in lines)) for i in range(len(header))]
-    rule = "  ".join("=" * width for width in widths)
-    out = [rule, "  ".join(h.ljust(w) for h, w in zip(header, widths)).rstrip(), rule]
-    out += ["  ".join(c.ljust(w) for c, w in zip(line, widths)).rstrip() for line in lines]
-    out.append(rule)
+            about = spec.get("about", name)
+            if spec.get("samples"):
+                about += f", {spec['samples']} mismatch samples"
+            if spec.get("stretch"):
+                about += " (stretch, gates nothing)"
+            lines.append([about, f"``{name}``", number(min(numbers)), typical_text(spec, found),
+                          number(max(numbers)), spec.get("unit", ""), limit(spec),
+                          source(spec, {n for _, _, n in found}, models), run])
+    header = ["figure", "row", "min", "typ", "max", "unit", "limit", "source", "run"]
+    out = [".. list-table::", "   :header-rows: 1", ""]
+    for line in [header] + lines:
+        out.append(f"   * - {line[0]}")
+        out += [f"     - {cell}" for cell in line[1:]]
     return "\n".join(out)
 
 

@@ -20,7 +20,7 @@ PROBLEM = re.compile(r"\bFAIL|fatal|error|\bnan\b|\binf\b", re.I)
 E_PER_FC = 6241.51
 
 # TRANSFER AND RATE RECORDS
-TRANSFER_POINTS = 119                      # 0.1 to 6 fC in 0.05 fC steps, as in model/model_transfer.sv
+TRANSFER_POINTS = 199                      # 0.1 to 10 fC in 0.05 fC steps, as in model/model_transfer.sv
 LINEAR_TOP_FC = 3.0
 SHORTFALLS_PCT = (1.0, 5.0)
 RATES_HZ = (1e3, 3.73e3, 1.39e4, 5.18e4, 1.93e5, 7.2e5, 2.68e6, 1e7)

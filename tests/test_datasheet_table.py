@@ -42,15 +42,44 @@ def write(tmp_path, config=CONFIG, values=VALUES):
     return str(config_path), str(values_path)
 
 
+def rows_of(text):
+    """Cells of each row of the list table, by row name."""
+    rows, current = {}, None
+    for line in text.splitlines():
+        if line.startswith("   * - "):
+            current = [line[7:]]
+        elif line.startswith("     - ") and current is not None:
+            current.append(line[7:])
+            if len(current) == 9:
+                rows[current[1].strip("`")] = current
+    return rows
+
+
 def test_table_known_answer(tmp_path):
     config, values = write(tmp_path)
-    lines = datasheet_table.table([(config, values)]).splitlines()
-    gain = next(line.split() for line in lines if line.startswith("gain "))
-    assert gain[1:5] == ["100.1", "111.7", "120", "mV/fC"]
-    assert " ".join(gain[5:8]) == "80 to 130"
-    assert "extracted core" in " ".join(gain)
-    model = next(line for line in lines if line.startswith("model_gain"))
-    assert model.split()[1:4] == ["99.5", "108.2", "108.2"] and " model " in model
+    rows = rows_of(datasheet_table.table([(config, values)]))
+    assert rows["gain"][2:7] == ["100.1", "111.7", "120", "mV/fC", "80 to 130"]
+    assert rows["gain"][7] == "extracted core"
+    assert rows["model_gain"][2:5] == ["99.5", "108.2", "108.2"] and rows["model_gain"][7] == "model"
+    assert rows["model_gain"][8] == "config"
+
+
+def test_layout_and_mismatch_rows(tmp_path):
+    config = CONFIG + '''
+[[spec]]
+name = "spread"
+figure = "baseline.out_mv"
+max = 10
+unit = "mV"
+samples = 30
+'''
+    values = VALUES.replace("schematic", "layout") + '''spread,"tt, sample 1",4.0,mV,layout
+spread,"tt, sample 2",6.0,mV,layout
+'''
+    config_path, values_path = write(tmp_path, config, values)
+    rows = rows_of(datasheet_table.table([(config_path, values_path)]))
+    assert rows["gain"][7] == "extracted layout"
+    assert rows["spread"][2:5] == ["4", "5 (mean)", "6"]
 
 
 def test_missing_row_value_fails(tmp_path):

@@ -203,7 +203,7 @@ def test_transfer_record(tmp_path, capsys):
     assert values["inl_3fc_pct"] < 1e-3
     assert values["charge_1pct_below_fc"] == pytest.approx(clip_fc / 0.99, abs=2e-3)
     assert values["charge_5pct_below_fc"] == pytest.approx(clip_fc / 0.95, abs=2e-3)
-    assert len([line for line in out.read_text().splitlines() if not line.startswith("#")]) == 120
+    assert len([line for line in out.read_text().splitlines() if not line.startswith("#")]) == 200
 
 
 def test_rate_record_far_apart_and_piled_up(tmp_path, capsys):

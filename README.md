@@ -89,7 +89,7 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is on the pending l
 | `make baseline-300` | the baseline spread over 300 samples at tt (recorded, not in CI) |
 | `make crossings` | the short benches at the temperature, supply and passives crossings (recorded, not in CI) |
 | `make plots` | the plots in `doc/` (pulse at three corners, ENC against detector capacitance, noise spectrum, recovery after 3 fC, core layout), drawn by `scripts/plots.py` from short runs of the pulse, noise and residual benches (installs matplotlib, not in CI) |
-| `make model-transfer` | the model's peak against charge from 0.1 to 6 fC, with its INL (recorded, not in CI) |
+| `make model-transfer` | the model's peak against charge from 0.1 to 10 fC, with its INL (recorded, not in CI) |
 | `make model-rate` | the model's pulse heights at random hit rates from 1 kHz to 10 MHz (recorded, not in CI) |
 
 `.ci/run` installs numpy and pytest (and make, ngspice, python3, KLayout or Icarus Verilog from
