@@ -127,7 +127,8 @@ def run(folder, top, params, plusargs=(), source=None):
     os.makedirs(folder, exist_ok=True)
     image = os.path.join(os.path.abspath(folder), f"{top}.vvp")
     overrides = [f"-P{top}.{name}={format_value(name, params[name])}" for name in NAMES]
-    compiled = call(["iverilog", "-g2012", "-s", top, "-o", image] + overrides + [MODEL, source], None)
+    compiled = call(["iverilog", "-g2012", "-I", os.path.dirname(MODEL), "-s", top, "-o", image] + overrides
+                    + [MODEL, source], None)
     if compiled.returncode != 0 or not os.path.exists(image):
         raise SystemExit(f"{SCRIPT}: {top} does not compile (exit {compiled.returncode}):\n"
                          f"{(compiled.stdout + compiled.stderr).strip()}")

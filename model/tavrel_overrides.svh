@@ -1,0 +1,5 @@
+// The model's parameters from the top's own, all but the noise and the output step.
+.CSA_REST_V(CSA_REST_V), .CSA_V_PER_E(CSA_V_PER_E), .CSA_TOP_V(CSA_TOP_V), .TAU_F_S(TAU_F_S),
+.CSA_SETTLE_SHARE(CSA_SETTLE_SHARE), .CSA_SETTLE_S(CSA_SETTLE_S), .CSA_RISE_S(CSA_RISE_S), .CIN_F(CIN_F),
+.PZ_RATIO(PZ_RATIO), .TAU_1_S(TAU_1_S), .TAU_0_S(TAU_0_S), .SHAPER_Q(SHAPER_Q),
+.SHAPER_V_PER_C(SHAPER_V_PER_C), .OUT_REST_V(OUT_REST_V), .OUT_LOW_V(OUT_LOW_V)
