@@ -97,12 +97,347 @@ netlist made the figure:
 * model: the real-number model, with parameters from block simulations of the extracted core
   and the shaper at the same corner.
 
-All figures come from one run: ``.ci/run`` on a clean clone of this state, which runs
-``signoff run`` on ``signoff/tavrel.toml`` (run ``tavrel``) and ``signoff/csa_core.toml`` (run
-``csa_core``). The table is printed by ``scripts/datasheet_table.py`` from the two runs'
+All figures come from ``.ci/run`` on a clean clone, which runs ``signoff run`` on
+``signoff/tavrel.toml`` (run ``tavrel``) and ``signoff/csa_core.toml`` (run ``csa_core``). The
+README names the clean-clone runs of this state. The table is printed by ``scripts/datasheet_table.py`` from the two runs'
 ``spec/values.csv``. Stretch rows are printed and gate nothing.
 
-.. FIGURE TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - row
+     - min
+     - typ
+     - max
+     - unit
+     - limit
+     - source
+     - run
+   * - shaper pulse for 1640 electrons on 450 fF, whole channel on transistors
+     - ``function_tt``
+     - 28.4
+     - 28.4
+     - 28.4
+     - mV
+     - 21 to 34.2
+     - extracted core
+     - tavrel
+   * - shaper pulse for 1640 electrons on 450 fF, whole channel on transistors
+     - ``function``
+     - 26.31
+     - 28.4
+     - 30.42
+     - mV
+     - 21 to 34.2
+     - extracted core
+     - tavrel
+   * - charge sensitivity at the shaper output
+     - ``sensitivity``
+     - 100.1
+     - 108.1 to 111.7
+     - 120
+     - mV/fC
+     - 80 to 130
+     - extracted core
+     - tavrel
+   * - ENC integrated from .noise, 450 fF and 100 pA
+     - ``enc``
+     - 68.74
+     - 70.26 to 77.75
+     - 80.91
+     - e- rms
+     - at most 90
+     - extracted core
+     - tavrel
+   * - peaking time at the shaper output
+     - ``peaking``
+     - 258.1
+     - 288.9 to 292.8
+     - 339.7
+     - ns
+     - 250 to 350
+     - extracted core
+     - tavrel
+   * - largest shaper deviation from baseline from 3 us after a 3 fC injection on
+     - ``recovery``
+     - 0.318
+     - 0.318 to 0.3358
+     - 0.4791
+     - % of peak
+     - at most 1
+     - extracted core
+     - tavrel
+   * - shaper baseline shift as leakage rises from 0 to 1 nA
+     - ``baseline_shift``
+     - 0.1264
+     - 0.1588
+     - 0.2202
+     - mV
+     - at most 20
+     - extracted core
+     - tavrel
+   * - shaper baseline spread before any trim, 30 mismatch samples
+     - ``baseline_spread``
+     - 4.91
+     - 4.91
+     - 4.91
+     - mV
+     - at most 10
+     - extracted core
+     - tavrel
+   * - whole channel, bias included, from a transient
+     - ``power``
+     - 0.2187
+     - 0.2187
+     - 0.2187
+     - mW
+     - at most 0.4
+     - extracted core
+     - tavrel
+   * - ENC integrated from .noise, 450 fF and 100 pA (stretch, gates nothing)
+     - ``enc_stretch``
+     - 68.74
+     - 70.26 to 77.75
+     - 80.91
+     - e- rms
+     - at most 60
+     - extracted core
+     - tavrel
+   * - integral nonlinearity of the shaper peak up to 3 fC (stretch, gates nothing)
+     - ``inl``
+     - 0.142
+     - 0.367
+     - 0.367
+     - % of full scale
+     - at most 2
+     - extracted core
+     - tavrel
+   * - phase margin of the charge-amplifier loop
+     - ``charge_loop_pm``
+     - 83.94
+     - 87.3 to 92.79
+     - 93.92
+     - deg
+     - at least 60
+     - extracted core
+     - tavrel
+   * - phase margin of the shaper loop
+     - ``shaper_loop_pm``
+     - 87.69
+     - 93.63
+     - 99.17
+     - deg
+     - at least 60
+     - extracted core
+     - tavrel
+   * - phase margin of the cascode gain-boost loop
+     - ``boost_loop_pm``
+     - 73.95
+     - 76.07
+     - 77.13
+     - deg
+     - at least 60
+     - extracted core
+     - tavrel
+   * - bias reference current after the supply ramps from zero
+     - ``startup``
+     - 2.952
+     - 3.822 to 3.871
+     - 5.245
+     - uA
+     - at least 1
+     - extracted core
+     - tavrel
+   * - model pulse amplitude at 1640 electrons against the transistors
+     - ``model_agreement``
+     - 0.26
+     - 0.437
+     - 0.73
+     - %
+     - at most 5
+     - model
+     - tavrel
+   * - charge sensitivity of the model at 450 fF, from its block parameters
+     - ``model_gain``
+     - 100.4
+     - 108.5
+     - 116.6
+     - mV/fC
+     - 80 to 130
+     - model
+     - tavrel
+   * - peaking time of the model at 450 fF, from its block parameters
+     - ``model_peaking``
+     - 261.6
+     - 293
+     - 340.3
+     - ns
+     - 250 to 350
+     - model
+     - tavrel
+   * - shortest peaking time at 0 and 70 C, 250 and 450 fF, with TRIM_TP set at 27 C
+     - ``peaking_trimmed_low``
+     - 282.1
+     - 287.5
+     - 297.1
+     - ns
+     - at least 250
+     - extracted core
+     - tavrel
+   * - longest peaking time at 0 and 70 C, 250 and 450 fF, with TRIM_TP set at 27 C
+     - ``peaking_trimmed_high``
+     - 309.2
+     - 310.3
+     - 320.2
+     - ns
+     - at most 350
+     - extracted core
+     - tavrel
+   * - VDD minus TRIM_TP at the chosen code, at 27 C and 1.2 V and at 0 and 70 C at the corner's supply
+     - ``trim_pin_headroom``
+     - 746.3
+     - 946
+     - 1025
+     - mV
+     - at least 300
+     - extracted core
+     - tavrel
+   * - lowest charge sensitivity at 0 and 70 C, 250 and 450 fF, with TRIM_TP set at 27 C
+     - ``sensitivity_trimmed_low``
+     - 88.19
+     - 102.2
+     - 111.8
+     - mV/fC
+     - at least 80
+     - extracted core
+     - tavrel
+   * - highest charge sensitivity at 0 and 70 C, 250 and 450 fF, with TRIM_TP set at 27 C
+     - ``sensitivity_trimmed_high``
+     - 98.75
+     - 111.9
+     - 118.5
+     - mV/fC
+     - at most 130
+     - extracted core
+     - tavrel
+   * - 1 when 300 ns at 27 C lies beyond code 1 or code 63
+     - ``trim_in_range``
+     - 0
+     - 0
+     - 0
+     - 
+     - at most 0
+     - extracted core
+     - tavrel
+   * - charge sensitivity at 450 fF with no detector leakage
+     - ``leakage_gain_0na``
+     - 98.08
+     - 104.5 to 110.4
+     - 118.7
+     - mV/fC
+     - 80 to 130
+     - extracted core
+     - tavrel
+   * - charge sensitivity at 450 fF with 1 nA of detector leakage
+     - ``leakage_gain_1na``
+     - 98.09
+     - 104.6 to 110.4
+     - 118.7
+     - mV/fC
+     - 80 to 130
+     - extracted core
+     - tavrel
+   * - spread of the CSA discharge time constant over a small, a 3 fC and a near-full-swing charge
+     - ``discharge_exponential``
+     - 0.84
+     - 1.39 to 1.57
+     - 2.07
+     - %
+     - at most 10
+     - extracted core
+     - tavrel
+   * - CSA_OUT at rest with no detector leakage
+     - ``csa_rest_0na``
+     - 229.1
+     - 233.8 to 256.5
+     - 260.8
+     - mV
+     - 200 to 300
+     - extracted core
+     - tavrel
+   * - CSA_OUT at rest with 1 nA of detector leakage
+     - ``csa_rest_1na``
+     - 234.4
+     - 239.1 to 265.5
+     - 266.7
+     - mV
+     - 200 to 300
+     - extracted core
+     - tavrel
+   * - largest shaper deviation from baseline from 3 us after the second of two 3 fC hits 10 us apart
+     - ``two_hit_recovery``
+     - 0.3364
+     - 0.4557
+     - 0.6144
+     - % of peak
+     - at most 1
+     - extracted core
+     - tavrel
+   * - ENC integrated from .noise, 450 fF and 100 pA, at 1.08 V and 70 C
+     - ``enc_low_supply``
+     - 77.25
+     - 78.76
+     - 83.14
+     - e- rms
+     - at most 90
+     - extracted core
+     - tavrel
+   * - shaper pulse for 1640 electrons on 450 fF, every mismatch sample, 30 mismatch samples
+     - ``function_mismatch``
+     - 27.25
+     - 28.44 (mean)
+     - 29.7
+     - mV
+     - 21 to 34.2
+     - extracted core
+     - tavrel
+   * - residual 3 us after 3 fC, every mismatch sample, 30 mismatch samples
+     - ``recovery_mismatch``
+     - 0.2413
+     - 0.3213 (mean)
+     - 0.3842
+     - % of peak
+     - at most 1
+     - extracted core
+     - tavrel
+   * - CSA_OUT at rest with no detector leakage, every mismatch sample, 30 mismatch samples
+     - ``csa_rest_mismatch``
+     - 168.3
+     - 235.6 (mean)
+     - 289.4
+     - mV
+     - 150 to 350
+     - extracted core
+     - tavrel
+   * - largest shaper excursion after a 20 mV, 10 ns step on VDD, as input charge from the run's own gain
+     - ``supply_step``
+     - 178.1
+     - 225.4
+     - 263.4
+     - e-
+     - at most 400
+     - extracted core
+     - tavrel
+   * - phase margin of the charge-amplifier loop, extracted core with the shaper input as its load
+     - ``core_loop_pm``
+     - 83.94
+     - 87.3 to 92.79
+     - 92.79
+     - deg
+     - at least 60
+     - extracted layout
+     - csa_core
 
 The stretch ENC row is missed: 80.91 e- rms at ff_wcs and 70 C against 60 e-, the best corner
 reaching 68.74 e-. The stretch linearity row is met (0.367 % of full scale at worst). No other
@@ -173,15 +508,110 @@ one noise analysis:
 
 It then runs the model in Icarus Verilog with 1640 electrons, and the channel's pulse bench at
 the same corner, and prints the model's gain and peaking time beside the amplitude error. The
-whole-channel pulse is only compared, never used for a parameter. At the typical corner the
-parameters are:
+whole-channel pulse is only compared, never used for a parameter. The parameters at tt below
+come from ``signoff sim signoff/tavrel.toml model --corner tt``, the run that ``make
+model-transfer`` makes first, which writes them to its ``model_params.txt``.
 
-.. PARAMETER TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - meaning
+     - tt
+   * - CSA_REST_V
+     - CSA_OUT at rest
+     - 243.3 mV
+   * - CSA_V_PER_E
+     - CSA step per electron, 450 fF
+     - 5.699 uV
+   * - CSA_TOP_V
+     - top of CSA_OUT's swing
+     - 915 mV
+   * - TAU_F_S
+     - CSA discharge, fitted 3 to 12 us after the hit
+     - 131.2 us
+   * - CSA_RISE_S
+     - the step's fast edge, one pole
+     - 9.42 ns
+   * - CSA_SETTLE_SHARE, CSA_SETTLE_S
+     - the step's late share and its time constant
+     - 5.53 %, 245 ns
+   * - CIN_F
+     - charge into the shaper per volt of step (C1)
+     - 1002.9 fF
+   * - PZ_RATIO
+     - replica charge over C1's, 3 to 12 us
+     - 1.834
+   * - TAU_1_S
+     - shaper real pole
+     - 9.79 ns
+   * - TAU_0_S, SHAPER_Q
+     - shaper pole pair
+     - 236.2 ns, Q = 0.753
+   * - SHAPER_V_PER_C
+     - OUT peak per charge into the shaper
+     - 3.120 mV/fC
+   * - OUT_REST_V
+     - OUT at rest
+     - 660.3 mV
+   * - OUT_LOW_V
+     - bottom of OUT's swing
+     - 5.5 mV
+   * - ENC_E
+     - added noise at 450 fF and 100 pA
+     - 70.7 e- rms
+   * - STEP_S, SEED
+     - output step and noise seed
+     - 1 ns, 1
+
+At every corner the model's pulse stands within 0.73 % of the channel's, and peaks within 0.6 ns
+of it (``model`` bench in the same run, 1640 electrons on 450 fF):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - channel (mV)
+     - model (mV)
+     - error (%)
+     - channel peaking (ns)
+     - model peaking (ns)
+   * - tt
+     - 28.40
+     - 28.52
+     - 0.44
+     - 292.8
+     - 293.0
+   * - ss
+     - 27.03
+     - 27.12
+     - 0.36
+     - 339.7
+     - 340.3
+   * - ff
+     - 29.49
+     - 29.67
+     - 0.62
+     - 261.5
+     - 261.6
+   * - ff_wcs
+     - 26.31
+     - 26.38
+     - 0.26
+     - 336.0
+     - 336.2
+   * - ss_bcs
+     - 30.42
+     - 30.65
+     - 0.73
+     - 262.4
+     - 262.6
 
 The model's testbench (``model/tb_tavrel_channel.sv``, ``make model-test``) checks its peak and
 peaking time, two hits that pile up, the late share and fast edge, a ringing pole pair, the
 return to baseline and the pole-zero tail of either sign, both swing limits, and the noise rms
-over 40,000 seeded samples, against closed forms, and fails on any unknown or NaN output.
+over 40,000 seeded samples, against closed forms, and fails on any unknown or NaN output. CI
+runs it before the sign-off.
 
 Limits of the model:
 
@@ -197,7 +627,70 @@ Limits of the model:
 Records from the model
 ----------------------
 
-.. RECORDS
+The model makes two records that are too long for CI, ``make model-transfer`` and ``make
+model-rate``, both with the parameters that ``model`` finds at tt (table above). Neither is
+checked against transistors beyond what the table's rows cover.
+
+The transfer record hits one channel of the model per charge, from 0.1 to 10 fC in steps of
+0.05 fC. The model is linear, 108.55 mV/fC, up to the bottom of OUT's swing at 5 mV, which it
+reaches at 6.03 fC. The peak is 1 % below the line at 6.09 fC and 5 % below at 6.35 fC, and
+stays at 654.8 mV above that. On transistors the linearity row reaches only 3 fC (INL at most
+0.367 %), so the model's transfer from 3 to 6 fC is not checked, and the channel's own
+compression there may come earlier than the model's hard limit.
+
+The rate record sends 2000 hits of 1640 electrons at random (Poisson, fixed seed) at each rate,
+with the noise off, and takes each height as OUT at rest minus the lowest OUT up to twice the
+peaking time after the hit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - rate (Hz)
+     - mean height (% of a lone hit)
+     - rms (%)
+     - hits off by more than 5 %
+   * - 1 k
+     - 100.1
+     - 2.3
+     - 0.10 %
+   * - 3.73 k
+     - 100.3
+     - 4.1
+     - 0.40 %
+   * - 13.9 k
+     - 101.7
+     - 9.1
+     - 1.8 %
+   * - 51.8 k
+     - 105.4
+     - 16.6
+     - 4.9 %
+   * - 193 k
+     - 120.8
+     - 30.6
+     - 92.2 %
+   * - 720 k
+     - 129.4
+     - 51.1
+     - 95.6 %
+   * - 2.68 M
+     - 77.3
+     - 50.5
+     - 97.9 %
+   * - 10 M
+     - 83.1
+     - 138.2
+     - 99.95 %
+
+Up to about 14 kHz a hit keeps its height within 5 % except when another hit falls within its
+pulse. From about 50 kHz the heights grow, because every hit leaves a positive area at OUT
+(its charge and the replica's error through the shaper's DC gain), and the record measures
+from OUT at rest. Above about 1 MHz CSA_OUT reaches the top of its swing, and the heights
+collapse. The channel has a leakage servo that the model lacks. It follows a mean current at
+IN over tens of microseconds, as the discharge that speeds up from 131 us early to 68 us over 80
+to 20 % of the step suggests, so the channel may hold its baseline better at high rates than the
+model. The record is a figure of the model alone. Its growth above about 10 kHz has not been
+checked on transistors and may be the model's own.
 
 Plots
 -----

@@ -46,7 +46,7 @@ configurations); the bench is named beside each figure.
 | baseline spread, 300 samples (mV sigma), not in CI | at most 10 | 6.26 | tt | | `make baseline-300` |
 | power (mW) | at most 0.4 | 0.219 | tt | | `power` |
 | charge-loop phase margin, core alone (deg) | at least 60 | 83.9 | ff, 250 fF | 83.9 to 92.8 | `core_loop` |
-| model pulse at 1640 e- against the channel (%) | at most 5 | MODEL_WORST | MODEL_AT | MODEL_RANGE | `model` |
+| model pulse at 1640 e- against the channel (%) | at most 5 | 0.73 | ss_bcs | 0.26 to 0.73 | `model` |
 | stretch: ENC (e- rms) | at most 60 | 80.9 | ff_wcs, 70 C | missed | `noise` |
 
 TRIM_TP is a current input for the chip's DAC: 63 steps of 100 nA (0.1 to 6.3 uA), default
@@ -113,7 +113,7 @@ area (caught by the model's gain row: at tt the model reads 167.3 mV/fC and stil
 the channel within 0.41 %, in a run of the `model` bench on a patched copy), and a replica array one unit short in the layout script (caught by LVS). The
 channel has no logic, so there is no logic fault and no flow.
 
-The whole run of `.ci/run` on a clean clone, with an empty HOME, took CI_TIME on 8 cores. It
+The whole run of `.ci/run` on a clean clone, with an empty HOME, took 908 s (15 minutes) on 8 cores for commit 16534d6. It
 ended SIGNOFF PASS on `signoff/tavrel.toml` and SIGNOFF PASS on `signoff/csa_core.toml` (DRC,
 LVS, extraction, the core's loop margin at tt, ss and ff, and the planted layout fault).
 
