@@ -4,7 +4,7 @@ JOBS ?= 2
 KLAYOUT_PATH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PARAMS ?= build/model-tt/spec/model/tt/model_params.txt
 
-.PHONY: deps plot-deps layout pulse model-test test signoff baseline-300 crossings plots model-transfer model-rate
+.PHONY: deps plot-deps layout pulse model-test test signoff baseline-300 crossings plots model-transfer model-rate train-check
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
@@ -69,3 +69,10 @@ model-transfer: $(PARAMS)
 
 model-rate: $(PARAMS)
 	$(PYTHON) scripts/model_sim.py rate $(PARAMS) --folder build/model-rate --out build/records/model_rate.txt --jobs $(JOBS)
+
+# The channel on transistors against the model, in periodic trains at 500, 200 and 50 kHz.
+train-check: $(PARAMS)
+	mkdir -p build/records
+	for train in "2e-6 60" "5e-6 30" "20e-6 20"; do set -- $$train; \
+		$(PYTHON) scripts/train_check.py $(dir $(PARAMS)) --period $$1 --hits $$2 > build/records/train_$$1.txt \
+			|| exit 1; cat build/records/train_$$1.txt; done

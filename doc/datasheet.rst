@@ -689,8 +689,36 @@ from OUT at rest. Above about 1 MHz CSA_OUT reaches the top of its swing, and th
 collapse. The channel has a leakage servo that the model lacks. It follows a mean current at
 IN over tens of microseconds, as the discharge that speeds up from 131 us early to 68 us over 80
 to 20 % of the step suggests, so the channel may hold its baseline better at high rates than the
-model. The record is a figure of the model alone. Its growth above about 10 kHz has not been
-checked on transistors and may be the model's own.
+model. The record is a figure of the model alone.
+
+``make train-check`` checks that on transistors. It sends periodic trains of the standard
+signal into the channel at tt, 450 fF and 100 pA, and into the model with the parameters above,
+and takes each height from OUT at rest before the train.
+
+.. list-table::
+   :header-rows: 1
+
+   * - train
+     - channel, highest height (% of the first)
+     - channel, last height
+     - model, last height
+   * - 500 kHz, 60 hits
+     - 106.70 at hit 39 (78 us)
+     - 106.00
+     - 112.69
+   * - 200 kHz, 30 hits
+     - 102.63 at hit 16 (80 us)
+     - 102.04
+     - 105.62
+   * - 50 kHz, 20 hits
+     - 100.53 at hit 4 (80 us)
+     - 99.56
+     - 101.87
+
+The model follows the channel within 0.5 % of the first height for the first 40 us of each train.
+After about 80 us the channel's heights fall back while the model's keep rising, so the model's
+heights in long trains above about 50 kHz are high, by 6.7 % at 500 kHz after 114 us. This
+is a miss of the model, and the rate record above carries it.
 
 Plots
 -----

@@ -630,4 +630,11 @@ Design failures
   grid, 10 us in the rate record, so the peak search now has its own fine grid.
 * The transfer record stopped at 6 fC and found no point 1 % below the line, because OUT's swing
   reaches 5 mV and clips only near 6.04 fC at tt. The record now runs to 10 fC.
+* In periodic trains on transistors (``make train-check``, tt), the channel's heights rise by up
+  to 6.7 % at 500 kHz, 2.6 % at 200 kHz and 0.5 % at 50 kHz within 80 us, then fall back. The
+  model follows for the first 40 us and then keeps rising (112.7 % after 114 us at 500 kHz). The
+  cause is the leakage servo, which takes back the mean current of the hits over tens of
+  microseconds and which the model does not have. Its one pole-zero tail of 131 us adds up
+  instead. Not mended: a second tail fitted from a core run of about 150 us would cover it.
+  The datasheet gives the transistor figures beside the model's.
 

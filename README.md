@@ -104,18 +104,21 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is on the pending l
 | `make plots` | the plots in `doc/` (pulse at three corners, ENC against detector capacitance, noise spectrum, recovery after 3 fC, core layout), drawn by `scripts/plots.py` from short runs of the pulse, noise and residual benches (installs matplotlib, not in CI) |
 | `make model-transfer` | the model's peak against charge from 0.1 to 10 fC, with its INL (recorded, not in CI) |
 | `make model-rate` | the model's pulse heights at random hit rates from 1 kHz to 10 MHz (recorded, not in CI) |
+| `make train-check` | the channel on transistors against the model in periodic trains of hits at 500, 200 and 50 kHz (recorded, not in CI) |
 
 `.ci/run` installs numpy and pytest (and make, ngspice, python3, KLayout or Icarus Verilog from
 Debian where one is missing) and runs `make test`. `signoff` and the IHP SG13G2 PDK under
 `$PDK_ROOT` must be on the machine. The planted faults are a slipped Miller capacitor in the
 shaper (caught by the shaper loop margin), the shaper's integrating capacitor drawn at half its
 area (caught by the model's gain row: at tt the model reads 167.3 mV/fC and still agrees with
-the channel within 0.41 %, in a run of the `model` bench on a patched copy), and a replica array one unit short in the layout script (caught by LVS). The
-channel has no logic, so there is no logic fault and no flow.
+the channel within 0.41 %, in a run of the `model` bench on a patched copy), and a replica array
+one unit short in the layout script (caught by LVS). The channel has no logic, so there is no
+logic fault and no flow.
 
-The whole run of `.ci/run` on a clean clone, with an empty HOME, took 908 s (15 minutes) on 8 cores for commit 16534d6. It
-ended SIGNOFF PASS on `signoff/tavrel.toml` and SIGNOFF PASS on `signoff/csa_core.toml` (DRC,
-LVS, extraction, the core's loop margin at tt, ss and ff, and the planted layout fault).
+The whole run of `.ci/run` on a clean clone, with an empty HOME, took 938 s (16 minutes) on 8
+cores for commit 6a00900, and 908 s for commit 16534d6 before it, with the same value in every
+row. It ended SIGNOFF PASS on `signoff/tavrel.toml` and SIGNOFF PASS on `signoff/csa_core.toml`
+(DRC, LVS, extraction, the core's loop margin at tt, ss and ff, and the planted layout fault).
 
 The sign-off table labels every figure of `signoff/tavrel.toml` as met on the schematic,
 because the shaper and the bias are schematics. The core in every one of those runs is its
