@@ -3,7 +3,7 @@ Tavrel readout channel
 
 Tavrel is one charge-sensitive readout channel for a hybrid pixel tracker, on IHP SG13G2 with
 sg13_lv devices. A charge amplifier with linearized transconductance feedback integrates the
-detector charge on a MIM capacitor and discharges it with a time constant of about 100 us. A
+detector charge on a MIM capacitor and discharges it over 70 to 130 us. A
 CR-RC shaper with a pole-zero replica of the feedback turns the step into a unipolar pulse with
 a peaking time of about 300 ns and a small overshoot. A beta-multiplier generates every bias
 current inside the channel, so the channel needs only its supply, the detector and the trim
@@ -36,7 +36,7 @@ Ports
    * - CSA_OUT
      - output
      - Charge amplifier output, for test only. It rests at 229 to 267 mV and steps up by about
-       36 mV/fC at 450 fF. Any load on it adds to the shaper's input capacitance.
+       36 mV/fC at 450 fF. It drives the shaper's 1 pF input directly and should stay unloaded.
    * - TRIM_TP
      - input
      - Peaking-time trim, a current from the chip's DAC into a diode to VSS (see below).
@@ -77,19 +77,20 @@ Operating conditions
    * - OUT load
      - 100 fF
    * - input charge
-     - linear to 3 fC; OUT reaches the bottom of its swing near 6 fC
+     - linear to 3 fC; in the model OUT reaches the bottom of its swing near 6 fC
 
-Every figure is checked at five corners: tt (1.2 V, 27 C), ss (slow transistors and passives,
-1.08 V, 0 C), ff (fast transistors and passives, 1.32 V, 70 C), and the project's own corners
-ff_wcs and ss_bcs, which pair fast transistors with slow passives and the reverse. Rows with
-two temperatures run at 0 and 70 C at each corner.
+The rows of the channel are checked at five corners: tt (1.2 V, 27 C), ss (slow transistors and
+passives, 1.08 V, 0 C), ff (fast transistors and passives, 1.32 V, 70 C), and the project's own
+corners ff_wcs and ss_bcs, which pair fast transistors with slow passives and the reverse. Rows
+with two temperatures run at 0 and 70 C at each corner. The mismatch rows run 30 fixed-seed
+samples at tt, and the drawn core alone runs at tt, ss and ff.
 
 Figures
 -------
 
 The table gives every row of the specification and every row of the project's own, with the
-lowest, typical (tt) and highest value over the corners and the limit. The source says which
-netlist made the figure:
+lowest, typical (tt, or the mean of the samples for a mismatch row) and highest value over the
+corners and the limit. The source says which netlist made the figure:
 
 * extracted core: the drawn core (forward and feedback stages with the feedback capacitor),
   extracted by Magic, with the shaper and the bias as schematics with estimated wire loads;
@@ -99,8 +100,9 @@ netlist made the figure:
 
 All figures come from ``.ci/run`` on a clean clone, which runs ``signoff run`` on
 ``signoff/tavrel.toml`` (run ``tavrel``) and ``signoff/csa_core.toml`` (run ``csa_core``). The
-README names the clean-clone runs of this state. The table is printed by ``scripts/datasheet_table.py`` from the two runs'
-``spec/values.csv``. Stretch rows are printed and gate nothing.
+README names the clean-clone runs of this state. The table is printed by
+``scripts/datasheet_table.py`` from the two runs' ``spec/values.csv``. Stretch rows are printed
+and gate nothing.
 
 .. list-table::
    :header-rows: 1
@@ -528,7 +530,7 @@ model-transfer`` makes first, which writes them to its ``model_params.txt``.
      - top of CSA_OUT's swing
      - 915 mV
    * - TAU_F_S
-     - CSA discharge, fitted 3 to 12 us after the hit
+     - CSA discharge, fitted 2 to 11 us after the hit
      - 131.2 us
    * - CSA_RISE_S
      - the step's fast edge, one pole
@@ -540,7 +542,7 @@ model-transfer`` makes first, which writes them to its ``model_params.txt``.
      - charge into the shaper per volt of step (C1)
      - 1002.9 fF
    * - PZ_RATIO
-     - replica charge over C1's, 3 to 12 us
+     - replica charge over C1's, 2 to 11 us
      - 1.834
    * - TAU_1_S
      - shaper real pole
@@ -618,9 +620,11 @@ Limits of the model:
 * It is linear up to its swing limits. On transistors the INL is at most 0.367 % up to 3 fC
   (row ``inl``). Beyond 3 fC the channel was not simulated on transistors, so the model's
   transfer there is not checked.
-* The charge amplifier's discharge is one exponential fitted from 3 to 12 us after the hit. The
+* The charge amplifier's discharge is one exponential fitted from 2 to 11 us after the hit. The
   recovery bench fits 80 to 20 % of a 3 fC step and finds a shorter time constant, so the
   model's CSA_OUT returns more slowly than the channel's after tens of microseconds.
+* It has no leakage servo. In long trains above about 50 kHz its heights run high against the
+  channel's, by 6.7 % at 500 kHz after 114 us (records below).
 * The noise has the channel's rms but a white spectrum at the shaper input.
 * Supply, temperature and mismatch enter only through the parameters of a corner.
 

@@ -447,9 +447,9 @@ reaches PZ as in the channel. The ``.noise`` run is of the whole channel, becaus
 the core and the shaper add at OUT; only its rms is used.
 
 At tt (``model tt``, extracted core) the fits give a step of 9.35 mV for 1640 electrons, a
-discharge of 131 us over 3 to 12 us, a fast edge of 9.4 ns and a late share of 5.5 % over
+discharge of 131 us over 2 to 11 us, a fast edge of 9.4 ns and a late share of 5.5 % over
 245 ns. The shaper fits a real pole of 9.8 ns and a pair of 236 ns with Q = 0.753, to 0.44 % rms.
-The replica gives 1.83 times the charge that C1 loses over 3 to 12 us. Because the discharge is
+The replica gives 1.83 times the charge that C1 loses over 2 to 11 us. Because the discharge is
 131 us long against a 300 ns pulse, that error leaves a tail of about 0.3 % of the peak, as the
 recovery bench shows. The model's pulse lies within 0.35 mV of the channel's from the edge to
 2 us after it, and overshoots by 1.5 mV at 1.3 us as the channel does (hand run of the model
@@ -619,9 +619,9 @@ Design failures
   the row's 250 ns. The CSA's own edge was missing. Its delay, the area of what the edge still
   lacks over the first 200 ns, enters the model as one pole of 9.3 to 10.4 ns, and the model
   peaks within 0.6 ns of the channel.
-* A discharge fitted over 3 to 76 us (91 us at tt, nearer the recovery bench's 68 us) moved the
+* A discharge fitted over 2 to 75 us (91 us at tt, nearer the recovery bench's 68 us) moved the
   step and late share so that the model's OUT stood 0.32 mV off the channel's 2 us after the
-  edge, against 0.07 mV with the fit over 3 to 12 us. We kept the short fit. The model's CSA_OUT
+  edge, against 0.07 mV with the fit over 2 to 11 us. We kept the short fit. The model's CSA_OUT
   therefore returns more slowly than the channel's after tens of microseconds.
 * The rate record took 74 s for 40 hits at 1 kHz (the test's parameters). Event times carry
   rounding, so the exact comparison of each interval with the last one failed and the matrix

@@ -115,10 +115,12 @@ the channel within 0.41 %, in a run of the `model` bench on a patched copy), and
 one unit short in the layout script (caught by LVS). The channel has no logic, so there is no
 logic fault and no flow.
 
-The whole run of `.ci/run` on a clean clone, with an empty HOME, took 938 s (16 minutes) on 8
-cores for commit 6a00900, and 908 s for commit 16534d6 before it, with the same value in every
-row. It ended SIGNOFF PASS on `signoff/tavrel.toml` and SIGNOFF PASS on `signoff/csa_core.toml`
-(DRC, LVS, extraction, the core's loop margin at tt, ss and ff, and the planted layout fault).
+The whole run of `.ci/run` on a clean clone, with an empty HOME, took 866 s (14 minutes) on 8
+cores for commit e2820d6, the last change to the circuits, benches, model and scripts, and 938 s
+and 908 s for commits 6a00900 and 16534d6 before it, with the same value in every row. It ended
+SIGNOFF PASS on `signoff/tavrel.toml` and SIGNOFF PASS on `signoff/csa_core.toml` (DRC, LVS,
+extraction, the core's loop margin at tt, ss and ff, and the planted layout fault). The commits
+after e2820d6 change only documents.
 
 The sign-off table labels every figure of `signoff/tavrel.toml` as met on the schematic,
 because the shaper and the bias are schematics. The core in every one of those runs is its
