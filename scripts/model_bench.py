@@ -35,28 +35,6 @@ def fail(message):
     raise SystemExit(f"{SCRIPT}: {message}")
 
 
-def figure(log, name, run):
-    """One printed value of a run's log."""
-    match = re.search(rf"^{name}\s*=\s*(\S+)", log, re.M)
-    if match is None:
-        fail(f"no {name} in {run}.log")
-    try:
-        value = float(match.group(1))
-    except ValueError:
-        fail(f"{name} in {run}.log is not a number")
-    if not np.isfinite(value):
-        fail(f"{name} in {run}.log is not finite")
-    return value
-
-
-def standing(time, signal, t_inject):
-    """Mean of a signal at rest, over the microsecond that ends 10 ns before the edge's midpoint."""
-    before = (time >= t_inject - 1e-6) & (time <= t_inject - 10e-9)
-    if np.count_nonzero(before) < 10:
-        fail("too few samples before the edge")
-    return float(np.mean(signal[before]))
-
-
 def cumulative_charge(time, current):
     """Running integral of a current, trapezoid rule, from the first sample."""
     steps = 0.5 * (current[1:] + current[:-1]) * np.diff(time)
@@ -88,15 +66,14 @@ def core_figures(time, csa_out, inject, cap_current, replica_current):
     time, csa_out, inject = time[keep], csa_out[keep], inject[keep]
     cap_current, replica_current = cap_current[keep], replica_current[keep]
     t_inject = waves.injection(time, inject, SCRIPT)
-    rest = standing(time, csa_out, t_inject)
+    rest = waves.baseline(time, csa_out, t_inject, SCRIPT)
     deviation = csa_out - rest
     tau, step = exponential_decay(time, deviation, t_inject)
     if not step > 0:
         fail("CSA_OUT does not step up")
 
-    cap_charge = cumulative_charge(time, cap_current - standing(time, cap_current, t_inject))
-    replica_standing = standing(time, replica_current, t_inject)
-    replica_charge = cumulative_charge(time, replica_current - replica_standing)
+    cap_charge = cumulative_charge(time, cap_current - waves.baseline(time, cap_current, t_inject, SCRIPT))
+    replica_charge = cumulative_charge(time, replica_current - waves.baseline(time, replica_current, t_inject, SCRIPT))
     after = (time >= t_inject + DECAY_START) & (time <= t_inject + DECAY_END)
     capacitance, _ = np.polyfit(deviation[after], cap_charge[after], 1)
     if not capacitance > 0:
@@ -107,8 +84,8 @@ def core_figures(time, csa_out, inject, cap_current, replica_current):
 
     # The fast edge is one pole with the same delay, the area of what it still lacks.
     edge = (time >= t_inject) & (time <= t_inject + RISE_END)
-    missing = (step * (np.exp(-(time[edge] - t_inject) / tau) - late / step * np.exp(-(time[edge] - t_inject) / settle_tau))
-               - deviation[edge])
+    since = time[edge] - t_inject
+    missing = step * np.exp(-since / tau) - late * np.exp(-since / settle_tau) - deviation[edge]
     rise = float(cumulative_charge(time[edge], missing)[-1]) / (step - late)
     if not rise >= 0:
         fail("CSA_OUT leads the injection")
@@ -119,8 +96,7 @@ def core_figures(time, csa_out, inject, cap_current, replica_current):
         fail("C1 loses no charge over the decay window")
     ratio = (replica_charge[end] - replica_charge[start]) / lost
     return {"rest": rest, "step": step, "tau": tau, "capacitance": float(capacitance),
-            "ratio": float(ratio), "replica_standing": replica_standing,
-            "settle_share": late / step, "settle_tau": settle_tau, "rise": rise}
+            "ratio": float(ratio), "settle_share": late / step, "settle_tau": settle_tau, "rise": rise}
 
 
 def shaper_pulse(time, tau_1, tau_0, quality):
@@ -208,21 +184,21 @@ def shaper_figures(time, out, drive, drive_current):
     keep = time <= SHAPER_RECORD
     time, out, drive, drive_current = time[keep], out[keep], drive[keep], drive_current[keep]
     t_step = waves.injection(time, drive, SCRIPT)
-    baseline = standing(time, out, t_step)
+    baseline = waves.baseline(time, out, t_step, SCRIPT)
     pulse = baseline - out
     index = int(np.argmax(pulse))
     peak = float(pulse[index])
     if not peak > 0 or np.max(-pulse) > peak:
         fail("OUT does not fall after the step further than it rises")
     peaking = pulse_shape.peaking_time(time, out, drive)
-    rest_current = standing(time, drive_current, t_step)
+    rest_current = waves.baseline(time, drive_current, t_step, SCRIPT)
     charge = -float(cumulative_charge(time, drive_current - rest_current)[-1])
     if not charge > 0:
         fail("the step drives no charge into the shaper")
 
     span = (time >= t_step) & (time <= t_step + SHAPE_SPAN * peaking)
     tau_1, tau_0, quality, residual = fit_shaper(time[span] - t_step, pulse[span] / peak, peaking)
-    step = standing(time, drive, time[-1] + 10e-9) - standing(time, drive, t_step)
+    step = float(np.mean(drive[time >= time[-1] - 1e-6])) - waves.baseline(time, drive, t_step, SCRIPT)
     return {"baseline": baseline, "peak": peak, "charge": charge, "step": step, "peaking": peaking,
             "tau_1": tau_1, "tau_0": tau_0, "quality": quality, "residual": residual}
 
@@ -261,14 +237,14 @@ def main():
     time, (csa_out, inject, cap_current, replica_current) = waves.load_columns(
         os.path.join(folder, "model_core.txt"), 4, SCRIPT)
     core = core_figures(time, csa_out, inject, cap_current, replica_current)
-    csa_top = figure(log, "csa_top_v", "model_core")
+    csa_top = spice_run.figure(log, "csa_top_v", "model_core", SCRIPT)
 
     # SHAPER
     log = simulate(folder, header, netlist, "model_shaper", "model_shaper.sp", "model_shaper.txt",
                    f"vrest={core['rest']:.6g} vstep={core['step']:.6g}")
     time, (out, drive, drive_current) = waves.load_columns(os.path.join(folder, "model_shaper.txt"), 3, SCRIPT)
     shaper = shaper_figures(time, out, drive, drive_current)
-    out_low = figure(log, "out_low_v", "model_shaper")
+    out_low = spice_run.figure(log, "out_low_v", "model_shaper", SCRIPT)
 
     # NOISE
     rshot = 2 * BOLTZMANN * (temp + 273.15) / (E_CHARGE * LEAKAGE)
@@ -280,7 +256,7 @@ def main():
     # WHOLE CHANNEL
     log = simulate(folder, header, netlist, "model_channel", "pulse.sp", "pulse_wave.txt",
                    f"qe={ELECTRONS}", channel=True)
-    channel_peak = figure(log, "peak_mv", "model_channel")
+    channel_peak = spice_run.figure(log, "peak_mv", "model_channel", SCRIPT)
     time, (out, inject) = waves.load_columns(os.path.join(folder, "pulse_wave.txt"), 2, SCRIPT)
     channel_peaking = pulse_shape.peaking_time(time, out, inject)
     if not channel_peak > 0:
@@ -292,19 +268,15 @@ def main():
     peak_per_electron = volts_per_electron * core["capacitance"] * shaper_gain
     params = {
         "CSA_REST_V": core["rest"], "CSA_V_PER_E": volts_per_electron, "CSA_TOP_V": csa_top,
-        "TAU_F_S": core["tau"], "CSA_SETTLE_SHARE": core["settle_share"],
-        "CSA_SETTLE_S": core["settle_tau"], "CSA_RISE_S": core["rise"], "CIN_F": core["capacitance"], "PZ_RATIO": core["ratio"],
+        "TAU_F_S": core["tau"], "CSA_SETTLE_SHARE": core["settle_share"], "CSA_SETTLE_S": core["settle_tau"],
+        "CSA_RISE_S": core["rise"], "CIN_F": core["capacitance"], "PZ_RATIO": core["ratio"],
         "TAU_1_S": shaper["tau_1"], "TAU_0_S": shaper["tau_0"], "SHAPER_Q": shaper["quality"],
-        "SHAPER_V_PER_C": shaper_gain,
-        "OUT_REST_V": shaper["baseline"], "OUT_LOW_V": out_low,
+        "SHAPER_V_PER_C": shaper_gain, "OUT_REST_V": shaper["baseline"], "OUT_LOW_V": out_low,
         "ENC_E": out_noise / peak_per_electron, "STEP_S": 1e-9, "SEED": 1,
     }
     model_sim.write_params(os.path.join(folder, "model_params.txt"), params)
-    model = model_sim.run(folder, "model_pulse", params,
-                          [f"+charge_e={ELECTRONS}"])
-    model_peak = figure(model, "peak_mv", "model_pulse")
-    model_gain = figure(model, "gain_mv_fc", "model_pulse")
-    model_peaking = figure(model, "peaking_ns", "model_pulse")
+    model = model_sim.figures(model_sim.run(folder, "model_pulse", params, [f"+charge_e={ELECTRONS}"]))
+    model_peak, model_gain, model_peaking = (model[name] for name in ("peak_mv", "gain_mv_fc", "peaking_ns"))
 
     print(f"csa_step_mv = {core['step'] * 1e3:.4f}")
     print(f"tau_f_us = {core['tau'] * 1e6:.3f}")

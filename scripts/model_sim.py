@@ -104,15 +104,21 @@ def write_params(path, params, origin=SCRIPT):
 
 
 def figures(stdout):
-    """Printed `name = value` lines as floats, non-finite values kept for the caller to refuse."""
+    """Printed `name = value` lines as floats, non-finite values kept for the caller to refuse.
+
+    A value that is not a number stops the script, and so does a name printed twice.
+    """
     values = {}
     for line in stdout.splitlines():
         match = FIGURE.match(line.strip())
         if match:
+            name, word = match.groups()
+            if name in values:
+                raise SystemExit(f"{SCRIPT}: {name} is printed twice")
             try:
-                values[match.group(1)] = float(match.group(2))
+                values[name] = float(word)
             except ValueError:
-                pass
+                raise SystemExit(f"{SCRIPT}: {name} = {word} is not a number")
     return values
 
 

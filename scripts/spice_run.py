@@ -1,4 +1,5 @@
 """Decks that a command bench writes around the cells, and their batch ngspice runs."""
+import math
 import os
 import re
 import subprocess
@@ -26,17 +27,19 @@ def compose(deck_text, includes, overrides, script):
                      + list(overrides) + body[control:]) + "\n"
 
 
-def run(folder, name, text, output, script):
+def run(folder, name, text, output, script, init=None):
     """Write the deck name.sp in folder, run ngspice on it and return its log.
 
-    A non-zero exit, an error in the log or a missing output file fails the script.
+    `init` names a folder whose .spiceinit ngspice reads, where the environment does not set
+    one. A non-zero exit, an error in the log or a missing output file fails the script.
     """
     with open(os.path.join(folder, f"{name}.sp"), "w") as stream:
         stream.write(text)
     path = os.path.join(folder, output)
     if os.path.exists(path):
         os.remove(path)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    env = None if init is None else dict(os.environ, SPICE_USERINIT_DIR=init)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True, env=env)
     log = result.stdout + result.stderr
     with open(os.path.join(folder, f"{name}.log"), "w") as stream:
         stream.write(log)
@@ -45,3 +48,18 @@ def run(folder, name, text, output, script):
         raise SystemExit(f"{script}: the simulation failed (exit {result.returncode}, {errors[:3]}), "
                          f"see {name}.log")
     return log
+
+
+def figure(log, name, run, script):
+    """The first value printed as `name = number` at the start of a line of a run's log."""
+    match = re.search(rf"^{name}\s*=\s*(\S+)", log, re.M)
+    if match is None:
+        raise SystemExit(f"{script}: no {name} in {run}.log")
+    try:
+        value = float(match.group(1))
+    except ValueError:
+        raise SystemExit(f"{script}: {name} in {run}.log is not a number")
+    if not math.isfinite(value):
+        raise SystemExit(f"{script}: {name} in {run}.log is not finite")
+    return value
+

@@ -1,7 +1,6 @@
 """Heights of a periodic train of hits on the channel and in its model, from the model bench's run at tt."""
 import argparse
 import os
-import subprocess
 
 import numpy as np
 
@@ -15,7 +14,6 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECK = os.path.join(ROOT, "benches", "train.sp")
 FIRST = 2e-6           # the first hit
 WINDOW = 700e-9        # a height is the lowest OUT this long after its hit
-REST = 0.5e-6          # OUT at rest is averaged over this span before the first hit
 
 
 def fail(message):
@@ -24,10 +22,7 @@ def fail(message):
 
 def heights(time, out, period, hits):
     """OUT at rest before the train minus the lowest OUT after each hit, in volts."""
-    before = (time >= FIRST - REST) & (time < FIRST - 10e-9)
-    if np.count_nonzero(before) < 10:
-        fail("too few samples before the first hit")
-    rest = float(np.mean(out[before]))
+    rest = waves.baseline(time, out, FIRST, SCRIPT)
     found = []
     for index in range(hits):
         start = FIRST + index * period
@@ -55,15 +50,7 @@ def channel_heights(run, folder, period, hits):
     deck = spice_run.compose(text, [cells, os.path.join(ROOT, "spice", "channel.spice")],
                              [f'.include "{header}"', f".param period={period:g} hits={hits}"], SCRIPT)
     os.makedirs(folder, exist_ok=True)
-    with open(os.path.join(folder, "train.sp"), "w") as stream:
-        stream.write(deck)
-    result = subprocess.run(["ngspice", "-b", "train.sp"], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, SPICE_USERINIT_DIR=init))
-    with open(os.path.join(folder, "train.log"), "w") as stream:
-        stream.write(result.stdout + result.stderr)
-    errors = spice_run.FAILED.findall(result.stdout + result.stderr)
-    if result.returncode != 0 or errors:
-        fail(f"the simulation failed (exit {result.returncode}), see {folder}/train.log")
+    spice_run.run(folder, "train", deck, "train.txt", SCRIPT, init=init)
     time, (out, _) = waves.load_columns(os.path.join(folder, "train.txt"), 2, SCRIPT)
     return heights(time, out, period, hits)
 

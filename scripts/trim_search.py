@@ -1,6 +1,5 @@
 """Peaking-time trim: the TRIM_TP code that centres the peaking time at 27 C, then the crossings at that code."""
 import os
-import re
 
 import pulse_shape
 import spice_run
@@ -51,17 +50,6 @@ def deck(text, header, netlist, temp, cdet, code, vdd=None):
     return spice_run.compose(text, includes, overrides, SCRIPT)
 
 
-def figure(log, name, run):
-    """One printed value of a run's log."""
-    match = re.search(rf"^{name}\s*=\s*(\S+)", log, re.M)
-    if match is None:
-        fail(f"no {name} in {run}.log")
-    try:
-        return float(match.group(1))
-    except ValueError:
-        fail(f"{name} in {run}.log is not a number")
-
-
 def simulate(folder, header, netlist, temp, cdet, code, vdd=None):
     """Peaking time in seconds, sensitivity in mV/fC and pin headroom in mV of one run."""
     try:
@@ -72,8 +60,8 @@ def simulate(folder, header, netlist, temp, cdet, code, vdd=None):
     supply = "corner" if vdd is None else f"{vdd}v"
     name = f"trim_{temp}c_{supply}_{cdet}_{code}"
     log = spice_run.run(folder, name, deck(text, header, netlist, temp, cdet, code, vdd), WAVE, SCRIPT)
-    peak = figure(log, "peak_mv", name)
-    headroom = figure(log, "pin_headroom_mv", name)
+    peak = spice_run.figure(log, "peak_mv", name, SCRIPT)
+    headroom = spice_run.figure(log, "pin_headroom_mv", name, SCRIPT)
     time, out, inject = pulse_shape.load_wave(os.path.join(folder, WAVE))
     peaking = pulse_shape.peaking_time(time, out, inject)
     if not peaking < time[-1] - waves.injection(time, inject, SCRIPT) - 10e-9:

@@ -4,6 +4,7 @@ import os
 import numpy as np
 
 BASELINE_WINDOW = 1e-6  # baseline averaged over this span before the injection
+EDGE_GAP = 10e-9        # and ending this long before the edge's midpoint
 
 
 def run_file(name):
@@ -41,8 +42,11 @@ def load_columns(path, vectors, script):
 
 
 def baseline(time, signal, t_inject, script):
-    """Mean of `signal` over the span just before the injection."""
-    before = (time >= t_inject - BASELINE_WINDOW) & (time < t_inject)
+    """Mean of `signal` over the span that ends 10 ns before the midpoint of the injection edge.
+
+    The gap keeps the first half of the edge out, where a current through a capacitor is large.
+    """
+    before = (time >= t_inject - BASELINE_WINDOW) & (time <= t_inject - EDGE_GAP)
     if np.count_nonzero(before) < 2:
         raise SystemExit(f"{script}: no baseline before the injection")
     return float(np.mean(signal[before]))

@@ -41,7 +41,6 @@ def test_core_figures_known_answer():
     assert figures["settle_share"] == pytest.approx(0.05, rel=0.05)
     assert figures["settle_tau"] == pytest.approx(300e-9, rel=0.05)
     assert figures["rise"] == pytest.approx(10e-9, rel=0.05)
-    assert figures["replica_standing"] == pytest.approx(-1.2e-9, rel=1e-6)
 
 
 @pytest.mark.parametrize("ratio", [0.8, 1.0, 2.0])
@@ -120,16 +119,6 @@ def test_settling_picks_the_time_constant():
     height, tau = model_bench.settling(time, 2e-4 * np.exp(-time / 150e-9), model_bench.SETTLE_CANDIDATES)
     assert height == pytest.approx(2e-4, rel=0.02)
     assert tau == pytest.approx(150e-9, rel=0.02)
-
-
-def test_figure_reads_a_value():
-    assert model_bench.figure("csa_top_v = 9.15e-01\n", "csa_top_v", "run") == pytest.approx(0.915)
-
-
-@pytest.mark.parametrize("log", ["", "csa_top_v = nan\n", "csa_top_v = high\n"])
-def test_figure_missing_or_garbled_fails(log):
-    with pytest.raises(SystemExit):
-        model_bench.figure(log, "csa_top_v", "run")
 
 
 def test_strip_cells_keeps_other_includes():

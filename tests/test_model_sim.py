@@ -215,3 +215,10 @@ def test_rate_record_far_apart_and_piled_up(tmp_path, capsys):
     assert slow[2] == pytest.approx(100.0, abs=1e-3)
     assert slow[3] < 1e-3 and slow[4] == 0.0
     assert fast[4] > 50.0
+
+
+@pytest.mark.parametrize("stdout", ["peak_mv = high\n", "peak_mv = 1.0\npeak_mv = 2.0\n"])
+def test_garbled_or_repeated_figure_fails(stdout):
+    with pytest.raises(SystemExit):
+        model_sim.figures(stdout)
+

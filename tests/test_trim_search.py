@@ -114,17 +114,6 @@ def test_bench_feeds_the_pin_from_a_mirror():
     assert "print peak_mv pin_headroom_mv" in text
 
 
-# LOG
-def test_figure_is_read():
-    assert trim_search.figure("peak_mv = 2.65e+01\npin_headroom_mv = 612.5\n", "pin_headroom_mv", "x") == 612.5
-
-
-@pytest.mark.parametrize("log", ["peak_mv = 26.5\n", "pin_headroom_mv = none\n"])
-def test_missing_or_garbled_figure_fails(log):
-    with pytest.raises(SystemExit, match="pin_headroom_mv"):
-        trim_search.figure(log, "pin_headroom_mv", "x")
-
-
 # COMMAND LINE
 def run(env):
     return subprocess.run([sys.executable, SCRIPT], env=env, capture_output=True, text=True)

@@ -49,3 +49,16 @@ def test_flat_injection_fails():
     time = np.linspace(0, 2e-6, 201)
     with pytest.raises(SystemExit, match="no injection"):
         waves.injection(time, np.zeros_like(time), "test")
+
+
+def test_baseline_keeps_the_edge_out():
+    # a capacitor current of 400 nA on the first half of a 5 ns edge, 1 nA at rest
+    time = np.arange(0, 2e-6, 1e-9)
+    current = np.where((time >= 1.0e-6) & (time < 1.0025e-6), 400e-9, 1e-9)
+    assert waves.baseline(time, current, 1.0025e-6, "test") == pytest.approx(1e-9, rel=1e-9)
+
+
+def test_baseline_without_samples_before_fails():
+    time = np.arange(0, 2e-6, 1e-9)
+    with pytest.raises(SystemExit):
+        waves.baseline(time, np.ones_like(time), 5e-9, "test")
