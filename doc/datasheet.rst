@@ -3,18 +3,22 @@ Tavrel readout channel
 
 Tavrel is one charge-sensitive readout channel for a hybrid pixel tracker, on IHP SG13G2 with
 sg13_lv devices. A charge amplifier with linearized transconductance feedback integrates the
-detector charge on a MIM capacitor and discharges it over 70 to 130 us. A
-CR-RC shaper with a pole-zero replica of the feedback turns the step into a unipolar pulse with
-a peaking time of about 300 ns and a small overshoot. A beta-multiplier generates every bias
-current inside the channel, so the channel needs only its supply, the detector and the trim
-current. The channel has no logic and no digital control.
+detector charge on a MIM capacitor and discharges it over 70 to 130 us (the recovery bench's fit
+from 80 to 20 % of a 3 fC step and the model bench's fit over 2 to 11 us after the standard
+signal, both at tt in the CI run). A CR-RC shaper with a pole-zero replica of the feedback turns
+the step into a unipolar pulse with a peaking time of about 300 ns and a small overshoot. A
+beta-multiplier generates every bias current inside the channel, so the channel needs only its
+supply, the detector and the trim current. The channel has no logic and no digital control.
 
-The standard signal is 1640 electrons (0.263 fC, the 5.9 keV line). It gives a pulse of about
-28 mV at OUT. We designed the channel for detector capacitances of 250 and 450 fF and leakage
-currents up to 1 nA.
+The standard signal is 1640 electrons (0.263 fC, the 5.9 keV line). It gives a pulse of about 28
+mV at OUT (row ``function_tt``). We designed the channel for detector capacitances of 250 and
+450 fF and leakage currents up to 1 nA.
 
 Ports
 -----
+
+The levels below are from the CI run named under Figures, by the row or bench given, unless
+another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -24,19 +28,22 @@ Ports
      - description
    * - VDD, VSS
      - supply
-     - 1.08 to 1.32 V. The channel draws 0.182 mA at tt (0.219 mW at 1.2 V), bias included.
+     - 1.08 to 1.32 V. The channel draws 0.182 mA at tt (0.219 mW at 1.2 V, row ``power``),
+       bias included.
    * - IN
      - input
      - Detector input, DC coupled. The detector's leakage flows into the feedback, and IN rests
-       near the V_GS of the input device (about 0.3 V).
+       near the V_GS of the input device (0.296 V at 120 uA, ``device tt``, design notes).
    * - OUT
      - output
-     - Shaper output. It rests at the internal baseline VBL (about 0.66 V) and falls by about
-       108 mV/fC. It is designed for a load of 100 fF, the discriminator's input.
+     - Shaper output. It rests at the internal baseline VBL (660 mV at tt, ``model`` bench) and
+       falls by about 108 mV/fC (row ``sensitivity``). It is designed for a load of 100 fF, the
+       discriminator's input.
    * - CSA_OUT
      - output
-     - Charge amplifier output, for test only. It rests at 229 to 267 mV and steps up by about
-       36 mV/fC at 450 fF. It drives the shaper's 1 pF input directly and should stay unloaded.
+     - Charge amplifier output, for test only. It rests at 229 to 267 mV (rows ``csa_rest_*``)
+       and steps up by about 36 mV/fC at 450 fF (``model`` bench at tt). It drives the shaper's
+       1 pF input directly and should stay unloaded.
    * - TRIM_TP
      - input
      - Peaking-time trim, a current from the chip's DAC into a diode to VSS (see below).
@@ -45,18 +52,20 @@ Peaking-time trim
 ~~~~~~~~~~~~~~~~~
 
 TRIM_TP takes a current of 0.1 to 6.3 uA in 63 steps of 100 nA (codes 1 to 63). The default is
-code 10 (1 uA). The pin rests at 0.29 to 0.40 V, so the DAC's output device keeps more than 0.3 V
-across it (746 mV at the worst corner at the chosen code, row ``trim_pin_headroom``). A higher
-code shortens the peaking time and raises the gain.
+code 10 (1 uA). The pin rests at 0.29 to 0.40 V (hand copies of the trim deck at the five
+corners, design notes), so the DAC's output device keeps more than 0.3 V across it (746 mV at
+the worst corner at the chosen code, row ``trim_pin_headroom``). A higher code shortens the
+peaking time and raises the gain.
 
-The passives alone spread the peaking time by a factor of 1.35 over their corners, and it rises by
-3 to 5 % from 0 to 70 C. At the default code the peaking time stays within 250 to 350 ns over
-the process and supply corners at their own temperature (258.1 to 339.7 ns), but not at every
-crossing of process and temperature (237.5 ns at ff and 0 C, 358.8 ns at ss, 70 C and 1.08 V, from
-``make crossings``). We set the code once per chip at 27 C and 1.2 V for 300 ns, by a
-six-step bisection. With that code the peaking time stays within 282.1 to 320.2 ns from 0 to
-70 C at both detector capacitances (codes 5 to 22 over the corners). The untrimmed and trimmed
-figures both stand in the table below (rows ``peaking`` and ``peaking_trimmed_*``).
+The passives alone spread the peaking time by a factor of 1.35 over their corners, and it rises
+by 3 to 5 % from 0 to 70 C (design notes, Peaking-time trim). At the default code the peaking
+time stays within 250 to 350 ns over the process and supply corners at their own temperature
+(258.1 to 339.7 ns, row ``peaking``), but not at every crossing of process and temperature
+(237.5 ns at ff and 0 C, 358.8 ns at ss, 70 C and 1.08 V, from ``make crossings``). We set the
+code once per chip at 27 C and 1.2 V for 300 ns, by a six-step bisection. With that code the
+peaking time stays within 282.1 to 320.2 ns from 0 to 70 C at both detector capacitances (codes
+5 to 22 over the corners, ``trim`` bench). The untrimmed and trimmed figures both stand in the
+table below (rows ``peaking`` and ``peaking_trimmed_*``).
 
 Operating conditions
 --------------------
@@ -504,7 +513,8 @@ one noise analysis:
   swing from a 20 fC charge;
 * the shaper driven by a step of the core's height through 1 kOhm, with the core at rest beside
   it: the baseline, the peak per charge, the pole and pole pair fitted to the pulse's shape (0.3
-  to 0.44 % rms misfit), and the bottom of OUT's swing from a 0.8 V step;
+  to 0.44 % rms misfit over the corners in the CI run), and the bottom of OUT's swing from a
+  0.8 V step;
 * ``.noise`` of the channel at 450 fF with the shot noise of 100 pA: the output rms, divided by
   the model's own gain per electron, gives ENC_E.
 
@@ -617,12 +627,13 @@ runs it before the sign-off.
 
 Limits of the model:
 
-* It is linear up to its swing limits. On transistors the INL is at most 0.367 % up to 3 fC
-  (row ``inl``). Beyond 3 fC the channel was not simulated on transistors, so the model's
-  transfer there is not checked.
-* The charge amplifier's discharge is one exponential fitted from 2 to 11 us after the hit. The
-  recovery bench fits 80 to 20 % of a 3 fC step and finds a shorter time constant, so the
-  model's CSA_OUT returns more slowly than the channel's after tens of microseconds.
+* It is linear up to its swing limits. On transistors the INL is at most 0.367 % up to 3 fC (row
+  ``inl``). Beyond 3 fC the channel was not simulated on transistors, so the model's transfer
+  there is not checked.
+* The charge amplifier's discharge is one exponential fitted from 2 to 11 us after the hit (131
+  us at tt). The recovery bench fits 80 to 20 % of a 3 fC step and finds 68 us at tt (both in
+  the CI run), so the model's CSA_OUT returns more slowly than the channel's after tens of
+  microseconds.
 * It has no leakage servo. In long trains above about 50 kHz its heights run high against the
   channel's, by 6.7 % at 500 kHz after 114 us (records below).
 * The noise has the channel's rms but a white spectrum at the shaper input.

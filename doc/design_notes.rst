@@ -604,22 +604,25 @@ Design failures
   also drew the 30 mismatch samples of the pulse mismatch row at a crossing point. The target
   now passes ``--samples 0``, runs both parts, and fails at the end if either printed a miss.
 * The first model took the core's step with C1 tied to a fixed node and the shaper's response
-  to an ideal step. Its pulse was 3.3 % above the channel's at tt (29.33 against 28.40 mV).
+  to an ideal step. Its pulse was 3.3 % above the channel's at tt (29.33 against 28.40 mV,
+  ``model tt`` with that first core deck).
   Under the real load, CSA_OUT rises fast to 95 % and the rest follows over about 250 ns, as
   PZ falls back and C1 draws charge through the CSA's output resistance. The core now runs
   with the shaper as its load, and the late share is a parameter of the model. The error fell
   to 0.26 to 0.73 % over the five corners (``model`` at each corner).
 * The rest level of the C1 current was averaged up to the midpoint of the injection edge, and
-  the first half of the edge's current (369 nA) made C1 read 3.9 pF. The rest window of every
-  current now ends 10 ns before the edge.
+  the first half of the edge's current (369 nA) made C1 read 3.9 pF (``model tt``). The rest
+  window of the shared baseline (``waves.baseline``) now ends 10 ns before the edge's midpoint,
+  for every bench; the model bench gave the same figures at tt with it.
 * The first shaper model had two real poles. The best fit missed the pulse by 6 % rms, was
-  twice as wide 800 ns after the edge (13.2 against 6.1 mV at tt) and had no overshoot. A real
-  pole and a pole pair fit to 0.3 to 0.44 % rms at every corner and give the overshoot.
+  twice as wide 800 ns after the edge (13.2 against 6.1 mV at tt, ``model tt`` and ``pulse tt``)
+  and had no overshoot. A real pole and a pole pair fit to 0.3 to 0.44 % rms at every corner
+  (``model`` at each corner) and give the overshoot.
 * The model then peaked 9 to 10 ns before the channel at every corner, 252.2 ns at ff against
-  the row's 250 ns. The CSA's own edge was missing. Its delay, the area of what the edge still
+  the row's 250 ns (``model`` at each corner). The CSA's own edge was missing. Its delay, the area of what the edge still
   lacks over the first 200 ns, enters the model as one pole of 9.3 to 10.4 ns, and the model
   peaks within 0.6 ns of the channel.
-* A discharge fitted over 2 to 75 us (91 us at tt, nearer the recovery bench's 68 us) moved the
+* A discharge fitted over 2 to 75 us (91 us in ``model tt``, nearer the recovery bench's 68 us) moved the
   step and late share so that the model's OUT stood 0.32 mV off the channel's 2 us after the
   edge, against 0.07 mV with the fit over 2 to 11 us. We kept the short fit. The model's CSA_OUT
   therefore returns more slowly than the channel's after tens of microseconds.
@@ -629,7 +632,8 @@ Design failures
   test's two rates of 40 hits take 3.5 s. The model had also searched its peak on the output
   grid, 10 us in the rate record, so the peak search now has its own fine grid.
 * The transfer record stopped at 6 fC and found no point 1 % below the line, because OUT's swing
-  reaches 5 mV and clips only near 6.04 fC at tt. The record now runs to 10 fC.
+  reaches 5 mV and clips only near 6.04 fC at tt (``make model-transfer``). The record now runs
+  to 10 fC.
 * In periodic trains on transistors (``make train-check``, tt), the channel's heights rise by up
   to 6.7 % at 500 kHz, 2.6 % at 200 kHz and 0.5 % at 50 kHz within 80 us, then fall back. The
   model follows for the first 40 us and then keeps rising (112.7 % after 114 us at 500 kHz). The
@@ -637,4 +641,9 @@ Design failures
   microseconds and which the model does not have. Its one pole-zero tail of 131 us adds up
   instead. Not mended: a second tail fitted from a core run of about 150 us would cover it.
   The datasheet gives the transistor figures beside the model's.
+* The rate record printed an rms of -nan for a train whose heights were all equal, because
+  rounding left their variance a tiny negative number. A negative variance now reads as zero.
+* The model's testbench took 103 s, most of it in 200 us of noise samples on the 300 ns shaper.
+  Its noise channels now have poles of 5, 4 and 1 ns, so 40 us hold about 4000 independent
+  samples, and the testbench takes 25 s with the same 5 % bound.
 
