@@ -172,8 +172,8 @@ and gate nothing.
      - tavrel
    * - largest shaper deviation from baseline from 3 us after a 3 fC injection on
      - ``recovery``
-     - 0.318
-     - 0.318 to 0.3358
+     - 0.3179
+     - 0.3179 to 0.3357
      - 0.4791
      - % of peak
      - at most 1
@@ -362,8 +362,8 @@ and gate nothing.
    * - spread of the CSA discharge time constant over a small, a 3 fC and a near-full-swing charge
      - ``discharge_exponential``
      - 0.84
-     - 1.39 to 1.57
-     - 2.07
+     - 1.43 to 1.49
+     - 1.97
      - %
      - at most 10
      - extracted core
@@ -388,9 +388,9 @@ and gate nothing.
      - tavrel
    * - largest shaper deviation from baseline from 3 us after the second of two 3 fC hits 10 us apart
      - ``two_hit_recovery``
-     - 0.3364
-     - 0.4557
-     - 0.6144
+     - 0.3362
+     - 0.4559
+     - 0.6151
      - % of peak
      - at most 1
      - extracted core
@@ -635,7 +635,7 @@ Limits of the model:
   the CI run), so the model's CSA_OUT returns more slowly than the channel's after tens of
   microseconds.
 * It has no leakage servo. In long trains above about 50 kHz its heights run high against the
-  channel's, by 6.7 % at 500 kHz after 114 us (records below).
+  channel's, by 7.1 % at 500 kHz after 118 us (records below).
 * The noise has the channel's rms but a white spectrum at the shaper input.
 * Supply, temperature and mismatch enter only through the parameters of a corner.
 
@@ -718,9 +718,9 @@ and takes each height from OUT at rest before the train.
      - channel, last height
      - model, last height
    * - 500 kHz, 60 hits
-     - 106.70 at hit 39 (78 us)
-     - 106.00
-     - 112.69
+     - 106.71 at hit 37 (74 us)
+     - 105.87
+     - 112.96
    * - 200 kHz, 30 hits
      - 102.63 at hit 16 (80 us)
      - 102.04
@@ -732,7 +732,7 @@ and takes each height from OUT at rest before the train.
 
 The model follows the channel within 0.5 % of the first height for the first 40 us of each train.
 After about 80 us the channel's heights fall back while the model's keep rising, so the model's
-heights in long trains above about 50 kHz are high, by 6.7 % at 500 kHz after 114 us. This
+heights in long trains above about 50 kHz are high, by 7.1 % of the first height at 500 kHz after 118 us. This
 is a miss of the model, and the rate record above carries it.
 
 Plots

@@ -613,7 +613,10 @@ Design failures
 * The rest level of the C1 current was averaged up to the midpoint of the injection edge, and
   the first half of the edge's current (369 nA) made C1 read 3.9 pF (``model tt``). The rest
   window of the shared baseline (``waves.baseline``) now ends 10 ns before the edge's midpoint,
-  for every bench; the model bench gave the same figures at tt with it.
+  for every bench. The model bench gave the same figures with it. The CSA_OUT baselines of the
+  recovery and two-hit benches lost the few edge samples they held: the discharge spread moved
+  by up to 0.15 % (1.97 % at worst, was 2.07 %), the residual by 0.0001 % and the two-hit
+  figure by up to 0.0007 % (clean-clone runs of 60c6aba and 3ed5cab).
 * The first shaper model had two real poles. The best fit missed the pulse by 6 % rms, was
   twice as wide 800 ns after the edge (13.2 against 6.1 mV at tt, ``model tt`` and ``pulse tt``)
   and had no overshoot. A real pole and a pole pair fit to 0.3 to 0.44 % rms at every corner
@@ -636,7 +639,7 @@ Design failures
   to 10 fC.
 * In periodic trains on transistors (``make train-check``, tt), the channel's heights rise by up
   to 6.7 % at 500 kHz, 2.6 % at 200 kHz and 0.5 % at 50 kHz within 80 us, then fall back. The
-  model follows for the first 40 us and then keeps rising (112.7 % after 114 us at 500 kHz). The
+  model follows for the first 40 us and then keeps rising (113.0 % after 118 us at 500 kHz). The
   cause is the leakage servo, which takes back the mean current of the hits over tens of
   microseconds and which the model does not have. Its one pole-zero tail of 131 us adds up
   instead. Not mended: a second tail fitted from a core run of about 150 us would cover it.

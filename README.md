@@ -39,7 +39,7 @@ configurations); the bench is named beside each figure.
 | peaking time at 0 and 70 C, trimmed (ns) | 250 to 350 | 282.1 | ff | 282.1 to 320.2 | `trim` |
 | trim pin below VDD at the chosen code (mV) | at least 300 | 746 | ss | 746 to 1025 | `trim` |
 | supply step of 20 mV (e-) | at most 400 | 263 | ss | 178 to 263 | `supply` |
-| spread of the CSA discharge time constant (%) | at most 10 | 2.07 | ff, 450 fF | 0.84 to 2.07 | `recovery` |
+| spread of the CSA discharge time constant (%) | at most 10 | 1.97 | ff, 450 fF | 0.84 to 1.97 | `recovery` |
 | residual 3 us after 3 fC (% of peak) | at most 1 | 0.48 | ss_bcs, 450 fF | 0.32 to 0.48 | `recovery` |
 | CSA_OUT at rest, 0 and 1 nA (mV) | 200 to 300 | 229 | ff_wcs, 0 C | 229 to 267 | `leakage` |
 | baseline spread, 30 samples (mV sigma) | at most 10 | 4.9 | tt | | `baseline` |
@@ -70,7 +70,10 @@ the pole-zero error, the shaper's pulse and overshoot, pile-up, the swing limits
 noise at the channel's ENC. The `model` bench takes its parameters at each corner from runs of
 the core and the shaper and from the channel's `.noise`, and compares the model's pulse with the
 whole channel's. `make model-test` runs its self-checking testbench in Icarus Verilog, and
-`make model-transfer` and `make model-rate` make the long records of the datasheet.
+`make model-transfer` and `make model-rate` make the long records of the datasheet. `make
+train-check` compares the model with the channel on transistors in periodic trains of hits:
+they agree for the first 40 us, and after that the channel's leakage servo, which the model
+lacks, holds the heights lower (datasheet, Records from the model).
 
 The drawn core is 124,700 um2 (figure `csa_core.area_um2` of `signoff run
 signoff/csa_core.toml`), DRC-clean and LVS-matched.
@@ -115,12 +118,15 @@ the channel within 0.41 %, in a run of the `model` bench on a patched copy), and
 one unit short in the layout script (caught by LVS). The channel has no logic, so there is no
 logic fault and no flow.
 
-The whole run of `.ci/run` on a clean clone, with an empty HOME, took 866 s (14 minutes) on 8
-cores for commit e2820d6, the last change to the circuits, benches, model and scripts, and 938 s
-and 908 s for commits 6a00900 and 16534d6 before it, with the same value in every row. It ended
-SIGNOFF PASS on `signoff/tavrel.toml` and SIGNOFF PASS on `signoff/csa_core.toml` (DRC, LVS,
-extraction, the core's loop margin at tt, ss and ff, and the planted layout fault). The commits
-after e2820d6 change only documents.
+The whole run of `.ci/run` on a fresh clone, with `../shared` beside it and an empty HOME, took
+919 s (15 minutes) on 8 cores for commit 3ed5cab, the last change to the circuits, benches,
+model and scripts. It ended SIGNOFF PASS on `signoff/tavrel.toml` and SIGNOFF PASS on
+`signoff/csa_core.toml` (DRC, LVS, extraction, the core's loop margin at tt, ss and ff, and the
+planted layout fault). The figures above and in the datasheet are from that run. Earlier runs
+of commits 16534d6, 6a00900 and e2820d6 took 908, 938 and 866 s; they differ from it only in
+the discharge spread, the residual and the two-hit figure, because the shared rest level then
+took in a few samples of the injection edge (design notes). The commits after 3ed5cab change
+only documents.
 
 The sign-off table labels every figure of `signoff/tavrel.toml` as met on the schematic,
 because the shaper and the bias are schematics. The core in every one of those runs is its
