@@ -1,30 +1,15 @@
 * shaper baseline and gain at 0 and 1 nA of detector leakage
 .include spice/csa_core.spice
 .include spice/channel.spice
-.param cdet=450f qe=1640 cinj=10f itrim=1u
-.param vstep={qe*1.602177e-19/cinj}
+.include benches/channel_setup.inc
+.param cdet=450f ileak=0 qe=1640 cinj=10f itrim=1u
+.param injection_step={qe*1.602177e-19/cinj}
 
 vsupply vdd 0 {vdd}
 xdut vdd 0 in out csa_out trim channel
-cload out 0 100f
-
-* DETECTOR AND INJECTION
-cdetector in 0 {cdet}
-ileakage in 0 0
-vinject inj 0 pwl(0 0 1u 0 1.005u {-vstep})
-cinject inj in {cinj}
 
 * CHARGE IN FC
 vcharge qfc 0 {qe*1.602177e-4}
-
-* TRIM DAC
-itrim vdd trim {itrim}
-rtrim vdd trim 1g
-
-* OPERATING POINT
-* The plain Newton attempt never converges here. The gmin steps keep their 1000 iterations,
-* because at ff and 0 C fewer leave only source stepping, whose point is not at rest.
-.option noopiter
 
 .control
 set num_threads=1

@@ -1,26 +1,16 @@
 * charge loop margin, opened at the core output
-.param cdet=450f ileak=100p
+.include benches/channel_setup.inc
+.param cdet=450f ileak=100p cinj=10f itrim=1u
 
 vsupply vdd 0 {vdd}
 xbias vdd 0 ib_in ib_fc ib_bst ib_fb ib_sh vbl bias
 xcore vdd 0 in csa_drive pz ib_in ib_fc ib_bst ib_fb csa_out csa_core_open
 xshaper vdd 0 csa_out pz out ib_sh vbl trim shaper
-cload out 0 100f
 
 * LOOP BREAK
 * The forward stage drives csa_drive. Cf, the feedback pair and the shaper input sit on csa_out.
 vloop csa_out csa_drive dc 0 ac 1
 iloop 0 csa_out dc 0 ac 0
-
-* DETECTOR
-cdetector in 0 {cdet}
-ileakage in 0 {ileak}
-vinject inj 0 0
-cinject inj in 10f
-
-* TRIM DAC
-itrim vdd trim 1u
-rtrim vdd trim 1g
 
 * WIRE LOAD
 cw_ib_in ib_in 0 8f
@@ -33,12 +23,6 @@ cw_pz pz 0 4f
 
 .control
 set num_threads=1
-
-* OPERATING POINT
-* As in the pulse bench, no plain Newton attempt and no source stepping, with the corner's 1000
-* iterations for each gmin step. The script puts the corner's options after the netlist, so
-* this setting is a command.
-optran 0 1 0 0 0 0
 
 ac dec 50 10 10g
 let tv = -v(csa_drive) / v(csa_out)

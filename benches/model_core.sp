@@ -1,6 +1,6 @@
 * charge amplifier step, discharge and replica charge for the channel model
+.include benches/channel_setup.inc
 .param cdet=450f ileak=100p qe=1640 cinj=10f itrim=1u cwire=2f
-.param vstep={qe*1.602177e-19/cinj}
 .param qbig=20f vbig={qbig/cinj}
 
 * CORE LOADED BY THE SHAPER
@@ -12,7 +12,6 @@ xcore vdd 0 in csa_out pz ib_in ib_fc ib_bst ib_fb csa_core
 vcin csa_out shaper_in 0
 vreplica pz shaper_pz 0
 xshaper vdd 0 shaper_in shaper_pz out ib_sh vbl trim shaper
-cload out 0 100f
 
 * WIRE LOAD
 cw_ib_in ib_in 0 {4*cwire}
@@ -23,20 +22,10 @@ cw_ib_sh ib_sh 0 {4*cwire}
 cw_vbl vbl 0 {4*cwire}
 cw_pz shaper_pz 0 {2*cwire}
 
-* DETECTOR AND INJECTION
+* INJECTION
 * The standard signal goes in at 1 us, and a large charge after the fit window finds the top
 * of the swing.
-cdetector in 0 {cdet}
-ileakage in 0 {ileak}
-vinject inj 0 pwl(0 0 1u 0 1.005u {-vstep} 13u {-vstep} 13.005u {-vstep-vbig})
-cinject inj in {cinj}
-
-* TRIM DAC
-itrim vdd trim {itrim}
-rtrim vdd trim 1g
-
-* OPERATING POINT
-.option noopiter itl2=1000 srcsteps=0
+.param injection_step={qe*1.602177e-19/cinj} second_time=13u second_step={vbig}
 
 .control
 set num_threads=1

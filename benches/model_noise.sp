@@ -1,29 +1,16 @@
 * output noise of the channel for the model's added noise
-.param cdet=450f ileak=100p cinj=10f itrim=1u
+.include benches/channel_setup.inc
+.param cdet=450f ileak=100p cinj=10f itrim=1u injection_ac=1
 .param rshot=1e15
 
 vsupply vdd 0 {vdd}
 xdut vdd 0 in out csa_out trim channel
-cload out 0 100f
-
-* DETECTOR AND INJECTION
-cdetector in 0 {cdet}
-ileakage in 0 {ileak}
-vinject inj 0 dc 0 ac 1
-cinject inj in {cinj}
 
 * LEAKAGE SHOT NOISE
 * Current sources are silent in a noise analysis, so a resistor of 2kT/(q ileak), set from
 * the run's temperature, stands for the shot noise of the leakage.
 rshotnoise in shot {rshot}
 cshot shot 0 1n
-
-* TRIM DAC
-itrim vdd trim {itrim}
-rtrim vdd trim 1g
-
-* OPERATING POINT
-.option noopiter
 
 .control
 set num_threads=1

@@ -1,21 +1,20 @@
 * shaper response to a CSA step for the channel model
-.param cdet=450f ileak=100p cinj=10f itrim=1u cwire=2f
+.include benches/channel_setup.inc
+.param cdet=450f ileak=100p cinj=0 itrim=1u cwire=2f
 .param vrest=0.25 vstep=10m vbig=0.8 rsource=1k
 .param vpz=0.32
 
 vsupply vdd 0 {vdd}
 xbias vdd 0 ib_in ib_fc ib_bst ib_fb ib_sh vbl bias
-xshaper vdd 0 in pz out ib_sh vbl trim shaper
-cload out 0 100f
+xshaper vdd 0 shaper_in pz out ib_sh vbl trim shaper
 
 * CORE AT REST
 * The core stays in place for its bias share and feeds the replica's standing current into
-* PZ, as in the channel. Its own output drives a copy of C1 instead of the shaper.
-xcore vdd 0 core_in core_out pz ib_in ib_fc ib_bst ib_fb csa_core
+* PZ, as in the channel. Its own output drives a copy of C1 instead of the shaper, and no
+* charge goes in, so the injection capacitor is 0 F.
+xcore vdd 0 in core_out pz ib_in ib_fc ib_bst ib_fb csa_core
 xcin core_out cin cap_cmim w=25.8u l=25.8u
 vcin cin 0 {vpz}
-cdetector core_in 0 {cdet}
-ileakage core_in 0 {ileak}
 
 * WIRE LOAD
 cw_ib_in ib_in 0 {4*cwire}
@@ -30,14 +29,7 @@ cw_pz pz 0 {2*cwire}
 * The step has the height of the core's step for the standard signal, through a source
 * resistance and with a 5 ns edge. A large step at 5 us finds the bottom of OUT's swing.
 vdrive drive 0 pwl(0 {vrest} 1u {vrest} 1.005u {vrest+vstep} 5u {vrest+vstep} 5.005u {vrest+vstep+vbig})
-rdrive drive in {rsource}
-
-* TRIM DAC
-itrim vdd trim {itrim}
-rtrim vdd trim 1g
-
-* OPERATING POINT
-.option noopiter itl2=1000 srcsteps=0
+rdrive drive shaper_in {rsource}
 
 .control
 set num_threads=1

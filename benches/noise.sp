@@ -1,18 +1,12 @@
 * equivalent noise charge at the shaper output
 .include spice/csa_core.spice
 .include spice/channel.spice
+.include benches/channel_setup.inc
 .param cdet=450f ileak=100p qe=1640 cinj=10f itrim=1u
-.param vstep={qe*1.602177e-19/cinj}
+.param injection_time=0.2u injection_step={qe*1.602177e-19/cinj} injection_ac=1
 
 vsupply vdd 0 {vdd}
 xdut vdd 0 in out csa_out trim channel
-cload out 0 100f
-
-* DETECTOR AND INJECTION
-cdetector in 0 {cdet}
-ileakage in 0 {ileak}
-vinject inj 0 ac 1 pwl(0 0 0.2u 0 0.205u {-vstep})
-cinject inj in {cinj}
 
 * LEAKAGE SHOT NOISE
 * Current sources are silent in a noise analysis, so the shot noise of the leakage comes
@@ -25,15 +19,6 @@ cshot shot 0 1n
 vcharge electrons 0 {qe}
 vleakage leakage 0 {ileak*1e12}
 btemp kelvin 0 v=temper+273.15
-
-* TRIM DAC
-itrim vdd trim {itrim}
-rtrim vdd trim 1g
-
-* OPERATING POINT
-* The plain Newton attempt never converges here. The gmin steps keep their 1000 iterations,
-* because at ff and 0 C fewer leave only source stepping, whose point is not at rest.
-.option noopiter
 
 .control
 set num_threads=1

@@ -1,31 +1,15 @@
 * shaped pulse for the standard signal
 .include spice/csa_core.spice
 .include spice/channel.spice
+.include benches/channel_setup.inc
 .param cdet=450f ileak=100p qe=1640 cinj=10f itrim=1u
-.param vstep={qe*1.602177e-19/cinj}
+.param injection_step={qe*1.602177e-19/cinj}
 
 vsupply vdd 0 {vdd}
 xdut vdd 0 in out csa_out trim channel
-cload out 0 100f
-
-* DETECTOR AND INJECTION
-cdetector in 0 {cdet}
-ileakage in 0 {ileak}
-vinject inj 0 pwl(0 0 1u 0 1.005u {-vstep})
-cinject inj in {cinj}
 
 * CHARGE IN FC FOR THE MEASUREMENTS
 vcharge qfc 0 {qe*1.602177e-4}
-
-* TRIM DAC
-itrim vdd trim {itrim}
-rtrim vdd trim 1g
-
-* OPERATING POINT
-* The plain Newton attempt never converges here, so the search starts with gmin stepping. Each
-* step keeps 1000 iterations, which ff at 0 C needs for the temperature crossings. Source
-* stepping is off, because its point is not at rest, so a failed search stops the run instead.
-.option noopiter itl2=1000 srcsteps=0
 
 .control
 set num_threads=1

@@ -1,25 +1,15 @@
 * return to baseline after 3 fC, and the discharge of the charge amplifier
 .include spice/csa_core.spice
 .include spice/channel.spice
+.include benches/channel_setup.inc
 .param cdet=450f ileak=100p qe=18725 cinj=10f itrim=1u
-.param vstep={qe*1.602177e-19/cinj}
+.param injection_time=2u injection_step={qe*1.602177e-19/cinj}
 
 vsupply vdd 0 {vdd}
 xdut vdd 0 in out csa_out trim channel
-cload out 0 100f
-
-* DETECTOR AND INJECTION
-cdetector in 0 {cdet}
-ileakage in 0 {ileak}
-vinject inj 0 pwl(0 0 2u 0 2.005u {-vstep})
-cinject inj in {cinj}
 
 * BENCH VALUES
 vcharge electrons 0 {qe}
-
-* TRIM DAC
-itrim vdd trim {itrim}
-rtrim vdd trim 1g
 
 .control
 set num_threads=1

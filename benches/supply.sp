@@ -1,31 +1,15 @@
 * channel response to a supply step
 .include spice/csa_core.spice
 .include spice/channel.spice
+.include benches/channel_setup.inc
 .param cdet=450f ileak=100p qe=1640 cinj=10f itrim=1u
-.param vstep={qe*1.602177e-19/cinj}
+.param injection_step={qe*1.602177e-19/cinj}
 .param dvdd=20m tedge=10n tsupply=5u
 
 * The standard signal at 1 us gives the gain of this run. VDD steps at 5 us, once the
 * shaper has settled, and stays up.
 vsupply vdd 0 pwl(0 {vdd} {tsupply} {vdd} {tsupply+tedge} {vdd+dvdd})
 xdut vdd 0 in out csa_out trim channel
-cload out 0 100f
-
-* DETECTOR AND INJECTION
-cdetector in 0 {cdet}
-ileakage in 0 {ileak}
-vinject inj 0 pwl(0 0 1u 0 1.005u {-vstep})
-cinject inj in {cinj}
-
-* TRIM DAC
-itrim vdd trim {itrim}
-rtrim vdd trim 1g
-
-* OPERATING POINT
-* The plain Newton attempt never converges here, and gmin steps cut off at 200 iterations find
-* the same point about four times faster than at 1000. Source stepping is off, because its point
-* is not at rest, so a failed search (ff at 0 C) stops the run instead.
-.option noopiter itl2=200 srcsteps=0
 
 .control
 set num_threads=1

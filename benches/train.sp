@@ -1,26 +1,18 @@
 * shaper heights in a periodic train of hits
 .include spice/csa_core.spice
 .include spice/channel.spice
-.param cdet=450f ileak=100p qe=1640 period=5u hits=30 itrim=1u
+.include benches/channel_setup.inc
+.param cdet=450f ileak=100p qe=1640 cinj=0 period=5u hits=30 itrim=1u
 .param iin={qe*1.602177e-19/5n}
 .csparam stop={3u + hits*period}
 
 vsupply vdd 0 {vdd}
 xdut vdd 0 in out csa_out trim channel
-cload out 0 100f
 
-* DETECTOR AND HITS
+* HITS
 * Each hit is the standard charge as a 5 ns current pulse out of IN, one a period from 2 us.
-cdetector in 0 {cdet}
-ileakage in 0 {ileak}
+* The injection capacitor is 0 F, so IN carries the detector capacitance alone.
 iinject in 0 pulse(0 {iin} 2u 1n 1n 4n {period} {hits})
-
-* TRIM DAC
-itrim vdd trim {itrim}
-rtrim vdd trim 1g
-
-* OPERATING POINT
-.option noopiter itl2=1000 srcsteps=0
 
 .control
 set num_threads=1

@@ -1,28 +1,24 @@
 * peaking time at one trim code
-.param cdet=450f ileak=100p qe=1640 cinj=10f itrim=1u
-.param vstep={qe*1.602177e-19/cinj}
+.include benches/channel_setup.inc
+.param cdet=450f ileak=100p qe=1640 cinj=10f idac=1u
 
 vsupply vdd 0 {vdd}
 xdut vdd 0 in out csa_out trim channel
-cload out 0 100f
 
-* DETECTOR AND INJECTION
+* INJECTION
 * The operating point is a true DC solution, so the charge goes in after 200 ns, and the
 * slowest code peaks within 600 ns of it.
-cdetector in 0 {cdet}
-ileakage in 0 {ileak}
-vinject inj 0 pwl(0 0 0.2u 0 0.205u {-vstep})
-cinject inj in {cinj}
+.param injection_time=0.2u injection_step={qe*1.602177e-19/cinj}
 
 * TRIM DAC
 * The pin is fed by a PMOS mirror on VDD, as the chip's DAC is, so a pin that climbs too near
-* VDD shows as a lost current.
-iref dacref 0 {itrim}
+* VDD shows as a lost current. The ideal source of the common set-up carries nothing here.
+.param itrim=0
+iref dacref 0 {idac}
 xpdacref dacref dacref vdd vdd sg13_lv_pmos w=16u l=2u ng=4 ad=5.44p as=5.44p pd=33.36u ps=33.36u
 xpdacout trim dacref vdd vdd sg13_lv_pmos w=16u l=2u ng=4 ad=5.44p as=5.44p pd=33.36u ps=33.36u
 
 .control
-optran 1 1 1 0 0 0
 set num_threads=1
 tran 1n 0.8u
 meas tran base_v avg v(out) from=0.1u to=0.2u

@@ -44,7 +44,7 @@ def deck(text, header, netlist, temp, cdet, code, vdd=None):
     """
     includes = [netlist, os.path.join(ROOT, "spice", "channel.spice")]
     overrides = [f'.include "{header}"', f".temp {temp}",
-                 f".param cdet={cdet} itrim={code_current(code):.6g}"]
+                 f".param cdet={cdet} idac={code_current(code):.6g}"]
     if vdd is not None:
         overrides.append(f".param vdd={vdd}")
     return spice_run.compose(text, includes, overrides, SCRIPT)

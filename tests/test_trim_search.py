@@ -92,9 +92,9 @@ def test_code_outside_the_dac_fails(code):
 def test_deck_sets_temperature_and_trim():
     with open(trim_search.DECK) as stream:
         text = trim_search.deck(stream.read(), "/h.spice", "/n.spice", 70, "250f", 25)
-    assert text.index('.include "/n.spice"') < text.index("cdetector in 0 {cdet}")
-    assert text.index("cdetector") < text.index('.include "/h.spice"') < text.index(".temp 70")
-    assert text.index(".temp 70") < text.index(".param cdet=250f itrim=2.5e-06") < text.index(".control")
+    assert text.index('.include "/n.spice"') < text.index(".include benches/channel_setup.inc")
+    assert text.index("channel_setup.inc") < text.index('.include "/h.spice"') < text.index(".temp 70")
+    assert text.index(".temp 70") < text.index(".param cdet=250f idac=2.5e-06") < text.index(".control")
     assert "csa_core.spice" not in text
     assert ".param vdd" not in text
 
@@ -109,6 +109,8 @@ def test_bench_feeds_the_pin_from_a_mirror():
     with open(trim_search.DECK) as stream:
         text = stream.read()
     assert "itrim vdd trim" not in text
+    assert ".param itrim=0" in text
+    assert "iref dacref 0 {idac}" in text
     assert "xpdacout trim dacref vdd vdd sg13_lv_pmos" in text
     assert "let pin_headroom_mv = (vdd_v - pin_v) * 1000" in text
     assert "print peak_mv pin_headroom_mv" in text
