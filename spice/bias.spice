@@ -4,8 +4,17 @@
 * BETA MULTIPLIER
 xmref1 vn vn VSS VSS sg13_lv_nmos w=32u l=2u ng=4 ad=10.88p as=10.88p pd=66.72u ps=66.72u $ 4 unit fingers, wide for weak inversion at 1 uA each
 xmref2 nref vn vs VSS sg13_lv_nmos w=256u l=2u ng=32 ad=87.04p as=87.04p pd=533.76u ps=533.76u $ 8x ref1, Vt ln 8 across r1
-xmcasr vp vcas nref VSS sg13_lv_nmos w=10u l=1u ng=2 ad=3.4p as=3.4p pd=21.36u ps=21.36u $ holds ref2 drain near vn so the current ignores VDD
-xr1 vs VSS VSS rppd w=0.5u l=31.5u b=0 $ sets 3.85 uA at tt
+xmcasr vp vcasr nref VSS sg13_lv_nmos w=10u l=1u ng=2 ad=3.4p as=3.4p pd=21.36u ps=21.36u $ holds ref2 drain so the current ignores VDD
+xr1 vs VSS VSS rppd w=0.5u l=33.6u b=0 $ sets 3.8 uA at tt
+
+* REFERENCE CASCODE BIAS
+* The cascode gate repeats the reference branch at one unit: four r1 in series, a ref1 finger and
+* a copy of xmcasr. ref2's drain then sits one r1 drop above vn, so ref2 has ref1's V_DS at every
+* corner. The shared narrow diode of the sink cascode left it 120 mV below vn at ss.
+xmcbpr vcasr vp VDD VDD sg13_lv_pmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ one unit finger
+xmcbnr vcasr vcasr vcr VSS sg13_lv_nmos w=2.5u l=1u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u $ xmcasr at one unit
+xmcbr vcr vcr vcs VSS sg13_lv_nmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ one ref1 finger
+xrcb vcs VSS VSS rppd w=0.5u l=126u b=0 $ four r1 at one unit
 xmref3 vp vp VDD VDD sg13_lv_pmos w=16u l=4u ng=4 ad=5.44p as=5.44p pd=34.72u ps=34.72u $ diode, 1 uA unit finger for every source output
 xmref4 vn vp VDD VDD sg13_lv_pmos w=16u l=4u ng=4 ad=5.44p as=5.44p pd=34.72u ps=34.72u $ matches ref3
 
@@ -46,6 +55,9 @@ cw_pmid pmid VSS {cwire}
 cw_nin nin VSS {cwire}
 cw_nref nref VSS {cwire}
 cw_vcas vcas VSS {cwire}
+cw_vcasr vcasr VSS {cwire}
+cw_vcr vcr VSS {cwire}
+cw_vcs vcs VSS {cwire}
 cw_vblr vblr VSS {cwire}
 cw_vblt vblt VSS {cwire}
 .ends bias

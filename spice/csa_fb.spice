@@ -11,7 +11,7 @@ xmt1 S1 PB VDD VDD sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.6
 xmt2 S2 PB VDD VDD sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ tail half, 1 uA
 
 * REFERENCE LEVEL
-* VREF is 0.45 of an NMOS V_GS plus the bias current into the divider. The V_GS falls with
+* VREF is 0.43 of an NMOS V_GS plus the bias current into the divider. The V_GS falls with
 * temperature and fast process, and the current rises, so VREF holds 240 to 272 mV at every
 * corner from 0 to 70 C. One resistor spread 170 to 390 mV.
 xmrf VREF PB VDD VDD sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ 1 uA into the divider tap
@@ -43,7 +43,7 @@ xpfo IN IF VDD VDD sg13_lv_pmos w=0.15u l=20u ng=1 ad=0.051p as=0.051p pd=0.98u 
 * The sink on IN is split like the compensation device. The long unit sets the current and
 * its channel noise, large at shaper frequencies, goes into xcnk. Both halves run in weak
 * inversion at the same current, so the short one passes the D1 signal with the same gm.
-xnk NK D1 NS VSS sg13_lv_nmos w=0.15u l=40u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ 1.25 units at ss, at least 20 pA standing at every corner
+xnk NK D1 NS VSS sg13_lv_nmos w=0.15u l=40u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ 1.25 units at ss, 16 pA standing at ss, 1.08 V and 0 C
 xnkc IN D1 NK VSS sg13_lv_nmos w=1u l=4u ng=1 ad={1u*0.34u} as={1u*0.34u} pd={2*(1u+0.34u)} ps={2*(1u+0.34u)} $ strong enough to leave xnk 3 kT/q at ss and 0 C
 xcnk NK VSS cap_cmim w=6u l=6u $ 55 fF
 

@@ -34,7 +34,7 @@ xnld2 D2 D1 VSS VSS sg13_lv_nmos w=1.5u l=1u ng=1 ad=0.51p as=0.51p pd=3.68u ps=
 
 * OTA SECOND STAGE
 xpout OUT VBP VDD VDD sg13_lv_pmos w=12u l=1u ng=6 ad=4.08p as=4.08p pd=28.08u ps=28.08u $ 6 uA output load
-xnout OUT D2 VSS VSS sg13_lv_nmos w=4.5u l=1u ng=2 ad=1.53p as=1.53p pd=10.36u ps=10.36u $ sized to the load for zero systematic offset
+xnout OUT D2 VSS VSS sg13_lv_nmos w=3.4u l=1u ng=2 ad=1.156p as=1.156p pd=8.16u ps=8.16u $ 1.8 times the load's density, so D2 leaves xnld2 its headroom
 xrz D2 CZ VSS rppd w=0.5u l=10u b=0 $ nulling resistor, about 1/gm of the output stage
 xcc CZ OUT cap_cmim w=14.1u l=14.1u $ Miller cap
 
@@ -69,8 +69,10 @@ xpoa NA DA VDD VDD sg13_lv_pmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.6
 xpob VG DB VDD VDD sg13_lv_pmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ one unit, sources into VG
 xnna NA NA NAS VSS sg13_lv_nmos w=1u l=16u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ NA with the xrna drop stays near VG, so the copy matches
 xnnb VG NA NBS VSS sg13_lv_nmos w=1u l=16u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ sinks from VG when OUT is below VBL
-xrna NAS VSS VSS rppd w=0.5u l=1154u b=0 $ 600 kOhm, 75 mV that divides the mirror's Vt mismatch by 3
-xrnb NBS VSS VSS rppd w=0.5u l=1154u b=0 $ same as xrna
+* The mirror's source resistors divide its Vt mismatch by about 2. At 600 kOhm they divided it by
+* 3, but their 75 mV left xnnb out of saturation at ff and 70 C, where VG sits at 0.25 V.
+xrna NAS VSS VSS rppd w=0.5u l=577u b=0 $ 300 kOhm, 38 mV at tt
+xrnb NBS VSS VSS rppd w=0.5u l=577u b=0 $ same as xrna
 
 * WIRE LOAD
 cw_VG VG VSS {cwire}
