@@ -1,22 +1,28 @@
-* input device at its operating point
+* input device at its operating point in the channel
+* T0 carries 108 uA at a V_DS of 0.285 V in the channel at tt (headroom bench, probes of xt0).
+.param id0=108u vds0=0.285
 
-vd d 0 0.6
+vd d 0 {vds0}
 vg g 0 dc 0.3 ac 1
 xt0 d g 0 0 sg13_lv_nmos w=80u l=0.5u ng=16 ad=27.2p as=27.2p pd=170.88u ps=170.88u
 hsense out 0 vd 1
 btemp kelvin 0 v=temper+273.15
+vtarget target 0 {id0}
 
 .control
 set num_threads=1
 dc vg 0.15 0.55 0.0005
 let id = -i(vd)
 let gmv = deriv(id)
-meas dc t0_vgs find v(g) when id=120e-6
-meas dc gm_s find gmv when id=120e-6
+let id_target = v(target)[0]
+meas dc t0_vgs find v(g) when id=$&id_target
+meas dc gm_s find gmv when id=$&id_target
 let t0_gm_ms = gm_s * 1000
-print t0_vgs t0_gm_ms
+let t0_ua = id_target * 1e6
+let t0_vds = v(d)[0]
+print t0_ua t0_vds t0_vgs t0_gm_ms
 
-* NOISE AT 120 UA
+* NOISE AT THE OPERATING POINT
 alter vg dc = dc1.t0_vgs
 op
 let tk = v(kelvin)
