@@ -1,6 +1,6 @@
 * input device at its operating point in the channel
-* T0 carries 108 uA at a V_DS of 0.285 V in the channel at tt (headroom bench, probes of xt0).
-.param id0=108u vds0=0.285
+* T0 carries 107 uA at a V_DS of 0.286 V in the channel at tt (headroom bench, probes of xt0).
+.param id0=107u vds0=0.286
 
 vd d 0 {vds0}
 vg g 0 dc 0.3 ac 1

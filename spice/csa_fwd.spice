@@ -1,7 +1,7 @@
 .subckt csa_fwd VDD VSS IN OUT IB_IN IB_FC IB_BST
 
 * INPUT DEVICE
-xt0 D0 IN VSS VSS sg13_lv_nmos w=80u l=0.5u ng=16 ad={80u*0.34u} as={80u*0.34u} pd={2*(80u+16*0.34u)} ps={2*(80u+16*0.34u)} $ noise-sized, gm 2.11 mS at 108 uA and V_DS 0.28 V (tt)
+xt0 D0 IN VSS VSS sg13_lv_nmos w=80u l=0.5u ng=16 ad={80u*0.34u} as={80u*0.34u} pd={2*(80u+16*0.34u)} ps={2*(80u+16*0.34u)} $ noise-sized, gm 2.09 mS at 107 uA and V_DS 0.29 V (tt)
 
 * INPUT CASCODE
 * F follows VDD through the booster, so T0 drains into D0, which is held from the VSS-referred
@@ -31,13 +31,15 @@ xc1 VDD G1 cap_cmim w=28.6u l=28.6u $ 1.2 pF, corner near 22 kHz, MIM because a 
 xt2 OUT VCAS F F sg13_lv_pmos w=40u l=0.5u ng=4 ad={40u*0.34u} as={40u*0.34u} pd={2*(40u+4*0.34u)} ps={2*(40u+4*0.34u)} $ weak inversion for 0.5 V swing at ss, own well at F
 
 * BOOSTER
-* F sits a follower's V_GS above the booster gate, so T1's V_SD is the booster's V_SG less that
-* V_GS. The thresholds cancel, and what is left is the booster's overdrive, which grows with T1's
-* V_DSAT because the booster runs in strong inversion at 1.5 times T1's current density. A weak-inversion
-* booster held T1's V_SD at its own V_SG, which fell to 0.32 V at ff and 70 C against a V_DSAT of 0.30 V.
-xbf VDD F FB VSS sg13_lv_nmos w=4u l=1u ng=1 ad={4u*0.34u} as={4u*0.34u} pd={2*(4u+0.34u)} ps={2*(4u+0.34u)} $ level shift, small gate load on F
-xb4 FB GB VSS VSS sg13_lv_nmos w=1.7u l=4u ng=1 ad={1.7u*0.34u} as={1.7u*0.34u} pd={2*(1.7u+0.34u)} ps={2*(1.7u+0.34u)} $ 1 uA for the level shift
-xb1 VCAS FB VDD VDD sg13_lv_pmos w=1.8u l=3u ng=1 ad={1.8u*0.34u} as={1.8u*0.34u} pd={2*(1.8u+0.34u)} ps={2*(1.8u+0.34u)} $ same length as T1
+* The booster gate sits a PMOS diode's V_SG below F, so T1's V_SD is the booster's V_SG less
+* the diode's. Both are PMOS, so the thresholds cancel, and what is left is the booster's
+* overdrive, which follows T1's V_DSAT because the booster runs in strong inversion. A weak-inversion
+* booster held T1's V_SD at its own V_SG, which fell to 0.32 V at ff and 70 C against a V_DSAT
+* of 0.30 V. An NMOS follower in place of the diode lifted F with VDD through its body effect,
+* which took the supply step to 404 e- at ff.
+xbf FB FB F F sg13_lv_pmos w=16u l=1u ng=2 ad={16u*0.34u} as={16u*0.34u} pd={2*(16u+2*0.34u)} ps={2*(16u+2*0.34u)} $ level shift, weak inversion, well at F as for T2
+xb4 FB GB VSS VSS sg13_lv_nmos w=1.7u l=4u ng=1 ad={1.7u*0.34u} as={1.7u*0.34u} pd={2*(1.7u+0.34u)} ps={2*(1.7u+0.34u)} $ 1 uA through the diode, taken from F
+xb1 VCAS FB VDD VDD sg13_lv_pmos w=1.4u l=3u ng=1 ad={1.4u*0.34u} as={1.4u*0.34u} pd={2*(1.4u+0.34u)} ps={2*(1.4u+0.34u)} $ strong inversion, same length as T1
 xb2 VCAS GB VSS VSS sg13_lv_nmos w=5u l=4u ng=1 ad={5u*0.34u} as={5u*0.34u} pd={2*(5u+0.34u)} ps={2*(5u+0.34u)} $ 3 uA, low gm for noise, Vdsat 0.14 V at ss
 xb3 IB_BST IB_BST VSS VSS sg13_lv_nmos w=2.1u l=4u ng=1 ad={2.1u*0.34u} as={2.1u*0.34u} pd={2*(2.1u+0.34u)} ps={2*(2.1u+0.34u)} $ ratio trimmed for 3 uA at tt
 xrb IB_BST GB VSS rppd w=0.5u l=96u b=19 $ 1 Mohm, keeps diode noise off the sink
@@ -45,11 +47,11 @@ xcb0 VSS GB VSS VSS sg13_lv_nmos w=100u l=10u ng=10 ad={100u*0.34u} as={100u*0.3
 xcc VCAS VSS cap_cmim w=11u l=11u $ 0.18 pF, booster loop margin
 
 * OUTPUT SINK
-xd3 IB_FC IB_FC VSS VSS sg13_lv_nmos w=30u l=4u ng=3 ad={30u*0.34u} as={30u*0.34u} pd={2*(30u+3*0.34u)} ps={2*(30u+3*0.34u)} $ 1/4 of T3, same fingers
+xd3 IB_FC IB_FC VSS VSS sg13_lv_nmos w=20u l=4u ng=2 ad={20u*0.34u} as={20u*0.34u} pd={2*(20u+2*0.34u)} ps={2*(20u+2*0.34u)} $ 1/4 of T3, same fingers
 xr3 IB_FC G3 VSS rppd w=0.5u l=96u b=19 $ 1 Mohm, keeps the 4x mirrored diode noise out
 xc30 VSS G3 VSS VSS sg13_lv_nmos w=100u l=10u ng=10 ad={100u*0.34u} as={100u*0.34u} pd={2*(100u+10*0.34u)} ps={2*(100u+10*0.34u)} $ about 7 pF at 0.2 V
 xc31 VSS G3 VSS VSS sg13_lv_nmos w=100u l=10u ng=10 ad={100u*0.34u} as={100u*0.34u} pd={2*(100u+10*0.34u)} ps={2*(100u+10*0.34u)} $ about 7 pF at 0.2 V
-xt3 OUT G3 VSS VSS sg13_lv_nmos w=120u l=4u ng=12 ad={120u*0.34u} as={120u*0.34u} pd={2*(120u+12*0.34u)} ps={2*(120u+12*0.34u)} $ 12 uA, wide for a low V_DSAT, long L for rout
+xt3 OUT G3 VSS VSS sg13_lv_nmos w=80u l=4u ng=8 ad={80u*0.34u} as={80u*0.34u} pd={2*(80u+8*0.34u)} ps={2*(80u+8*0.34u)} $ 12 uA, Vdsat under 0.15 V at ff, long L for rout
 
 * LOAD
 xcl OUT VSS cap_cmim w=14.1u l=14.1u $ 0.3 pF, charge loop crossover 25 to 31 MHz
