@@ -14,7 +14,7 @@ xr1 vs VSS VSS rppd w=0.5u l=33.6u b=0 $ sets 3.8 uA at tt
 xmcbpr vcasr vp VDD VDD sg13_lv_pmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ one unit finger
 xmcbnr vcasr vcasr vcr VSS sg13_lv_nmos w=2.5u l=1u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u $ xmcasr at one unit
 xmcbr vcr vcr vcs VSS sg13_lv_nmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ one ref1 finger
-xrcb vcs VSS VSS rppd w=0.5u l=126u b=0 $ four r1 at one unit
+xrcb vcs VSS VSS rppd w=0.5u l=134.4u b=0 $ four r1 at one unit
 xmref3 vp vp VDD VDD sg13_lv_pmos w=16u l=4u ng=4 ad=5.44p as=5.44p pd=34.72u ps=34.72u $ diode, 1 uA unit finger for every source output
 xmref4 vn vp VDD VDD sg13_lv_pmos w=16u l=4u ng=4 ad=5.44p as=5.44p pd=34.72u ps=34.72u $ matches ref3
 
