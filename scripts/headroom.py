@@ -53,6 +53,15 @@ SIGNAL_PATH = (
     Device("xnout", "shaper", "n", "OUT", "D2", "VSS", "VSS"),
 )
 
+# Rows by group. A diode-connected device has V_DS equal to its V_GS, which exceeds its V_DSAT by
+# construction, so the diodes (xpda, xpdb, xnna, xnld1) are printed but judged by no row.
+GROUPS = {
+    "core": ("xt0", "xt0c", "xt1", "xt2", "xt3"),
+    "sink": ("xnk", "xnst", "xnkc"),
+    "fold": ("xpoa", "xpob", "xnnb"),
+    "ota": ("xptail", "xpin1", "xpin2", "xnld2", "xpout", "xnout"),
+}
+
 # The reference device of the beta multiplier, whose drain should sit at its gate.
 REFERENCE = Device("xmref2", "bias", "n", "nref", "vn", "vs", "VSS")
 
@@ -212,13 +221,13 @@ def main():
 
     points = device_points(located, read_probes(log), temp)
     reference = points.pop(REFERENCE.name)
-    name, (margin, vds, vdsat, _) = smallest(points)
-    print(f"margin_mv = {margin * 1e3:.1f}")
-    print(f"least margin in {name}: V_DS {vds * 1e3:.1f} mV against V_DSAT {vdsat * 1e3:.1f} mV")
+    for group, members in GROUPS.items():
+        name, (margin, vds, vdsat, _) = smallest({device: points[device] for device in members})
+        print(f"{group}_margin_mv = {margin * 1e3:.1f}")
+        print(f"least {group} margin in {name}: V_DS {vds * 1e3:.1f} mV against V_DSAT {vdsat * 1e3:.1f} mV")
     for device, point in points.items():
         print(f"{device}_mv = {point[0] * 1e3:.1f}")
     print(f"ref2_drain_gate_mv = {(reference[1] - reference[3]) * 1e3:.1f}")
-
 
 if __name__ == "__main__":
     main()

@@ -47,11 +47,11 @@ xcb0 VSS GB VSS VSS sg13_lv_nmos w=100u l=10u ng=10 ad={100u*0.34u} as={100u*0.3
 xcc VCAS VSS cap_cmim w=11u l=11u $ 0.18 pF, booster loop margin
 
 * OUTPUT SINK
-xd3 IB_FC IB_FC VSS VSS sg13_lv_nmos w=20u l=4u ng=2 ad={20u*0.34u} as={20u*0.34u} pd={2*(20u+2*0.34u)} ps={2*(20u+2*0.34u)} $ 1/4 of T3, same fingers
+xd3 IB_FC IB_FC VSS VSS sg13_lv_nmos w=28u l=4u ng=2 ad={28u*0.34u} as={28u*0.34u} pd={2*(28u+2*0.34u)} ps={2*(28u+2*0.34u)} $ 1/4 of T3, same fingers
 xr3 IB_FC G3 VSS rppd w=0.5u l=96u b=19 $ 1 Mohm, keeps the 4x mirrored diode noise out
 xc30 VSS G3 VSS VSS sg13_lv_nmos w=100u l=10u ng=10 ad={100u*0.34u} as={100u*0.34u} pd={2*(100u+10*0.34u)} ps={2*(100u+10*0.34u)} $ about 7 pF at 0.2 V
 xc31 VSS G3 VSS VSS sg13_lv_nmos w=100u l=10u ng=10 ad={100u*0.34u} as={100u*0.34u} pd={2*(100u+10*0.34u)} ps={2*(100u+10*0.34u)} $ about 7 pF at 0.2 V
-xt3 OUT G3 VSS VSS sg13_lv_nmos w=80u l=4u ng=8 ad={80u*0.34u} as={80u*0.34u} pd={2*(80u+8*0.34u)} ps={2*(80u+8*0.34u)} $ 12 uA, Vdsat under 0.15 V at ff, long L for rout
+xt3 OUT G3 VSS VSS sg13_lv_nmos w=112u l=4u ng=8 ad={112u*0.34u} as={112u*0.34u} pd={2*(112u+8*0.34u)} ps={2*(112u+8*0.34u)} $ 12 uA, Vdsat under 0.15 V at ff, long L for rout
 
 * LOAD
 xcl OUT VSS cap_cmim w=14.1u l=14.1u $ 0.3 pF, charge loop crossover 25 to 31 MHz

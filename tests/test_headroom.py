@@ -159,3 +159,10 @@ def test_signal_path_is_found_in_the_schematic():
     located = headroom.locate(text + channel, channel, headroom.SIGNAL_PATH + (headroom.REFERENCE,))
     assert all(len(names) == 1 for names in located.values())
     assert located["xt1"] == ["@n.xdut.xcore.xforward.xt1.nsg13_lv_pmos"]
+
+
+def test_every_device_is_judged_unless_it_is_a_diode():
+    grouped = [name for members in headroom.GROUPS.values() for name in members]
+    assert len(grouped) == len(set(grouped))
+    for device in headroom.SIGNAL_PATH:
+        assert (device.name in grouped) != (device.drain == device.gate), device.name
