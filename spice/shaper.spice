@@ -67,12 +67,12 @@ xpda DA DA VDD VDD sg13_lv_pmos w=6u l=8u ng=6 ad=2.04p as=2.04p pd=16.08u ps=16
 xpdb DB DB VDD VDD sg13_lv_pmos w=6u l=8u ng=6 ad=2.04p as=2.04p pd=16.08u ps=16.08u $ 6 units, output attenuated by 6
 xpoa NA DA VDD VDD sg13_lv_pmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ one unit
 xpob VG DB VDD VDD sg13_lv_pmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ one unit, sources into VG
-xnna NA NA NAS VSS sg13_lv_nmos w=2u l=20u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ NA with the xrna drop stays near VG, so the copy matches
-xnnb VG NA NBS VSS sg13_lv_nmos w=2u l=20u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ sinks from VG when OUT is below VBL
+xnna NA NA NAS VSS sg13_lv_nmos w=1u l=20u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ NA with the xrna drop stays near VG, so the copy matches
+xnnb VG NA NBS VSS sg13_lv_nmos w=1u l=20u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ sinks from VG when OUT is below VBL
 * The mirror's source resistors divide its Vt mismatch by about 2. At 600 kOhm they divided it by
 * 3, but their 75 mV left xnnb out of saturation at ff and 70 C, where VG sits at 0.25 V.
-xrna NAS VSS VSS rppd w=0.5u l=192u b=0 $ 100 kOhm, 13 mV at tt
-xrnb NBS VSS VSS rppd w=0.5u l=192u b=0 $ same as xrna
+xrna NAS VSS VSS rppd w=0.5u l=577u b=0 $ 300 kOhm, 38 mV at tt
+xrnb NBS VSS VSS rppd w=0.5u l=577u b=0 $ same as xrna
 
 * WIRE LOAD
 cw_VG VG VSS {cwire}
