@@ -42,9 +42,9 @@ baseline-300: deps layout
 # so both runs go on and the target then fails if either printed a miss or a failed run.
 crossings: deps layout
 	status=0; \
-	signoff sim signoff/tavrel.toml startup loop boost shaper_loop pulse --corner ss,ff --at temp=0,70 --samples 0 \
+	signoff sim signoff/tavrel.toml startup loop boost shaper_loop pulse powerup --corner ss,ff --at temp=0,70 --samples 0 \
 		--at vdd=1.08,1.32 -j $(JOBS) --out build/crossings-ss-ff || status=1; \
-	signoff sim signoff/tavrel.toml startup loop boost shaper_loop pulse --corner ff_wcs,ss_bcs --samples 0 \
+	signoff sim signoff/tavrel.toml startup loop boost shaper_loop pulse powerup --corner ff_wcs,ss_bcs --samples 0 \
 		--at temp=0,70 -j $(JOBS) --out build/crossings-passives || status=1; \
 	exit $$status
 

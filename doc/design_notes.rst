@@ -8,37 +8,43 @@ met, with its cause and fix. Figures name the run that made them. A run written 
 Input device
 ------------
 
-T0 is an sg13_lv NMOS, W = 80 um, L = 0.5 um in 16 fingers, at 120 uA. We sized it from the two
+T0 is an sg13_lv NMOS, W = 80 um, L = 0.5 um in 16 fingers. It was sized for 120 uA, and in
+the channel it carries 107 uA at a V_DS of 0.286 V (tt, operating point of the channel). We sized it from the two
 noise relations of the specification's technique,
 
 * white: S_w = 4kT n gamma / g_m, giving ENC_w^2 = F_v S_w C_tot^2 / (q^2 t_p),
 * flicker: S_f = K_f / (C_ox W L f), giving ENC_f^2 = F_f K_f C_tot^2 / (C_ox W L q^2),
 
 with F_v = 0.924 and F_f = 3.69 for CR-RC shaping. The kit's own figures come from the single
-device bench ``benches/device.sp`` at the operating point (run ``device tt``):
+device bench ``benches/device.sp`` at the point T0 has in the channel, 107 uA and a V_DS of 0.286 V
+(run ``device tt``). The first column is the sizing point, 120 uA at a V_DS of 0.6 V:
 
-======================  ==========================
-figure                  value at tt
-======================  ==========================
-V_GS at 120 uA          0.296 V
-g_m                     2.30 mS
-white noise             2.29 nV/rtHz
-n gamma                 0.73
-S_f at 1 Hz             3.9e-12 V^2/Hz
-======================  ==========================
+======================  ================  ================
+figure                  sizing point      in the channel
+======================  ================  ================
+V_GS                    0.296 V           0.304 V
+g_m                     2.30 mS           2.09 mS
+white noise             2.29 nV/rtHz      2.33 nV/rtHz
+n gamma                 0.73              0.68
+S_f at 1 Hz             3.9e-12 V^2/Hz    4.6e-12 V^2/Hz
+======================  ================  ================
 
 With C_tot of about 0.85 pF (450 fF detector, 0.35 pF of T0 gate, Cf, Cinj and wiring) and
-t_p = 300 ns, the white term is 21 e- and the flicker term 19 e-. A wider device lowers the
+t_p = 300 ns, the white term is 21 e- and the flicker term 19 e- at the sizing point, and 22 e- and
+20 e- at the point in the channel. A wider device lowers the
 flicker term but adds gate capacitance to both. Moderate inversion at 0.3 V of V_GS keeps g_m/I
 high while leaving the PMOS source T1 and the cascode their headroom at 1.08 V.
 
 Forward stage
 -------------
 
-The forward stage is a folded cascode. T1 (PMOS, 120 um / 3 um) sources 132 uA into the folded
-node F, T0 takes 120 uA of it and the PMOS cascode T2 passes the remaining 12 uA to CSA_OUT,
-where the NMOS sink T3 takes it. The booster is a PMOS common-source stage (xb1) that holds F at
-VDD minus its V_SG and drives the cascode gate. T1, T3 and the booster sink get their bias through
+The forward stage is a folded cascode. T1 (PMOS, 120 um / 3 um) sources 120 uA into the folded
+node F at tt, T0 takes 107 uA of it and the PMOS cascode T2 passes the remaining 12 uA to CSA_OUT,
+where the NMOS sink T3 (112 um / 4 um) takes it. The booster is a PMOS common-source stage (xb1,
+1.4 um / 3 um in strong inversion) that drives the cascode gate. Its gate sits a PMOS diode's V_SG
+below F (xbf, 1 uA from xb4), so T1's V_SD is the booster's V_SG less the diode's. The thresholds
+of the two PMOS cancel, and what is left is the booster's overdrive, which follows T1's V_DSAT over
+the corners. T1, T3 and the booster sink get their bias through
 rppd filters, so the noise of the small bias diodes stays out of the band. The T1 gate filter is
 6 MOhm of rhigh with a 1.2 pF MIM capacitor (corner near 22 kHz). It carries no DC, so the wide
 corner spread of rhigh only moves the corner. A 0.3 pF MIM load on CSA_OUT sets the
@@ -47,9 +53,11 @@ charge-loop crossover well below the folded-node pole.
 T0 drains into D0 through the NMOS cascode xt0c (80 um / 1 um), not into F. The booster holds
 F at VDD minus its V_SG, so F follows the supply, and with T0 on F its gate-drain capacitance
 carried a 20 mV supply step into IN as about 5000 electrons. The cascode gate VCN comes from a
-stack of scaled copies of the cascode and T0, fed from a copy of T1 on G1, behind 1 MOhm and
-about 3.6 pF of NMOS gate capacitance. D0 therefore sits near V(IN) and leaves the cascode at
-least 0.25 V at ss. The filter keeps the stack's noise off D0 (9.8 % of the output noise power
+stack of a scaled copy of the cascode and 270 kOhm of rppd, fed from a copy of T1 on G1, behind
+1 MOhm and about 3.6 pF of NMOS gate capacitance. D0 is then the rppd drop of the T1 copy's
+current, 0.24 V at ss, 0.29 V at tt and 0.34 V at ff, which rises when hot as T0's V_DSAT does.
+A copy of T0 in that place held D0 near V(IN), 0.25 V at ff and 70 C, which left T0 only 50 mV
+above its V_DSAT. The filter keeps the stack's noise off D0 (9.8 % of the output noise power
 at ff and 70 C without it), and its size sets how far VCN follows F through the cascode's
 overlap capacitance on a supply step. The T1 gate filter resistor has its body on VDD (drawn
 over an n-well on VDD), so its body capacitance follows the supply with G1.
@@ -76,15 +84,17 @@ turns a unit into a source where one is needed. The outputs are:
 ===============  ======================================  =====================================
 output           source                                  sink
 ===============  ======================================  =====================================
-IN (feedback)    one side-2 unit through a PMOS copy     one side-1 unit (L = 40 um), cascoded
-PZ (replica)     40 side-2 units through a PMOS copy     40 side-1 units at half length
+IN (feedback)    one side-2 unit through a PMOS copy     one side-1 unit, cascoded
+IN (standing)                                            one side-1 unit at L = 200 um, on NS
+PZ (replica)     40 side-2 units through a PMOS copy     40 side-1 units
 VC (servo)       one side-1 unit through a PMOS copy     one side-2 unit
 ===============  ======================================  =====================================
 
-A shorter unit carries more current than a full one, so the sink on IN takes about two units
-for the source's one. The difference is a standing sink of at least 20 pA at every corner, which
-the compensation device supplies along with the leakage, so the compensation device never runs
-dry at zero leakage. The sink reaches IN through a short cascode (xnkc, 1 um / 4 um, gate on the
+The sink on IN is a full unit of the same length as the source's. The standing sink is a
+unit of its own, 0.15 um / 200 um on NS, which carries 35 to 55 pA over the corners (operating
+point at 0 and 100 pA). The compensation device supplies it along with the leakage, 39 to 53 pA
+at zero leakage, so it never runs dry. The standing unit sits on NS also while the start-up pulls
+the other units' sources to VSS (section Start-up). Both sink units reach IN through a short cascode (xnkc, 1 um / 4 um, gate on the
 same side diode) with 55 fF of MIM on the joint, because the long unit's induced gate noise
 otherwise reached IN through its drain. The replica is exactly 40 copies of the feedback output, which matches C1 = 40 Cf.
 
@@ -105,6 +115,65 @@ tau_f and the CSA pile-up at high rate, and the units would run into their own g
 (about 0.3 pA each at 70 C). The discharge time constant fitted to CSA_OUT is 66.6 us at tt,
 76.1 us at ss and 55.6 us at ff (runs ``recovery tt``, ``recovery ss``, ``recovery ff`` at
 450 fF), and it is the same within 1 % for 0.3, 3 and 6 fC.
+
+Start-up
+--------
+
+From every node at zero the channel does not start by itself. The servo capacitor comes up with
+its reference, so the compensation device starts off, IN starts at ground, and only the pA
+currents of the feedback stage can move either. Before the repair, a 1640 e- hit 1 ms after a
+10 us supply ramp gave 0.039 mV at ss (hand copy of the ``powerup`` deck on the extraction), with
+CSA_OUT at 1.06 V and IN at 0.16 V.
+
+Three parts bring the channel up within 1 ms and leave nothing running afterwards:
+
+* The servo capacitor returns to VR, a diode of ten copies of the compensation device carrying
+  14 units (seven from each side, so the sum does not follow the steering). Every node starts at
+  zero, so xmc starts as a mirror of VR at about 100 pA, near its current at the standard 100 pA
+  of leakage, and the servo only has to find the leakage's share. VR follows VDD as VDD did.
+* A timer, TMR on 1.35 pF of MIM to VDD, is pulled down by 24 units. While it is above the first
+  threshold (about VDD less 0.35 V, EARLY), the sources of the feedback and replica units (NSB)
+  switch from NS to VSS, which makes them 20 to 60 times stronger, so the charge loop charges IN
+  in about 100 to 200 us and stays closed.
+* Between the first and the second threshold (about half of VDD, STUP), NSB is back on NS and a
+  0.15 um / 150 um unit on each side of the servo has its source at VSS (SVB), so the servo finds
+  the leakage about ten times faster than at rest. The start-up ends 0.5 to 0.8 ms after the
+  ramp.
+
+After the timer has run out every switch has its gate beyond its source: the NSB switch to VSS has
+its gate at VSS, and the servo boost units have their source at VDD, 0.5 V above their gate. The
+timer units sit at zero drain voltage. Nothing of the start-up carries current, and only the
+static gates of the NAND and the inverters are left on TMR, LATE, EARLY, RUN, STUP and SVB.
+
+The ``powerup`` bench ramps VDD and the trim current from zero in 10 us with every node at zero,
+puts in the standard 1640 e- 1 ms after the ramp, and compares the pulse with the one of the
+settled channel, started from its operating point in the same deck. The row ``powerup_pulse``
+holds it within 2 % at 0 and 70 C at every corner. Runs outside CI, on the schematic of the core:
+
+* 0 and 100 pA at the five corners and 0 and 70 C (20 runs): -1.22 to +0.51 %.
+* A 100 us ramp at tt, ss and ff: +0.07 to +0.15 %. Six mismatch samples at tt (seed 3): +0.04
+  to +0.18 %.
+* 1 nA at tt, ss and ff and 70 C: missed at tt and ss, where CSA_OUT is still at its top 1 ms
+  after the ramp. With the hit 3 ms after the ramp it reads 0.00 %, +0.17 % and 0.00 % (tt, ss
+  and ff at their corner temperatures). The boosted feedback units cannot carry IN's charge and
+  1 nA together at ss, and the servo then needs its normal speed for a decade of current.
+* An overload of 20 fC: the standard pulse is within 1.5 % of its settled size again 100 us later
+  at tt and ss. 200 fC
+  holds CSA_OUT at its top for more than 400 us at tt and ss, because the feedback pair discharges
+  it with two units. The channel did the same before these changes (``overload`` hand deck, tt and
+  ss, both designs).
+
+Supply and ground steps
+-----------------------
+
+The ``supply`` bench steps VDD by 20 mV with a 10 ns edge, and then, in a second run, VSS. Each is
+read at OUT as input charge from the run's own gain, and rows ``supply_step`` and
+``supply_vss_step`` hold both to 400 e-. In the VSS run the detector, the injection and the load
+on OUT return to the channel's VSS, which is how the detector must be returned on the chip: the
+channel then reads 255 to 284 e- at the five corners (extraction of the former circuit, runs of
+the bench at each corner). Returned to a ground that the step does not move, the 20 mV reaches
+IN through the whole detector capacitance, about 9 fC, and OUT clips (37,600 e- at tt, hand copy
+of the deck).
 
 Shaper
 ------
@@ -227,6 +296,63 @@ sensitivity (mV/fC)                109.0     99.5      120.2
 peaking time (ns)                  298       348       256
 replica NMOS V_DS (mV)             225       297       145
 =================================  ========  ========  ========
+
+Saturation margin
+-----------------
+
+The ``headroom`` bench takes the operating point of the channel at rest (450 fF, 100 pA) and reads
+V_DS, V_GS and the model's V_DSAT of every device of the signal path. It finds each device by its
+nets in the netlist, so it reads the extraction as well as the schematic. In weak inversion the
+model's V_DSAT is smaller than the 4 kT/q that saturation takes, so the bench uses 4 kT/q there.
+A diode-connected device has V_DS equal to its V_GS, which exceeds V_DSAT by construction, so the
+diodes (xpda, xpdb, xnna, xnld1) are printed and judged by no row. The rows run at every corner,
+at 0 and 70 C and at 1.08 and 1.32 V.
+
+Least margin over those 20 points, on the schematic of the core:
+
+=====================================  ==============  ======================  =====================
+group (row)                            least margin    where                   device
+=====================================  ==============  ======================  =====================
+T0, cascode, T1, T2, T3 (core)         100.7 mV        ff_wcs, 70 C, 1.08 V    T3
+shaper OTA (ota)                       110.5 mV        ff_wcs, 70 C, 1.08 V    xnld2
+G2 fold output (fold)                  29.3 mV         ff_wcs, 70 C, 1.08 V    xnnb
+sink on IN (sink)                      -66.0 mV        ff_wcs, 70 C, 1.32 V    xnst, xnk, xnkc
+=====================================  ==============  ======================  =====================
+
+The repairs that brought the core and the OTA above 100 mV:
+
+* T1 had 20 mV at ff, 1.32 V and 70 C (V_SD 0.322 V against V_DSAT 0.302 V), because its V_SD was
+  the booster's weak-inversion V_SG, which falls when fast and hot while T1's current rises 1.8
+  times over the corners. The booster now runs in strong inversion with its gate a PMOS diode's
+  V_SG below F (section Forward stage), and T1 keeps at least 117.8 mV. An NMOS follower in place
+  of the diode lifted F with VDD through its body effect and took the supply step to 404 e- at ff.
+* T0's drain D0 now follows T0's V_DSAT (section Forward stage).
+* T3 is 112 um wide (was 80 um), with its mirror diode at 28 um. At 120 um it took 1.4 % off the
+  gain at tt for 5 mV more margin.
+* The OTA's output NMOS is 3.4 um (was 4.5 um), 1.8 times the load's current density, so D2 leaves
+  the mirror load its headroom.
+* The bias cell's ref2 drain sat 120 mV below vn at ss. Its cascode now has a bias branch of its
+  own that repeats the reference branch at one unit, so ref2 has ref1's V_DS, 72 mV or more above
+  its gate at every point.
+
+Two groups stay below 100 mV, and their rows are on the pending list:
+
+* The sink on IN (the unit xnk, the standing unit xnst and the cascode xnkc) has V(IN) less NS
+  across two weak-inversion devices. IN sits at T0's V_GS, 0.23 V at ff_wcs and 70 C, and NS at
+  about 0.1 V, while the two devices need 2 (4 kT/q + 100 mV), 0.44 V, and one alone 0.22 V. The
+  units need a raised source, because the kit's lv NMOS passes nA at zero V_GS at ff and 70 C.
+  Three attempts, each at ff_wcs and 70 C on the schematic: the cascode gate on D1 (kept), -66 mV
+  and ENC 79.4 e-; the cascode gate on IB_FB, which lifts NK, -115 mV and ENC 100.6 e-; no
+  cascode, the units' drains on IN, -8 mV and ENC 177 e-, because the long units' induced gate
+  noise then reaches IN. It is out of reach while IN sits at an NMOS V_GS.
+* The G2 fold's output NMOS xnnb has VG, which the OTA holds at IN's level, 0.25 V at ff_wcs and
+  70 C, less its source resistor's drop. A device in weak inversion with no resistor would keep
+  about 130 mV, but its gate capacitance sets a pole of the G2 loop and moves the peaking time.
+  Attempts (tt pulse at 450 fF, margin at ff_wcs, 70 C, 1.08 V): 1 um / 16 um and 600 kOhm (the
+  former circuit) out of saturation; 1 um / 20 um and 300 kOhm (kept) 29.3 mV; 1 um / 40 um and
+  100 kOhm, 320 ns against 294 ns; 2 um / 10 um and 100 kOhm, 94.5 mV, 276 ns; 2 um / 20 um and
+  100 kOhm, 80.5 mV, 300 ns at tt but 343 ns at ss and a residual of 0.84 % after 3 fC at
+  ff_wcs; 4 um / 20 um and 100 kOhm, 94.5 mV, 308 ns.
 
 Noise
 -----
@@ -386,48 +512,40 @@ is now a row of ``signoff/tavrel.toml`` or on the pending list.
   80.4 and 82.2 e- at ff_wcs (1.32 and 1.08 V). The aim of 80 e- on the schematic is missed at
   ff_wcs by 0.4 and 2.2 e-.
 
-Bench run time
---------------
+Operating point and bench run time
+----------------------------------
 
-Every operating point of the channel is found by gmin stepping, because the plain Newton
-attempt never converges on the pA nodes of the feedback stage (30,000 iterations at tt without
-success). With 1000 iterations for each gmin step, an operating point of the extracted channel
-took 7,218 iterations (27 s) at tt and 33,509 (65 s) at ff, 0 C and 1 nA, and every analysis
-finds its own from zero. The benches that CI runs only at the corners' own temperatures
-(linearity, power, supply, two_hit, residual, baseline) skip the Newton attempt and cut each
-gmin step off at 200 iterations (``.option noopiter itl2=200 srcsteps=0``), which finds the same
-point within 2 uV in 1,720 iterations at tt. Source stepping is off, so a failed search stops
-the run. These decks stop at ff and 0 C. The pulse, noise and leakage benches and the loop
-harnesses, which the crossings reach at ff and 0 C, skip the Newton attempt but keep 1000
-iterations. Transients without a maximum step took it from tstep (1 ns), and the short benches
-now step at most 5 ns, which moves the peak by under 0.03 % (``pulse`` at every corner).
+Every deck of the channel includes ``benches/channel_setup.inc``, which holds the detector, the
+injection, the trim source, the 100 fF load and the one operating-point search, with its reason.
+The plain Newton attempt never converges on the pA nodes of the feedback stage, so the search is
+dynamic gmin stepping with 200 iterations a step, then source stepping, with gmin at 1e-15 S
+(``.option noopiter gminsteps=1 srcsteps=1 itl2=200 gmin=1e-15 dyngmin``). A failed search stops
+the run (``optran 1 1 1 0 0 0`` in the configuration).
 
-=====================  ==============  =============
-bench, one run at tt   before (CPU s)  after (CPU s)
-=====================  ==============  =============
-pulse                  55.6            24.9
-leakage                106.6           47.4
-noise                  46.7            37.7
-linearity              252.6           80.0
-recovery               134             134
-residual sample        96.9            about 20
-baseline sample        23.1            8.7
-supply                 68.2            16.0
-loop                   37.1            13.2
-=====================  ==============  =============
+While the diagonal gmin outweighs the pA currents into IN, it holds IN low, so T0 draws less than
+T1 gives, CSA_OUT and F sit at VDD and VCAS at 0. At ff, 0 C and 1.32 V this branch ends in a
+fold at 2.3e-10 S, 0.9 V from the operating point, where no gmin step lands (hand copies of the
+bench with ``set ngdebug``). More iterations or finer steps only succeed by chance near the fold.
+Source stepping finds the right point, but ngspice then leaves gmin on the diagonal of every node
+for the analyses that follow. At 1e-12 S that made the transient after it drift (0.25 mV on OUT
+in 0.5 us at ff and 0 C), which was the source of the drifts noted below. At 1e-15 S the point
+moves by under 0.5 uV. Over the 63 points of the five corners, 0 and 70 C, 1.08 and 1.32 V and
+0, 100 pA and 1 nA, every search converges, one of them by source stepping, and OUT drifts by at
+most 0.2 uV in 0.5 us. Mismatch samples converge with other seeds too: ``baseline --seed 2
+--samples 30`` at tt and five samples of baseline, pulse and residual at ff, where the former
+search failed sample 20005.
 
-The pulse and loop figures are with 200 iterations. With 1000 the pulse at tt takes 28 s
-instead of 19 s in a hand copy of the deck, and gives the same peak to 0.1 uV.
+The search costs 2.0 s at tt, 2.1 s at ff and 70 C and 5.4 s at ff and 0 C for one operating
+point of the extracted channel, against 8.2, 12.3 and 17.0 s with 1000 iterations a step. The
+same benches at tt and ff took 3339 CPU s before and 2108 CPU s after, with every figure within
+0.05 %, except the trim at ff and 0 C (282.1 to 281.2 ns, whose former point came from source
+stepping) and the discharge spread (0.03 to 0.05 points).
 
 The runs of a whole sign-off start in the order of the rows, and the trim bench runs its 10
-decks one after another, so its rows stand ahead of the project's other rows. With the trim
-last, ``.ci/run`` on a clean clone took 1959 s, and with it ahead 1327 s (22 minutes on 8
-cores, against 54 minutes before these changes), with the same figures in every row. A later
-clean-clone run of the same benches took 1731 s on a slower machine state, so the margin to
-30 minutes is thin.
-A ``.option noopiter`` line in the trim deck had no effect, because the deck's own ``optran
-1 1 1 0 0 0`` command, which comes after the netlist, sets the initial iteration again. It was
-taken out; ``trim ff`` gave the same figures with it and without it.
+decks one after another, so its rows stand ahead of the project's other rows. The transients of
+the short benches step at most 5 ns, which moves the peak by under 0.03 %. The ``powerup`` bench
+steps at most 100 ns for its first millisecond and 2.5 ns from 0.2 us before its hit, set by the
+edges of a 5 ns clock source. With 100 ns through the hit the peak read 1.8 % high at tt.
 
 Model
 -----
@@ -587,7 +705,9 @@ Design failures
   ``noise ff --at temp=0``). A finer gmin factor (2, 3 or 5, with 100 to 300 iterations) or
   20 and 30 fixed gmin steps did not converge either (hand copies of ``pulse ff --at temp=0``). The benches that reach ff and 0 C keep 1000 iterations. The leakage
   operating point at ff, 0 C and 1 nA falls to source stepping even with 1000 iterations, and
-  OUT drifts 0.28 mV in its first 0.5 us (``leakage ff --at temp=0``). That point is open.
+  OUT drifts 0.28 mV in its first 0.5 us (``leakage ff --at temp=0``). That drift came from the
+  gmin that source stepping leaves on every node, and the search with gmin at 1e-15 S closes the
+  point (section Operating point and bench run time).
 * The decay fits of the recovery bench follow the operating point search. With the faster search
   the small-charge time constant moved from 83.20 to 83.14 us and the spread from 16.64 to
   16.55 % (``recovery tt``, 450 fF, second drawing), and the 3 fC constant by 0.55 % at ss,
@@ -650,3 +770,34 @@ Design failures
   Its noise channels now have poles of 5, 4 and 1 ns, so 40 us hold about 4000 independent
   samples, and the testbench takes 25 s with the same 5 % bound.
 
+* From every node at zero the channel was dead for milliseconds: 0.039 mV for a 1640 e- hit 1 ms
+  after the ramp at ss (hand copy of the ``powerup`` deck). The servo capacitor came up with VDD,
+  so the compensation device started off, and IN had only pA to charge it. Attempts before the
+  start-up of section Start-up, each a hand run of the deck on the schematic of the core:
+
+  - The servo units' sources on VSS for the first 0.5 ms made the servo ten times faster, and VC
+    moved 0.37 V/ms, too slow for the 0.3 to 0.4 V it has to go. The hit still read 0.01 mV.
+  - Wide servo units behind PMOS switches, a hundred times stronger, pulled VC to 0.47 V while IN
+    was still charging, so IN overshot to 1.04 V and CSA_OUT sat at ground. The switches, with
+    their gates at 0 and sources near 0.47 V, then limited both directions alike.
+  - A timer current from a PMOS mirror of PB spread 4.5 to 1 over the corners. Units on the side
+    diodes carry a current that holds over the corners, but only as fingers of 0.15 um: single
+    wide devices of the same total width spread 2.7 to 1.
+  - The servo capacitor on VR with the feedback units boosted met the row at 100 pA, 0.42 % at
+    worst, but missed at 0 and 1 nA (-9 to -45 % at 0 nA), because the boosted pair settled the
+    servo where the normal pair does not. A second phase with the servo alone boosted mends 0 nA.
+  - The sink cascode's gate on IB_FB kept the boosted sink out of triode, but its channel noise
+    then reached IN and ENC rose from 79.4 to 92.5 e- at ff_wcs and 70 C. Its gate is on D1.
+  - Three boosted source units into IF in the first phase charged IN past its point (0.47 V at tt,
+    CSA_OUT at ground), because the pair cannot sink them.
+  - An aid that put current into IN while CSA_OUT was high started a relaxation oscillation at
+    1 nA, and the servo then ran the wrong way.
+* The standing current on IN came from a short sink unit, so it moved with the sink when the
+  start-up boosted the units. It is a unit of its own on NS. With the standing unit on D1 the CSA
+  discharge spreads more over charge, 3.4 % at ss_bcs and 250 fF on the schematic (row at 10 %),
+  against 1.0 % before.
+* The headroom repairs moved ENC at ff_wcs, 70 C from 79.4 to 81.9 e- on the schematic (84.3 e- at
+  1.08 V). A breakdown of the spectra shows the booster's level shift, the D0 stack's copy of T1
+  and the fold mirror with less degeneration, each under 1 % of the output noise power.
+* At ff and 0 C the gmin path of every operating point ended in a fold, and source stepping left
+  gmin on every node (section Operating point and bench run time).
