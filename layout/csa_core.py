@@ -9,19 +9,20 @@ SIZES = {
     "xt0c": ("nmos", 80, 1, 16),
     "xd0s": ("pmos", 1, 3, 1),
     "xd0c": ("nmos", 2, 1, 1),
-    "xd0": ("nmos", 1.5, 0.5, 1),
     "xc0": ("nmos", 40, 10, 4),
     "xd1": ("pmos", 8.76, 3, 1),
     "xt1": ("pmos", 120, 3, 12),
     "xt2": ("pmos", 40, 0.5, 4),
-    "xb1": ("pmos", 10, 0.5, 1),
+    "xbf": ("pmos", 16, 1, 2),
+    "xb4": ("nmos", 1.7, 4, 1),
+    "xb1": ("pmos", 1.4, 3, 1),
     "xb2": ("nmos", 5, 4, 1),
     "xb3": ("nmos", 2.1, 4, 1),
     "xcb0": ("nmos", 100, 10, 10),
-    "xd3": ("nmos", 20, 4, 2),
+    "xd3": ("nmos", 28, 4, 2),
     "xc30": ("nmos", 100, 10, 10),
     "xc31": ("nmos", 100, 10, 10),
-    "xt3": ("nmos", 80, 4, 8),
+    "xt3": ("nmos", 112, 4, 8),
     # feedback stage
     "xmb0": ("nmos", 2, 2, 1),
     "xmb1": ("nmos", 2, 2, 1),
@@ -40,28 +41,55 @@ SIZES = {
     "xnf": ("nmos", 0.15, 100, 1),
     "xpf": ("pmos", 0.15, 20, 1),
     "xpfo": ("pmos", 0.15, 20, 1),
-    "xnk": ("nmos", 0.15, 40, 1),
+    "xnk": ("nmos", 0.15, 100, 1),
+    "xnst1": ("nmos", 0.15, 100, 1),
+    "xnst2": ("nmos", 0.15, 100, 1),
     "xnkc": ("nmos", 1, 4, 1),
     "xnr": ("nmos", 6, 100, 40),
     "xpr": ("pmos", 0.5, 10, 1),
     "xpro": ("pmos", 0.5, 10, 1),
-    "xnrk": ("nmos", 6, 50, 40),
+    "xnrk": ("nmos", 6, 100, 40),
     "xns": ("nmos", 0.15, 100, 1),
     "xps": ("pmos", 0.15, 20, 1),
     "xpso": ("pmos", 0.15, 20, 1),
     "xnsk": ("nmos", 0.15, 100, 1),
     "xmc": ("pmos", 0.15, 50, 1),
     "xmcc": ("pmos", 0.15, 0.5, 1),
+    "xmvr": ("pmos", 1.5, 50, 10),
+    "xnvr1": ("nmos", 1.05, 100, 7),
+    "xnvr2": ("nmos", 1.05, 100, 7),
+    # start-up
+    "xntm1": ("nmos", 1.8, 100, 12),
+    "xntm2": ("nmos", 1.8, 100, 12),
+    "xmlp": ("pmos", 2, 0.5, 1),
+    "xmln": ("nmos", 0.15, 4, 1),
+    "xmep": ("pmos", 0.5, 0.5, 1),
+    "xmen": ("nmos", 0.5, 0.5, 1),
+    "xmi1p": ("pmos", 0.5, 1, 1),
+    "xmi1n": ("nmos", 0.5, 1, 1),
+    "xmi2p": ("pmos", 0.5, 0.5, 1),
+    "xmi2n": ("nmos", 0.5, 0.5, 1),
+    "xmg1p": ("pmos", 0.5, 0.5, 1),
+    "xmg2p": ("pmos", 0.5, 0.5, 1),
+    "xmg1n": ("nmos", 0.5, 0.5, 1),
+    "xmg2n": ("nmos", 0.5, 0.5, 1),
+    "xmsn": ("nmos", 1, 0.5, 1),
+    "xmsv": ("nmos", 1, 0.5, 1),
+    "xnbs1": ("nmos", 0.15, 100, 1),
+    "xnbs2": ("nmos", 0.15, 50, 1),
+    "xnbk1": ("nmos", 0.15, 100, 1),
+    "xnbk2": ("nmos", 0.15, 50, 1),
 }
 
 # name: (PCell, w um, l um, b)
 RESISTORS = {
+    "xd0": ("rppd", 0.5, 104, 4),
     "xr1": ("rhigh", 0.5, 96, 18),
     "xrb": ("rppd", 0.5, 96, 19),
     "xr3": ("rppd", 0.5, 96, 19),
     "xrc0": ("rppd", 0.5, 96, 19),
     "xrra": ("rppd", 0.5, 94.2, 3),
-    "xrrb": ("rppd", 0.5, 72, 3),
+    "xrrb": ("rppd", 0.5, 78, 3),
     "xrns": ("rppd", 0.5, 150, 0),
     "xrd": ("rhigh", 0.5, 97, 0),
 }
@@ -70,6 +98,7 @@ SPLIT = {"xrns": 2}  # drawn as halves in series to keep the row height
 # name: side in um (square MIM)
 CAPACITORS = {
     "xcint": 44.7,
+    "xctm": 30,
     "xc1": 28.6,
     "xcl": 14.1,
     "xcc": 11,
@@ -84,11 +113,15 @@ PROBED = ["F", "VCAS"]
 # widens the gap. IN, F, OUT and VCAS sit next to the devices with a supply on either side, and
 # VDD lines keep other signals off G1, where they would bypass the T1 gate filter. PZ stands alone
 # near the devices, where its tracks are short. VSS lines keep the signal nets off the slow nodes
-# of the feedback stage (NK, IR, MC, IS, IF), and VSS, not VDD, flanks IN.
+# of the feedback stage (NK, IR, MC, IS, IF), and VSS, not VDD, flanks IN. MC alone has VDD on
+# both sides, so that its wiring adds to xcmc and MC comes up with VDD at power-up; with VSS there,
+# MC started at a third of VDD and took 0.7 ms to charge. The start-up nets, which are still once
+# the channel runs, stand at the far left, and VSS lines fence off VR, the servo capacitor's return.
 SUPPLIES = ["VSS", "VDD"]
-ORDER = ["VDD", "IB_IN", "VDD", "G1", "VDD", "VCND", "X0", "IB_BST", "GB", "IB_FC", "G3", "VSS", "IR", "VSS", "MC",
-         "VSS", "IS", "VSS", "D2", "S2", "IB_FB", "DR", "VC", "VREF", "PB", "VSS", "IF", "VSS", "D1", "S1", "VSS", "NK",
-         "VSS", "NS", "D0", "VSS", "VCN", "VSS", "", "PZ", "", "VSS", "", "VCAS", "", "VDD", "", "OUT", "", "VSS", "",
+ORDER = ["TMR", "LATE", "EARLY", "RUN", "STUP", "SVX", "SVB", "VSS", "VR", "VSS",
+         "VDD", "IB_IN", "VDD", "G1", "VDD", "VCND", "X0", "IB_BST", "GB", "FB", "IB_FC", "G3", "VSS", "IR", "VDD", "MC",
+         "VDD", "IS", "VSS", "D2", "S2", "IB_FB", "DR", "VC", "VREF", "PB", "VSS", "IF", "VSS", "D1", "S1", "VSS", "NK",
+         "VSS", "NSB", "NS", "D0", "VSS", "VCN", "VSS", "", "PZ", "", "VSS", "", "VCAS", "", "VDD", "", "OUT", "", "VSS", "",
          "F", "", "VDD", "", "VSS", "", "IN", "", "VSS"]
 
 PITCH = 0.8   # between stubs and between tracks
@@ -310,14 +343,41 @@ def mos(row, name, gate, source, drain, w=None, ng=None, gap=1.0, top_y=None, fa
 
 # UNIT ARRAYS
 def unit_array(row, pcell, length, units, y_bottom):
-    """Vertical 0.15 um units at a fixed column pitch, with ties and dummies given in the list."""
+    """Vertical 0.15 um units at a fixed column pitch, with ties and dummies given in the list.
+
+    Each gate or drain net that several units share has a bus of its own, one pitch above the last;
+    a net marked with ! is the unit's own and leaves it on a stub. All units share one source net.
+    A unit ("pair", first, second, gate, end, end) is a channel drawn as two units in series in
+    two columns, joined at the top; each end is the source net or a net of its own, which leaves
+    its column's foot one pitch under the source bus.
+    """
     x0 = snap(row.x)
     gate_y = y_bottom + (1.2 if length >= 2 else 0.37 + length / 2)
     source_y = y_bottom - 0.7
     drain_y = y_bottom + length + 1.3
-    own_y = drain_y + 0.8
+    columns = []
+    for unit in units:
+        if unit[0] == "pair":
+            _, first, second, gate, end_first, end_second = unit
+            columns += [(first, gate, "^", end_first), (second, gate, "^", end_second)]
+        else:
+            columns.append(unit)
+    shared = {"g": [], "d": [], "s": []}
+    for unit in columns:
+        if unit[0] not in ("tap", "dummy"):
+            for kind, net in zip("gds", unit[1:]):
+                if net[0] not in "!^" and net not in shared[kind]:
+                    shared[kind].append(net)
+    if len(shared["s"]) > 1:
+        raise ValueError(f"one source net to an array, not {shared['s']}")
+    levels = {("g", net): gate_y + PITCH * k for k, net in enumerate(shared["g"])}
+    levels.update({("d", net): drain_y + PITCH * k for k, net in enumerate(shared["d"])})
+    levels.update({("s", net): source_y for net in shared["s"]})
+    own_y = drain_y + PITCH * max(1, len(shared["d"]))
+    foot_y = source_y - PITCH
     buses = {}
-    for k, unit in enumerate(units):
+    tops = []
+    for k, unit in enumerate(columns):
         xu = snap(x0 + k * UNIT)
         if unit[0] == "tap":
             tap_column(xu + 0.1, source_y - 0.9, drain_y + 0.2, pcell == "pmos")
@@ -330,11 +390,11 @@ def unit_array(row, pcell, length, units, y_bottom):
         low, high = strips[0], strips[-1]
         xs = low.center().x
         poly = boxes(cell, "GatPoly", trans)[0]
-        rect("GatPoly", poly.right - 0.05, gate_y - 0.15, xu + 0.67, gate_y + 0.15)
-        square("Cont", xu + 0.52, gate_y, 0.16)
-        rect("M1", xu + 0.37, gate_y - 0.2, xu + 0.67, gate_y + 0.2)
         if unit[0] == "dummy":
             # tied to the tie column beside it
+            rect("GatPoly", poly.right - 0.05, gate_y - 0.15, xu + 0.67, gate_y + 0.15)
+            square("Cont", xu + 0.52, gate_y, 0.16)
+            rect("M1", xu + 0.37, gate_y - 0.2, xu + 0.67, gate_y + 0.2)
             side = unit[1]
             edge = xu - 0.8 if side < 0 else xu + UNIT + 0.25
             rect("M1", min(edge, xu + 0.02), low.bottom, max(edge, xu + 0.28), low.top)
@@ -342,33 +402,51 @@ def unit_array(row, pcell, length, units, y_bottom):
             rect("M1", min(edge, xu + 0.37), gate_y - 0.2, max(edge, xu + 0.67), gate_y + 0.2)
             continue
         name, gate, drain, source = unit
-        square("V1", xu + 0.52, gate_y, 0.19)
-        square("M2", xu + 0.52, gate_y, 0.4)
+        yg = gate_y if gate[0] == "!" else levels[("g", gate)]
+        rect("GatPoly", poly.right - 0.05, yg - 0.15, xu + 0.67, yg + 0.15)
+        square("Cont", xu + 0.52, yg, 0.16)
+        rect("M1", xu + 0.37, yg - 0.2, xu + 0.67, yg + 0.2)
+        square("V1", xu + 0.52, yg, 0.19)
+        square("M2", xu + 0.52, yg, 0.4)
         if gate[0] == "!":
             # own gate, led out over the next column
-            rect("M2", xu + 0.32, gate_y - 0.2, xu + 1.92, gate_y + 0.2)
-            row.stub(gate[1:], row.take(xu + 1.72), gate_y, 2)
+            rect("M2", xu + 0.32, yg - 0.2, xu + 1.92, yg + 0.2)
+            row.stub(gate[1:], row.take(xu + 1.72), yg, 2)
         else:
             buses.setdefault(("g", gate), []).append(xu + 0.52)
-        rect("M1", xs - 0.08, source_y - 0.2, xs + 0.08, low.top)
-        via(xs, source_y, 1, 2)
-        buses.setdefault(("s", source), []).append(xs)
-        if drain[0] == "!":
+        if source[0] == "!":
+            rect("M1", xs - 0.08, foot_y - 0.2, xs + 0.08, low.top)
+            via(xs, foot_y, 1, 2)
+            row.stub(source[1:], row.take(xs), foot_y, 2)
+        else:
+            rect("M1", xs - 0.08, source_y - 0.2, xs + 0.08, low.top)
+            via(xs, source_y, 1, 2)
+            buses.setdefault(("s", source), []).append(xs)
+        if drain == "^":
+            # the top of a pair's column, joined to the other column's
+            tops.append(high)
+            if len(tops) == 2:
+                # up the shorter column, which is empty above its channel, and across at the top
+                short, tall = sorted(tops, key=lambda b: b.top)
+                rect("M1", short.left, short.bottom, short.right, tall.top)
+                rect("M1", min(short.left, tall.left), tall.bottom, max(short.right, tall.right), tall.top)
+                tops = []
+        elif drain[0] == "!":
             rect("M1", xs - 0.08, high.bottom, xs + 0.08, own_y + 0.2)
             via(xs, own_y, 1, 2)
             row.stub(drain[1:], row.take(xs), own_y, 2)
         else:
-            rect("M1", xs - 0.08, high.bottom, xs + 0.08, drain_y + 0.2)
-            via(xs, drain_y, 1, 2)
+            y = levels[("d", drain)]
+            rect("M1", xs - 0.08, high.bottom, xs + 0.08, y + 0.2)
+            via(xs, y, 1, 2)
             buses.setdefault(("d", drain), []).append(xs)
-    levels = {"g": gate_y, "s": source_y, "d": drain_y}
     for (kind, net), xs in buses.items():
-        y = levels[kind]
+        y = levels[(kind, net)]
         if len(xs) > 1:
             rect("M2", min(xs) - 0.2, y - 0.2, max(xs) + 0.2, y + 0.2)
         row.stub(net, row.slot(min(xs) + 0.2, max(xs) + 0.2) if len(xs) > 1 else row.take(xs[0]), y, 2)
-    row.extent(source_y - 1.0)
-    row.x = x0 + len(units) * UNIT + 1.0
+    row.extent(foot_y - 0.5)
+    row.x = x0 + len(columns) * UNIT + 1.0
     return x0
 
 
@@ -435,22 +513,56 @@ mim(row, "xcl", "OUT", "VSS", base)
 # UNIT ARRAYS
 # The feedback unit xnf sits in the middle of its 40 replica units, and xnk among the 40 of xnrk,
 # so that both ratios hold. Tie columns every 15 units keep the 100 um channels within LU.b.
-# xnk is 40 um long in the 50 um array, and its drain is led up its own column.
-replica = [("xnr", "D2", "IR", "NS")] * 20
+# These units all sit on NSB, which the start-up switches to VSS.
+replica = [("xnr", "D2", "IR", "NSB")] * 20
 left = [("tap", "VSS"), ("dummy", -1)]
 right = [("dummy", 1), ("tap", "VSS")]
-half_units = (left + replica[:13] + [("tap", "VSS")] + replica[13:] + [("xnk", "D1", "!NK", "NS")]
+half_units = (left + replica[:13] + [("tap", "VSS")] + replica[13:] + [("xnk", "D1", "!NK", "NSB")]
               + replica[:7] + [("tap", "VSS")] + replica[7:] + right)
-half_units = [("xnrk", "D1", "PZ", "NS") if unit[0] == "xnr" else unit for unit in half_units]
-half_start = unit_array(row, "nmos", 50, half_units, base)
-long_units = (left + replica[:13] + [("tap", "VSS")] + replica[13:] + [("xnf", "D2", "!IF", "NS")]
-              + replica[:7] + [("tap", "VSS")] + replica[7:] + [("xnsk", "D2", "!VC", "NS"),
-                                                                ("tap", "VSS"), ("xns", "!D1", "!IS", "NS")] + right)
+half_units = [("xnrk", "D1", "PZ", "NSB") if unit[0] == "xnr" else unit for unit in half_units]
+unit_array(row, "nmos", 100, half_units, base)
+long_units = (left + replica[:13] + [("tap", "VSS")] + replica[13:] + [("xnf", "D2", "!IF", "NSB")]
+              + replica[:7] + [("tap", "VSS")] + replica[7:] + right)
 unit_array(row, "nmos", 100, long_units, base)
+
+# The units that stay on NS: the servo's, the servo reference's, the timer's and the standing
+# sink's, and the servo boost units on SVB. The reference and the timer take as many side 1 as
+# side 2 units, in mirrored halves, so that their sums follow no steering. The longer channels
+# are drawn as two units in series, 100 um and 100 um or 50 um.
+vr = [("xnvr1", "D1", "VR", "NS")] * 7 + [("xnvr2", "D2", "VR", "NS")] * 7
+timer = [("xntm1", "D1", "TMR", "NS")] * 6 + [("xntm2", "D2", "TMR", "NS")] * 6
+ns_units = (left + vr + [("tap", "VSS")] + timer + [("tap", "VSS")] + timer[::-1] + [("tap", "VSS")]
+            + [("xns", "D1", "!IS", "NS"), ("xnsk", "D2", "!VC", "NS"),
+               ("pair", "xnst2", "xnst1", "D1", "NS", "!NK"), ("tap", "VSS"),
+               ("pair", "xnbs2", "xnbs1", "D1", "!SVB", "!IS"), ("pair", "xnbk2", "xnbk1", "D2", "!SVB", "!VC")]
+            + right)
+unit_array(row, "nmos", 100, ns_units, base)
+
+# The servo reference diode and the compensation device are the same 0.15 um by 50 um PMOS unit,
+# in one n-well on VDD.
+row.x += 2.0
+pmos_start = row.x
+pmos_units = ([("tap", "VDD"), ("dummy", -1)] + [("xmvr", "VR", "VR", "VDD")] * 10
+              + [("xmc", "!VC", "!MC", "VDD"), ("dummy", 1), ("tap", "VDD")])
+unit_array(row, "pmos", 50, pmos_units, base)
+rect("NWell", pmos_start - 1.0, base - 2.6, row.x, base + 50 + 4.0)
+row.x += 2.0
+
+# The capacitors of the slow feedback nodes sit beside their devices, so that the tracks of MC,
+# NK, VC, VR and TMR end here. The servo capacitor sits over the small ones.
+caps_start = row.x
+for name, top_net, bottom_net in (("xcmc", "VDD", "MC"), ("xcnk", "NK", "VSS"), ("xcc", "VCAS", "VSS"),
+                                  ("xctm", "VDD", "TMR")):
+    mim(row, name, top_net, bottom_net, base)
+end, row.x = row.x, caps_start
+mim(row, "xcint", "VR", "VC", base + 38.0)
+row.x = max(end, row.x)
+
 
 # RESISTORS
 row.x += 2.0
-for name, first, second in (("xrns", "NS", "VSS"), ("xrra", "DR", "VREF"), ("xrrb", "VREF", "VSS"),
+for name, first, second in (("xd0", "X0", "VSS"), ("xrns", "NS", "VSS"), ("xrra", "DR", "VREF"),
+                            ("xrrb", "VREF", "VSS"),
                             ("xrd", "S1", "S2"), ("xrb", "IB_BST", "GB"), ("xr3", "IB_FC", "G3"),
                             ("xrc0", "VCND", "VCN")):
     resistor(row, name, first, second, base)
@@ -465,13 +577,7 @@ rect("NWell", well_left - 0.6, base - 1.0, well_right + 1.0, well_top + 1.0)
 row.x += 1.0
 
 # CAPACITORS
-for name, top_net, bottom_net in (("xcmc", "VDD", "MC"), ("xcnk", "NK", "VSS"), ("xcc", "VCAS", "VSS"),
-                                  ("xc1", "VDD", "G1")):
-    mim(row, name, top_net, bottom_net, base)
-# The servo capacitor sits over the empty half of the 50 um array.
-end, row.x = row.x, half_start + 2.0
-mim(row, "xcint", "VDD", "VC", base + 58.0)
-row.x = end
+mim(row, "xc1", "VDD", "G1", base)
 
 # MOS FILTER CAPACITORS
 # Each 100 um MOS capacitor is drawn as two halves stacked beside the MIM capacitors.
@@ -492,7 +598,7 @@ row = Row(y)
 start = row.x
 for name, gate, source, drain in (("xpro", "IR", "PZ", "VDD"), ("xpr", "IR", "VDD", "IR"),
                                   ("xpf", "IF", "VDD", "IF"), ("xps", "IS", "VDD", "IS"),
-                                  ("xpso", "IS", "VDD", "VC"), ("xmc", "VC", "VDD", "MC")):
+                                  ("xpso", "IS", "VDD", "VC")):
     mos(row, name, gate, source, drain)
 
 # FEEDBACK PAIR
@@ -511,7 +617,7 @@ mos(row, "xd1", "IB_IN", "VDD", "IB_IN")
 mos(row, "xt1", "G1", "VDD", "F", w=60, ng=6)
 mos(row, "xt1", "VDD", "VDD", "VDD", w=10, ng=1)
 mos(row, "xd0s", "G1", "VDD", "VCND")
-mos(row, "xb1", "F", "VDD", "VCAS", gap=4.0)
+mos(row, "xb1", "FB", "VDD", "VCAS", gap=4.0)
 forward_end = row.x - 3.0
 
 # PMOS BIAS MIRROR
@@ -522,9 +628,19 @@ mirror = [("xmt1", "S1"), ("xmt2", "S2"), ("xmrd", "DR"), ("xmrf", "VREF"), ("xm
 mos(row, "xmb2", "VDD", "VDD", "VDD", w=2, ng=1)
 for name, drain in mirror + mirror[::-1]:
     mos(row, name, "PB", "VDD", drain, w=2, ng=1)
-mos(row, "xmb2", "VDD", "VDD", "VDD", w=2, ng=1)
+mos(row, "xmb2", "VDD", "VDD", "VDD", w=2, ng=1, gap=4.0)
+mirror_end = row.x - 3.0
+
+# START-UP LOGIC, PMOS HALF
+logic_start = row.x
+for name, gate, drain in (("xmlp", "TMR", "LATE"), ("xmep", "LATE", "EARLY"), ("xmi1p", "TMR", "RUN"),
+                          ("xmi2p", "RUN", "STUP"), ("xmg1p", "LATE", "SVB"), ("xmg2p", "STUP", "SVB")):
+    mos(row, name, gate, "VDD", drain)
+logic_end = row.x - 1.0
+
 tie = row.low - 0.4
-for first, last in ((start, feedback_end), (forward_start, forward_end), (mirror_start, row.x - 1.0)):
+for first, last in ((start, feedback_end), (forward_start, forward_end), (mirror_start, mirror_end),
+                    (logic_start, logic_end)):
     tap_strip(row, first, last, tie, "VDD", well=True)
     rect("NWell", first - 1.0, tie - 1.0, last + 0.5, row.top + 0.5)
 y = close(row)
@@ -542,8 +658,7 @@ row.x -= 1.0
 mos(row, "xnkc", "D1", "NK", "IN", gap=3.0)
 
 # INPUT DEVICE AND ITS CASCODE
-x0, _, _ = mos(row, "xd0", "X0", "VSS", "X0")
-mos(row, "xt0", "IN", "VSS", "D0")
+x0, _, _ = mos(row, "xt0", "IN", "VSS", "D0")
 mos(row, "xt0c", "VCN", "D0", "F")
 mos(row, "xd0c", "VCND", "X0", "VCND", gap=3.0)
 guard = (x0 - 1.0, row.low - 1.0, row.x - 2.0, row.top + 1.0)
@@ -554,18 +669,20 @@ row.extent(guard[1] - 0.5)
 # The output cascode sits in its own well at F.
 cascode = row.x + 1.0
 row.x = cascode
-mos(row, "xt2", "VCAS", "F", "OUT", gap=4.0)
+mos(row, "xt2", "VCAS", "F", "OUT")
+mos(row, "xbf", "FB", "F", "FB", gap=4.0)
 cascode_end = row.x - 2.5
 
 # SINK MIRROR AND BOOSTER BIAS
 start = row.x
 mos(row, "xt3", "VSS", "VSS", "VSS", w=10, ng=1)
-mos(row, "xt3", "G3", "VSS", "OUT", w=40, ng=4)
+mos(row, "xt3", "G3", "VSS", "OUT", w=56, ng=4)
 mos(row, "xd3", "IB_FC", "VSS", "IB_FC")
-mos(row, "xt3", "G3", "VSS", "OUT", w=40, ng=4)
+mos(row, "xt3", "G3", "VSS", "OUT", w=56, ng=4)
 mos(row, "xt3", "VSS", "VSS", "VSS", w=10, ng=1, gap=2.0)
 mos(row, "xb3", "IB_BST", "VSS", "IB_BST")
-mos(row, "xb2", "GB", "VSS", "VCAS", gap=3.0)
+mos(row, "xb2", "GB", "VSS", "VCAS")
+mos(row, "xb4", "GB", "VSS", "FB", gap=3.0)
 
 # SIDE DIODES AND BIAS INPUT
 mos(row, "xmd1", "VSS", "VSS", "VSS", w=2, ng=1)
@@ -579,6 +696,13 @@ for name, drain in (("xmb0", "IB_FB"), ("xmb1", "PB"), ("xmb1", "PB"), ("xmb0", 
 mos(row, "xmb0", "VSS", "VSS", "VSS", w=1, ng=1, gap=2.0)
 mos(row, "xcrf", "VREF", "VSS", "VSS")
 mos(row, "xmdr", "DR", "VSS", "DR")
+
+# START-UP LOGIC, NMOS HALF, AND ITS SWITCHES
+for name, gate, source, drain in (("xmln", "TMR", "VSS", "LATE"), ("xmen", "LATE", "VSS", "EARLY"),
+                                  ("xmi1n", "TMR", "VSS", "RUN"), ("xmi2n", "RUN", "VSS", "STUP"),
+                                  ("xmg1n", "LATE", "SVX", "SVB"), ("xmg2n", "STUP", "VSS", "SVX"),
+                                  ("xmsn", "LATE", "NS", "NSB"), ("xmsv", "EARLY", "VSS", "NSB")):
+    mos(row, name, gate, source, drain)
 tie = row.low - 0.4
 # The island's well stops under its own tie, so that the IN stubs leave it at once.
 tap_strip(row, island, island_end, island_tie, "VDD", well=True)

@@ -36,7 +36,7 @@ SIGNAL_PATH = (
     Device("xt2", "csa_core", "p", "OUT", "xforward_VCAS", "xforward_F", "xforward_F"),
     Device("xt3", "csa_core", "n", "OUT", "xforward_G3", "VSS", "VSS"),
     Device("xnk", "csa_core", "n", "xfeedback_NK", "xfeedback_D1", "xfeedback_NSB", "VSS"),
-    Device("xnst", "csa_core", "n", "xfeedback_NK", "xfeedback_D1", "xfeedback_NS", "VSS"),
+    Device("xnst1", "csa_core", "n", "xfeedback_NK", "xfeedback_D1", "xfeedback_NST", "VSS"),
     Device("xnkc", "csa_core", "n", "IN", "xfeedback_D1", "xfeedback_NK", "VSS"),
     Device("xpda", "shaper", "p", "DA", "DA", "VDD", "VDD"),
     Device("xpdb", "shaper", "p", "DB", "DB", "VDD", "VDD"),
@@ -54,10 +54,12 @@ SIGNAL_PATH = (
 )
 
 # Rows by group. A diode-connected device has V_DS equal to its V_GS, which exceeds its V_DSAT by
-# construction, so the diodes (xpda, xpdb, xnna, xnld1) are printed but judged by no row.
+# construction, so the diodes (xpda, xpdb, xnna, xnld1) are printed but judged by no row. The
+# standing sink is one channel drawn as two units in series; its drain half xnst1 is the one that
+# can leave saturation, while its source half runs at a few mV by construction and is not read.
 GROUPS = {
     "core": ("xt0", "xt0c", "xt1", "xt2", "xt3"),
-    "sink": ("xnk", "xnst", "xnkc"),
+    "sink": ("xnk", "xnst1", "xnkc"),
     "fold": ("xpoa", "xpob", "xnnb"),
     "ota": ("xptail", "xpin1", "xpin2", "xnld2", "xpout", "xnout"),
 }

@@ -18,7 +18,7 @@ xmrf VREF PB VDD VDD sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8
 xmrd DR PB VDD VDD sg13_lv_pmos w=8u l=2u ng=2 ad=2.72p as=2.72p pd=17.36u ps=17.36u $ 2 uA into the diode and divider
 xmdr DR DR VSS VSS sg13_lv_nmos w=1.5u l=1u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ near the input device's current density
 xrra DR VREF VSS rppd w=0.5u l=94.2u b=3 $ 190 kOhm
-xrrb VREF VSS VSS rppd w=0.5u l=72u b=3 $ 145 kOhm, 0.43 of V_GS at the tap
+xrrb VREF VSS VSS rppd w=0.5u l=78u b=3 $ 157 kOhm, 0.45 of V_GS at the tap, which keeps T3 100 mV above its V_DSAT
 xcrf VSS VREF VSS VSS sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ filters the resistor noise, about 0.2 pF
 
 * UNIT SOURCE LEVEL
@@ -44,7 +44,9 @@ xpfo IN IF VDD VDD sg13_lv_pmos w=0.15u l=20u ng=1 ad=0.051p as=0.051p pd=0.98u 
 * The long sink units carry a large channel noise at shaper frequencies, so they drain into xcnk
 * and reach IN through a short cascode.
 xnk NK D1 NSB VSS sg13_lv_nmos w=0.15u l=100u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ side 1 unit, balances the source
-xnst NK D1 NS VSS sg13_lv_nmos w=0.15u l=200u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ standing sink, 40 to 50 pA, stays on NS through the start-up
+* The standing sink is one 200 um channel, drawn as two 100 um units in series to fit the arrays.
+xnst1 NK D1 NST VSS sg13_lv_nmos w=0.15u l=100u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ standing sink, 40 to 50 pA, stays on NS through the start-up
+xnst2 NST D1 NS VSS sg13_lv_nmos w=0.15u l=100u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ its source half
 xnkc IN D1 NK VSS sg13_lv_nmos w=1u l=4u ng=1 ad={1u*0.34u} as={1u*0.34u} pd={2*(1u+0.34u)} ps={2*(1u+0.34u)} $ strong enough to leave xnk 3 kT/q at ss and 0 C
 xcnk NK VSS cap_cmim w=6u l=6u $ 55 fF
 
@@ -98,6 +100,9 @@ xmg2n SVX STUP VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68
 xmsn NSB LATE NS VSS sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ NS leaks through it only into its own 1 uA
 xmsv NSB EARLY VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * With SVB at VDD these units see their gate 0.5 V below IS and VC, so they leak no fA.
-xnbs IS D1 SVB VSS sg13_lv_nmos w=0.15u l=150u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ about 10 servo units on VSS
-xnbk VC D2 SVB VSS sg13_lv_nmos w=0.15u l=150u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ matches xnbs
+* Each is one 150 um channel, drawn as a 100 um and a 50 um unit in series.
+xnbs1 IS D1 NBS VSS sg13_lv_nmos w=0.15u l=100u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ about 10 servo units on VSS
+xnbs2 NBS D1 SVB VSS sg13_lv_nmos w=0.15u l=50u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xnbk1 VC D2 NBK VSS sg13_lv_nmos w=0.15u l=100u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ matches xnbs
+xnbk2 NBK D2 SVB VSS sg13_lv_nmos w=0.15u l=50u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 .ends csa_fb
