@@ -67,10 +67,12 @@ Feedback stage
 
 The feedback transconductor is a PMOS pair with split 1 uA tails and 310 kOhm of rhigh between
 the sources. One gate is CSA_OUT and the other a reference VREF, and a leakage servo holds the pair
-balanced, so CSA_OUT rests at VREF for any leakage. VREF is 0.43 of an NMOS V_GS (xmdr) plus
+balanced, so CSA_OUT rests at VREF for any leakage. VREF is 0.45 of an NMOS V_GS (xmdr) plus
 the bias current into the rppd divider xrra and xrrb. The V_GS falls with temperature and fast
-process while the current rises, so the two cancel and CSA_OUT rests at 217 to 284 mV over
-every corner, 0 and 70 C, 1.08 and 1.32 V, and 0 and 1 nA of leakage.
+process while the current rises, so the two cancel and CSA_OUT rests at 239 to 277 mV at the five
+corners, 0 and 70 C, and 0 and 1 nA of leakage (rows ``csa_rest_0na`` and ``csa_rest_1na``). The
+ratio was 0.43, which left T3, whose V_DS is CSA_OUT, 99.4 mV above its V_DSAT at ff_wcs, 70 C
+and 1.08 V on the extraction; at 0.45 it keeps 110.4 mV (section Saturation margin).
 The pair steers fully only at about 0.4 V of input difference, which covers the whole CSA swing,
 so the discharge stays exponential.
 
@@ -408,31 +410,49 @@ at a time, in three rows with a wiring channel under each. Every transistor gets
 bar, its source and drain go to two Metal2 buses, every terminal drops on Metal3 to a Metal4 track
 of its net, and the tracks end on Metal3 trunks at the left edge in a fixed order that puts supply
 shields on both sides of IN, F, OUT, VCAS and G1, and VSS lines between the slow nodes of the
-feedback stage (NK, IR, MC, IS, IF) and every other net. The core is 124,700 um2 (``signoff run
-signoff/csa_core.toml``, figure ``csa_core.area_um2``).
+feedback stage (NK, IR, IS, IF) and every other net. MC alone has VDD lines on both sides. The
+fourth drawing, which follows the start-up and headroom changes, is 178,910 um2 (``signoff run
+signoff/csa_core.toml``, figure ``csa_core.area_um2``; the third was 124,700 um2). It draws the
+circuit as it is and is not compacted.
 
 - The feedback unit xnf sits between 20 and 20 of the 40 xnr units, and xnk in the middle of the
-  xnrk units, so the pole-zero ratio follows the unit ratio. Tie columns every 15 units keep the
-  100 um channels within LU.b.
+  xnrk units, so the pole-zero ratio follows the unit ratio. Both arrays sit on NSB. Tie columns
+  every 15 units keep the 100 um channels within LU.b.
+- A third array on NS holds the servo reference (7 and 7 units), the timer (12 and 12, in
+  mirrored halves), the servo units, the standing sink and the servo boost units. The 200 um
+  standing sink and the 150 um boost units are drawn as two units in series (100 and 100 um, 100
+  and 50 um) joined at the top, so they keep the array's pitch; the schematic gives them as such
+  pairs. The servo reference diode and the compensation device are the same 0.15 um / 50 um PMOS
+  unit in one n-well, and the capacitors of MC, NK, VC, VR and TMR sit beside these arrays, so the
+  tracks of the slow nodes end there.
 - The feedback pair is drawn A B B A, the side diodes interdigitated, and the PB mirrors about one
   centre, with shorted dummies at both ends of each array. xt1 is split in two halves with its
   diode between them, and so is xt3.
-- xt0 and xt0c share a substrate guard ring, with the stack diodes xd0 and xd0c beside them.
-  xt2 has its own well at F. The T1 gate filter resistor sits in its own n-well tied to VDD.
+- xt0 and xt0c share a substrate guard ring, with the stack diode xd0c beside them. xt2 and the
+  booster's level shift xbf share a well at F. The T1 gate filter resistor sits in its own n-well
+  tied to VDD. The start-up inverters and NAND take the ends of the two lower rows.
 - Every device on IN sits at the left of the bottom row, so IN has one short track.
 
-=========  =============  ==============  =============
-net (fF)   first drawing  second drawing  third drawing
-=========  =============  ==============  =============
-IN         38.2           25.6            24.8
-IN-VDD                    4.16            1.92
-OUT        56.4           71.9            76.4
-PZ         91.6           31.7            34.1
-F          58.9           75.2            78.4
-VCAS       71.8           90.8            94.8
-NK-D1                     31.9            3.88
-IN-OUT     0.71           0.61            0.61
-=========  =============  ==============  =============
+Wiring capacitance of the extraction (total on the net, or between two nets), from the extracted
+netlists of ``signoff run signoff/csa_core.toml`` for each drawing:
+
+=========  =============  ==============  =============  ==============
+net (fF)   first drawing  second drawing  third drawing  fourth drawing
+=========  =============  ==============  =============  ==============
+IN         38.2           25.6            24.8           25.6
+IN-VDD                    4.16            1.92           1.93
+OUT        56.4           71.9            76.4           75.2
+PZ         91.6           31.7            34.1           35.1
+F          58.9           75.2            78.4           76.1
+VCAS       71.8           90.8            94.8           90.4
+NK-D1                     31.9            3.88           5.26
+IN-OUT     0.71           0.61            0.61           0.67
+NK                                        106.8          113.0
+MC                                        145.6          109.1
+MC-VDD                                    3.76           86.1
+IS                                        103.0          122.9
+VC                                        132.7          153.6
+=========  =============  ==============  =============  ==============
 
 With the first drawing, ``pulse tt`` gave 102.7 mV/fC and 306 ns at 450 fF against 109.0 mV/fC
 and 298 ns on the schematic, and ENC at tt and 70 C rose from 83 to 87 e-. The second drawing
@@ -478,6 +498,20 @@ Failures met while drawing:
   IF, IS, VC or MC alone changed nothing. VSS lines now separate the slow nodes from the signal
   nets, and ``recovery`` reads a spread of 1.48 % at tt and 450 fF and 1.56 % at ss_bcs and
   250 fF.
+
+- The first cut of the fourth drawing laid the 200 um standing sink and the 150 um boost units
+  flat at the far end of the middle row, so the tracks of IS, VC and NK ran its whole length:
+  IS 197 fF, VC 206 fF and NK 243 fF. During the servo boost the servo then rang, CSA_OUT went to
+  0 V, and the pulse 1 ms after the ramp read -99.99 % at ss and ff, 0 and 70 C (``powerup`` on
+  that extraction). Hand copies of the deck with the wiring of IS, MC and NK taken out of the
+  netlist came up. The long channels are now two units in series in the NS array.
+- That drawing still read -60.9 to -99.99 % at the same four points. MC, the joint between the
+  compensation device and its cascode, had 94.5 fF of wiring to VSS against the 55 fF of xcmc to
+  VDD, so it came up with a third of VDD and took 0.7 ms to charge from the compensation device's
+  100 pA. Until MC is up the compensation current does not reach IN, the servo winds up, and
+  CSA_OUT ends at a rail. On the schematic MC came up with VDD through xcmc. MC's tracks now have
+  VDD on both sides, which puts 86 fF of its wiring to VDD, and the pulse reads +0.10 to +0.47 %
+  at those points.
 
 Crossings
 ---------

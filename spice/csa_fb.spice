@@ -11,9 +11,9 @@ xmt1 S1 PB VDD VDD sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.6
 xmt2 S2 PB VDD VDD sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ tail half, 1 uA
 
 * REFERENCE LEVEL
-* VREF is 0.43 of an NMOS V_GS plus the bias current into the divider. The V_GS falls with
-* temperature and fast process, and the current rises, so VREF holds 240 to 272 mV at every
-* corner from 0 to 70 C. One resistor spread 170 to 390 mV.
+* VREF is 0.45 of an NMOS V_GS plus the bias current into the divider. The V_GS falls with
+* temperature and fast process, and the current rises, so CSA_OUT, held at VREF, rests at 239 to
+* 277 mV at every corner from 0 to 70 C. One resistor spread 170 to 390 mV.
 xmrf VREF PB VDD VDD sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ 1 uA into the divider tap
 xmrd DR PB VDD VDD sg13_lv_pmos w=8u l=2u ng=2 ad=2.72p as=2.72p pd=17.36u ps=17.36u $ 2 uA into the diode and divider
 xmdr DR DR VSS VSS sg13_lv_nmos w=1.5u l=1u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ near the input device's current density
