@@ -138,8 +138,8 @@ Three parts bring the channel up within 1 ms and leave nothing running afterward
   switch from NS to VSS, which makes them 20 to 60 times stronger, so the charge loop charges IN
   in about 100 to 200 us and stays closed.
 * Between the first and the second threshold (about half of VDD, STUP), NSB is back on NS and a
-  0.15 um / 150 um unit on each side of the servo has its source at VSS (SVB), so the servo finds
-  the leakage about ten times faster than at rest. The start-up ends 0.5 to 0.8 ms after the
+  0.15 um / 150 um unit on each side of the servo (drawn as a 100 um and a 50 um unit in series)
+  has its source at VSS (SVB), so the servo finds the leakage about ten times faster than at rest. The start-up ends 0.5 to 0.8 ms after the
   ramp.
 
 After the timer has run out every switch has its gate beyond its source: the NSB switch to VSS has
@@ -159,6 +159,10 @@ holds it within 2 % at 0 and 70 C at every corner. Runs outside CI, on the schem
   after the ramp. With the hit 3 ms after the ramp it reads 0.00 %, +0.17 % and 0.00 % (tt, ss
   and ff at their corner temperatures). The boosted feedback units cannot carry IN's charge and
   1 nA together at ss, and the servo then needs its normal speed for a decade of current.
+* On the fourth drawing extracted, ``make crossings`` reads -0.02 to +0.47 % at ss and ff, 0 and
+  70 C, 1.08 and 1.32 V, and +0.03 to +0.41 % at ff_wcs and ss_bcs at 0 and 70 C. The first cuts
+  of that drawing failed at every point, through the wiring of the slow nodes (section Core
+  layout).
 * An overload of 20 fC: the standard pulse is within 1.5 % of its settled size again 100 us later
   at tt and ss. 200 fC
   holds CSA_OUT at its top for more than 400 us at tt and ss, because the feedback pair discharges
@@ -529,16 +533,18 @@ is now a row of ``signoff/tavrel.toml`` or on the pending list.
   ``enc_low_supply``).
 - ``supply``, ``loop``, ``boost``, ``shaper_loop``, ``startup``, ``two_hit``, ``leakage`` and
   ``recovery`` at all five corners (the whole CI run, extracted core).
-- ``make crossings`` runs startup, the three loops and the pulse at ss and ff at 0 and 70 C and
-  1.08 and 1.32 V, and at ff_wcs and ss_bcs at 0 and 70 C, all at the default trim code. On the
-  final design (third drawing extracted, third trim circuit) every row is met at all 12 points
-  but the untrimmed peaking row: charge-loop phase margin 83.6 to 94.1 deg, shaper loop 85.5 to
-  100.0 deg, booster loop 74.0 to 77.3 deg, start-up current 2.95 to 5.24 uA, sensitivity 98.1
-  to 122.9 mV/fC. Untrimmed, the peaking time spans 237.5 to 358.8 ns. It misses at ff and 0 C
-  (237.5 to 249.7 ns) and at ss, 70 C and 1.08 V (354.6 and 358.8 ns), and holds at ff_wcs and
-  ss_bcs (258.7 to 336.0 ns). Those cases are the temperature crossings that rows
-  ``peaking_trimmed_low`` and ``peaking_trimmed_high`` judge at the trim code, 282.1 to 320.2 ns.
-  The target exits with an error on those misses after running both parts.
+- ``make crossings`` runs startup, the three loops, the pulse and the power-up at ss and ff at 0
+  and 70 C and 1.08 and 1.32 V, and at ff_wcs and ss_bcs at 0 and 70 C, all at the default trim
+  code. On the final design (fourth drawing extracted, with the start-up) every row is met at all
+  12 points but the untrimmed peaking row: charge-loop phase margin 85.0 to 90.4 deg, shaper loop
+  83.4 to 98.0 deg, booster loop 68.9 to 72.4 deg (74.0 to 77.3 deg with the former booster),
+  start-up current 3.11 to 4.97 uA, sensitivity 97.4 to 121.6 mV/fC, power-up pulse -0.02 to
+  +0.47 % of the settled one. Untrimmed, the peaking time spans 241.8 to 365.9 ns. It misses at
+  ff, 0 C and 1.32 V (241.8 and 245.4 ns) and at ss and 70 C (361.4 and 365.9 ns at 1.08 V,
+  351.1 ns at 1.32 V and 450 fF), and holds at ff_wcs and ss_bcs (261.8 to 339.9 ns). Those cases
+  are the temperature crossings that rows ``peaking_trimmed_low`` and ``peaking_trimmed_high``
+  judge at the trim code. The target exits with an error on those misses after running both
+  parts.
 - ``make baseline-300`` (300 samples at tt, final design): baseline spread 6.26 mV sigma, and
   CSA_OUT at rest with no leakage 168 to 323 mV over the samples (rows ``baseline_spread`` and
   ``csa_rest_mismatch`` met). The 30 samples of CI read 4.91 mV.

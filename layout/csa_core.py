@@ -113,14 +113,15 @@ PROBED = ["F", "VCAS"]
 # widens the gap. IN, F, OUT and VCAS sit next to the devices with a supply on either side, and
 # VDD lines keep other signals off G1, where they would bypass the T1 gate filter. PZ stands alone
 # near the devices, where its tracks are short. VSS lines keep the signal nets off the slow nodes
-# of the feedback stage (NK, IR, MC, IS, IF), and VSS, not VDD, flanks IN. MC alone has VDD on
-# both sides, so that its wiring adds to xcmc and MC comes up with VDD at power-up; with VSS there,
-# MC started at a third of VDD and took 0.7 ms to charge. The start-up nets, which are still once
-# the channel runs, stand at the far left, and VSS lines fence off VR, the servo capacitor's return.
+# of the feedback stage (NK, IR, MC, IS, IF), and VSS, not VDD, flanks IN. MC has VDD on one
+# side, so that part of its wiring adds to xcmc and MC comes up near VDD at power-up; with VSS on
+# both sides MC started at a third of VDD and took 0.7 ms to charge, and with VDD on both it
+# followed a supply step too far. The start-up nets, which are still once the channel runs, stand
+# at the far left, and VSS lines fence off VR, the servo capacitor's return.
 SUPPLIES = ["VSS", "VDD"]
 ORDER = ["TMR", "LATE", "EARLY", "RUN", "STUP", "SVX", "SVB", "VSS", "VR", "VSS",
-         "VDD", "IB_IN", "VDD", "G1", "VDD", "VCND", "X0", "IB_BST", "GB", "FB", "IB_FC", "G3", "VSS", "IR", "VDD", "MC",
-         "VDD", "IS", "VSS", "D2", "S2", "IB_FB", "DR", "VC", "VREF", "PB", "VSS", "IF", "VSS", "D1", "S1", "VSS", "NK",
+         "VDD", "IB_IN", "VDD", "G1", "VDD", "VCND", "X0", "IB_BST", "GB", "FB", "IB_FC", "G3", "VSS", "IR", "VSS", "VDD",
+         "MC", "VSS", "IS", "VSS", "D2", "S2", "IB_FB", "DR", "VC", "VREF", "PB", "VSS", "IF", "VSS", "D1", "S1", "VSS", "NK",
          "VSS", "NSB", "NS", "D0", "VSS", "VCN", "VSS", "", "PZ", "", "VSS", "", "VCAS", "", "VDD", "", "OUT", "", "VSS", "",
          "F", "", "VDD", "", "VSS", "", "IN", "", "VSS"]
 
