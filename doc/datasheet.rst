@@ -29,20 +29,24 @@ another run is named.
    * - VDD, VSS
      - supply
      - 1.08 to 1.32 V. The channel draws 0.182 mA at tt (0.219 mW at 1.2 V, row ``power``),
-       bias included.
+       bias included. It starts by itself from every node at zero and works within 1 ms of the
+       supply reaching its value (row ``powerup_pulse``); its start-up timer then turns itself
+       off and leaves no current and no noise. The detector and the OUT load return to the
+       channel's VSS: returned to another ground, a step between the two grounds reaches IN
+       through the whole detector capacitance.
    * - IN
      - input
      - Detector input, DC coupled. The detector's leakage flows into the feedback, and IN rests
-       near the V_GS of the input device (0.296 V at 120 uA, ``device tt``, design notes).
+       near the V_GS of the input device (0.304 V at its 107 uA, ``device tt``, design notes).
    * - OUT
      - output
      - Shaper output. It rests at the internal baseline VBL (660 mV at tt, ``model`` bench) and
-       falls by about 108 mV/fC (row ``sensitivity``). It is designed for a load of 100 fF, the
+       falls by about 111 mV/fC (row ``sensitivity``). It is designed for a load of 100 fF, the
        discriminator's input.
    * - CSA_OUT
      - output
-     - Charge amplifier output, for test only. It rests at 229 to 267 mV (rows ``csa_rest_*``)
-       and steps up by about 36 mV/fC at 450 fF (``model`` bench at tt). It drives the shaper's
+     - Charge amplifier output, for test only. It rests at 238.6 to 277.3 mV (rows ``csa_rest_*``)
+       and steps up by about 35 mV/fC at 450 fF (``model`` bench at tt). It drives the shaper's
        1 pF input directly and should stay unloaded.
    * - TRIM_TP
      - input
@@ -53,18 +57,18 @@ Peaking-time trim
 
 TRIM_TP takes a current of 0.1 to 6.3 uA in 63 steps of 100 nA (codes 1 to 63). The default is
 code 10 (1 uA). The pin rests at 0.29 to 0.40 V (hand copies of the trim deck at the five
-corners, design notes), so the DAC's output device keeps more than 0.3 V across it (746 mV at
+corners, design notes), so the DAC's output device keeps more than 0.3 V across it (741.8 mV at
 the worst corner at the chosen code, row ``trim_pin_headroom``). A higher code shortens the
 peaking time and raises the gain.
 
 The passives alone spread the peaking time by a factor of 1.35 over their corners, and it rises
 by 3 to 5 % from 0 to 70 C (design notes, Peaking-time trim). At the default code the peaking
 time stays within 250 to 350 ns over the process and supply corners at their own temperature
-(258.1 to 339.7 ns, row ``peaking``), but not at every crossing of process and temperature
-(237.5 ns at ff and 0 C, 358.8 ns at ss, 70 C and 1.08 V, from ``make crossings``). We set the
+(261.1 to 342.3 ns, row ``peaking``), but not at every crossing of process and temperature
+(241.8 ns at ff, 0 C and 1.32 V, 365.9 ns at ss, 70 C and 1.08 V, from ``make crossings``). We set the
 code once per chip at 27 C and 1.2 V for 300 ns, by a six-step bisection. With that code the
-peaking time stays within 282.1 to 320.2 ns from 0 to 70 C at both detector capacitances (codes
-5 to 22 over the corners, ``trim`` bench). The untrimmed and trimmed figures both stand in the
+peaking time stays within 283.8 to 325.8 ns from 0 to 70 C at both detector capacitances (codes
+5 to 24 over the corners, ``trim`` bench). The untrimmed and trimmed figures both stand in the
 table below (rows ``peaking`` and ``peaking_trimmed_*``).
 
 Operating conditions
@@ -127,188 +131,224 @@ and gate nothing.
      - run
    * - shaper pulse for 1640 electrons on 450 fF, whole channel on transistors
      - ``function_tt``
-     - 28.4
-     - 28.4
-     - 28.4
+     - 28.13
+     - 28.13
+     - 28.13
      - mV
      - 21 to 34.2
      - extracted core
      - tavrel
    * - shaper pulse for 1640 electrons on 450 fF, whole channel on transistors
      - ``function``
-     - 26.31
-     - 28.4
-     - 30.42
+     - 26.2
+     - 28.13
+     - 29.67
      - mV
      - 21 to 34.2
      - extracted core
      - tavrel
    * - charge sensitivity at the shaper output
      - ``sensitivity``
-     - 100.1
-     - 108.1 to 111.7
-     - 120
+     - 99.72
+     - 107 to 111
+     - 117.4
      - mV/fC
      - 80 to 130
      - extracted core
      - tavrel
    * - ENC integrated from .noise, 450 fF and 100 pA
      - ``enc``
-     - 68.74
-     - 70.26 to 77.75
-     - 80.91
+     - 72.32
+     - 72.61 to 80.03
+     - 82.51
      - e- rms
      - at most 90
      - extracted core
      - tavrel
    * - peaking time at the shaper output
      - ``peaking``
-     - 258.1
-     - 288.9 to 292.8
-     - 339.7
+     - 261.1
+     - 294.6 to 298.6
+     - 342.3
      - ns
      - 250 to 350
      - extracted core
      - tavrel
    * - largest shaper deviation from baseline from 3 us after a 3 fC injection on
      - ``recovery``
-     - 0.3179
-     - 0.3179 to 0.3357
-     - 0.4791
+     - 0.2636
+     - 0.2636 to 0.2838
+     - 0.3833
      - % of peak
      - at most 1
      - extracted core
      - tavrel
    * - shaper baseline shift as leakage rises from 0 to 1 nA
      - ``baseline_shift``
-     - 0.1264
-     - 0.1588
-     - 0.2202
+     - 0.1044
+     - 0.1319
+     - 0.1945
      - mV
      - at most 20
      - extracted core
      - tavrel
    * - shaper baseline spread before any trim, 30 mismatch samples
      - ``baseline_spread``
-     - 4.91
-     - 4.91
-     - 4.91
+     - 6.678
+     - 6.678
+     - 6.678
      - mV
      - at most 10
      - extracted core
      - tavrel
    * - whole channel, bias included, from a transient
      - ``power``
-     - 0.2187
-     - 0.2187
-     - 0.2187
+     - 0.219
+     - 0.219
+     - 0.219
      - mW
      - at most 0.4
      - extracted core
      - tavrel
    * - ENC integrated from .noise, 450 fF and 100 pA (stretch, gates nothing)
      - ``enc_stretch``
-     - 68.74
-     - 70.26 to 77.75
-     - 80.91
+     - 72.32
+     - 72.61 to 80.03
+     - 82.51
      - e- rms
      - at most 60
      - extracted core
      - tavrel
    * - integral nonlinearity of the shaper peak up to 3 fC (stretch, gates nothing)
      - ``inl``
-     - 0.142
-     - 0.367
-     - 0.367
+     - 0.261
+     - 0.342
+     - 0.436
      - % of full scale
      - at most 2
      - extracted core
      - tavrel
    * - phase margin of the charge-amplifier loop
      - ``charge_loop_pm``
-     - 83.94
-     - 87.3 to 92.79
-     - 93.92
+     - 85.25
+     - 85.33 to 89.46
+     - 90.39
      - deg
      - at least 60
      - extracted core
      - tavrel
    * - phase margin of the shaper loop
      - ``shaper_loop_pm``
-     - 87.69
-     - 93.63
-     - 99.17
+     - 86.46
+     - 91.45
+     - 95.15
      - deg
      - at least 60
      - extracted core
      - tavrel
    * - phase margin of the cascode gain-boost loop
      - ``boost_loop_pm``
-     - 73.95
-     - 76.07
-     - 77.13
+     - 69.65
+     - 70.1
+     - 70.55
      - deg
      - at least 60
      - extracted core
      - tavrel
    * - bias reference current after the supply ramps from zero
      - ``startup``
-     - 2.952
-     - 3.822 to 3.871
-     - 5.245
+     - 3.108
+     - 3.81 to 3.852
+     - 4.968
      - uA
      - at least 1
      - extracted core
      - tavrel
    * - model pulse amplitude at 1640 electrons against the transistors
      - ``model_agreement``
-     - 0.26
-     - 0.437
-     - 0.73
+     - 0.838
+     - 1.105
+     - 1.645
      - %
      - at most 5
      - model
      - tavrel
+   * - least V_DS above V_DSAT of T0, its cascode, T1, T2 and T3 at rest, 450 fF and 100 pA
+     - ``headroom_core``
+     - 110.4
+     - 122.3 to 138.3
+     - 150.6
+     - mV
+     - at least 100
+     - extracted core
+     - tavrel
+   * - least V_DS above V_DSAT of the shaper OTA's tail, pair, load and output stage at rest
+     - ``headroom_ota``
+     - 110.5
+     - 158.9 to 216.5
+     - 267.8
+     - mV
+     - at least 100
+     - extracted core
+     - tavrel
+   * - least V_DS above V_DSAT of the sink on IN (unit, standing unit and cascode) at rest
+     - ``headroom_sink``
+     - -79.8
+     - -63.1 to -56.7
+     - -44.6
+     - mV
+     - at least 100
+     - extracted core
+     - tavrel
+   * - least V_DS above V_DSAT of the G2 fold's output devices at rest
+     - ``headroom_fold``
+     - 29.3
+     - 77.4 to 162
+     - 212.5
+     - mV
+     - at least 100
+     - extracted core
+     - tavrel
    * - charge sensitivity of the model at 450 fF, from its block parameters
      - ``model_gain``
-     - 100.4
-     - 108.5
-     - 116.6
+     - 100.6
+     - 108.2
+     - 114.8
      - mV/fC
      - 80 to 130
      - model
      - tavrel
    * - peaking time of the model at 450 fF, from its block parameters
      - ``model_peaking``
-     - 261.6
-     - 293
-     - 340.3
+     - 266
+     - 299.7
+     - 343.5
      - ns
      - 250 to 350
      - model
      - tavrel
    * - shortest peaking time at 0 and 70 C, 250 and 450 fF, with TRIM_TP set at 27 C
      - ``peaking_trimmed_low``
-     - 282.1
-     - 287.5
-     - 297.1
+     - 283.8
+     - 285.2
+     - 297
      - ns
      - at least 250
      - extracted core
      - tavrel
    * - longest peaking time at 0 and 70 C, 250 and 450 fF, with TRIM_TP set at 27 C
      - ``peaking_trimmed_high``
-     - 309.2
-     - 310.3
-     - 320.2
+     - 306.8
+     - 310
+     - 325.8
      - ns
      - at most 350
      - extracted core
      - tavrel
    * - VDD minus TRIM_TP at the chosen code, at 27 C and 1.2 V and at 0 and 70 C at the corner's supply
      - ``trim_pin_headroom``
-     - 746.3
-     - 946
+     - 741.8
+     - 941.8
      - 1025
      - mV
      - at least 300
@@ -316,18 +356,18 @@ and gate nothing.
      - tavrel
    * - lowest charge sensitivity at 0 and 70 C, 250 and 450 fF, with TRIM_TP set at 27 C
      - ``sensitivity_trimmed_low``
-     - 88.19
-     - 102.2
-     - 111.8
+     - 88.22
+     - 104.9
+     - 111.9
      - mV/fC
      - at least 80
      - extracted core
      - tavrel
    * - highest charge sensitivity at 0 and 70 C, 250 and 450 fF, with TRIM_TP set at 27 C
      - ``sensitivity_trimmed_high``
-     - 98.75
-     - 111.9
-     - 118.5
+     - 97.29
+     - 113.4
+     - 118
      - mV/fC
      - at most 130
      - extracted core
@@ -343,122 +383,169 @@ and gate nothing.
      - tavrel
    * - charge sensitivity at 450 fF with no detector leakage
      - ``leakage_gain_0na``
-     - 98.08
-     - 104.5 to 110.4
-     - 118.7
+     - 97.4
+     - 104.3 to 108.9
+     - 117.1
      - mV/fC
      - 80 to 130
      - extracted core
      - tavrel
    * - charge sensitivity at 450 fF with 1 nA of detector leakage
      - ``leakage_gain_1na``
-     - 98.09
-     - 104.6 to 110.4
-     - 118.7
+     - 97.43
+     - 104.3 to 108.9
+     - 117.1
      - mV/fC
      - 80 to 130
      - extracted core
      - tavrel
    * - spread of the CSA discharge time constant over a small, a 3 fC and a near-full-swing charge
      - ``discharge_exponential``
-     - 0.84
-     - 1.43 to 1.49
-     - 1.97
+     - 0.32
+     - 1.15 to 1.57
+     - 1.57
      - %
      - at most 10
      - extracted core
      - tavrel
    * - CSA_OUT at rest with no detector leakage
      - ``csa_rest_0na``
-     - 229.1
-     - 233.8 to 256.5
-     - 260.8
+     - 238.6
+     - 246.6 to 263.6
+     - 271.5
      - mV
      - 200 to 300
      - extracted core
      - tavrel
    * - CSA_OUT at rest with 1 nA of detector leakage
      - ``csa_rest_1na``
-     - 234.4
-     - 239.1 to 265.5
-     - 266.7
+     - 244.4
+     - 252.1 to 272.4
+     - 277.3
      - mV
      - 200 to 300
      - extracted core
      - tavrel
    * - largest shaper deviation from baseline from 3 us after the second of two 3 fC hits 10 us apart
      - ``two_hit_recovery``
-     - 0.3362
-     - 0.4559
-     - 0.6151
+     - 0.4142
+     - 0.488
+     - 0.5779
      - % of peak
      - at most 1
      - extracted core
      - tavrel
    * - ENC integrated from .noise, 450 fF and 100 pA, at 1.08 V and 70 C
      - ``enc_low_supply``
-     - 77.25
-     - 78.76
-     - 83.14
+     - 80.41
+     - 81.03
+     - 84.61
      - e- rms
      - at most 90
      - extracted core
      - tavrel
    * - shaper pulse for 1640 electrons on 450 fF, every mismatch sample, 30 mismatch samples
      - ``function_mismatch``
-     - 27.25
-     - 28.44 (mean)
-     - 29.7
+     - 27.19
+     - 28.17 (mean)
+     - 29.07
      - mV
      - 21 to 34.2
      - extracted core
      - tavrel
    * - residual 3 us after 3 fC, every mismatch sample, 30 mismatch samples
      - ``recovery_mismatch``
-     - 0.2413
-     - 0.3213 (mean)
-     - 0.3842
+     - 0.2245
+     - 0.2885 (mean)
+     - 0.3634
      - % of peak
      - at most 1
      - extracted core
      - tavrel
    * - CSA_OUT at rest with no detector leakage, every mismatch sample, 30 mismatch samples
      - ``csa_rest_mismatch``
-     - 168.3
-     - 235.6 (mean)
-     - 289.4
+     - 204.1
+     - 248.8 (mean)
+     - 323
      - mV
      - 150 to 350
      - extracted core
      - tavrel
    * - largest shaper excursion after a 20 mV, 10 ns step on VDD, as input charge from the run's own gain
      - ``supply_step``
-     - 178.1
-     - 225.4
-     - 263.4
+     - 278.6
+     - 303.9
+     - 320.7
      - e-
      - at most 400
      - extracted core
      - tavrel
+   * - largest shaper excursion after a 20 mV, 10 ns step on VSS, as input charge from the run's own gain
+     - ``supply_vss_step``
+     - 274.7
+     - 302.8
+     - 321
+     - e-
+     - at most 400
+     - extracted core
+     - tavrel
+   * - largest shaper excursion after a 20 mV, 10 ns step on VDD, at 0 and 70 C and 1.08 and 1.32 V
+     - ``supply_step_crossings``
+     - 232.4
+     - 249.5 to 390.5
+     - 401.5
+     - e-
+     - at most 400
+     - extracted core
+     - tavrel
+   * - largest shaper excursion after a 20 mV, 10 ns step on VSS, at 0 and 70 C and 1.08 and 1.32 V
+     - ``supply_vss_step_crossings``
+     - 223.4
+     - 246 to 393.1
+     - 402.9
+     - e-
+     - at most 400
+     - extracted core
+     - tavrel
+   * - standard pulse 1 ms after a 10 us supply ramp from zero against the settled pulse, 450 fF
+     - ``powerup_pulse``
+     - -0.02731
+     - 0.04581 to 0.4007
+     - 0.5541
+     - %
+     - -2 to 2
+     - extracted core
+     - tavrel
    * - phase margin of the charge-amplifier loop, extracted core with the shaper input as its load
      - ``core_loop_pm``
-     - 83.94
-     - 87.3 to 92.79
-     - 92.79
+     - 85.31
+     - 85.33 to 89.46
+     - 90.06
      - deg
      - at least 60
      - extracted layout
      - csa_core
 
-The stretch ENC row is missed: 80.91 e- rms at ff_wcs and 70 C against 60 e-, the best corner
-reaching 68.74 e-. The stretch linearity row is met (0.367 % of full scale at worst). No other
-row is missed, and no row stands as out of reach.
+The stretch ENC row is missed: 82.51 e- rms at ff_wcs and 70 C against 60 e-, the best corner
+reaching 72.32 e-. The stretch linearity row is met (0.436 % of full scale at worst). Four rows
+are missed and stand on the pending list, each with its best figure:
+
+* ``headroom_sink``, -79.8 mV at ff_wcs, 70 C and 1.32 V: the sink on IN has IN's DC level less
+  its raised source across two weak-inversion devices. Out of reach while IN sits at an NMOS
+  V_GS, after three recorded attempts (design notes, Saturation margin).
+* ``headroom_fold``, 29.3 mV at ff_wcs, 70 C and 1.08 V: the G2 fold's output NMOS. Its wider
+  versions reached 80.5 to 94.5 mV but moved the peaking time or the residual (design notes).
+* ``supply_step_crossings`` and ``supply_vss_step_crossings``, 401.5 and 402.9 e- at ss, 70 C and
+  1.08 V, a crossing outside the locked corners, against 400 e-. The other 19 crossings and the
+  five corners hold (``supply_step`` 278.6 to 320.7 e-).
 
 Beyond the table:
 
-* The drawn core is 124,700 um2, clean in DRC and matched in LVS (run ``csa_core``).
-* The baseline spread over 300 mismatch samples at tt is 6.26 mV sigma (``make baseline-300``),
-  against 4.91 mV over the 30 samples of the CI run.
+* The drawn core is 178,910 um2, clean in DRC and matched in LVS (run ``csa_core``). It draws the
+  circuit with its start-up and is not yet compacted.
+* The baseline spread over 300 mismatch samples at tt is 6.38 mV sigma (``make baseline-300`` on
+  the final design), against 6.68 mV over the 30 samples of the CI run. Over those 300 samples
+  CSA_OUT rests at 170.1 to 343.4 mV with no leakage (row ``csa_rest_mismatch``, 150 to 350 mV).
 * At the temperature crossings, the untrimmed peaking time leaves its window as given under the
   trim, and every other short bench holds its rows (``make crossings``, design notes).
 
@@ -745,24 +832,24 @@ unless stated: ``signoff sim signoff/tavrel.toml pulse --corner tt,ss,ff --at cd
 
 .. figure:: pulse_corners.png
 
-   OUT for 1640 electrons on 450 fF at tt, ss and ff: 28.40, 27.03 and 29.49 mV, peaking at 293,
-   340 and 261 ns.
+   OUT for 1640 electrons on 450 fF at tt, ss and ff: 28.13, 26.53 and 29.32 mV, peaking at 299,
+   342 and 265 ns.
 
 .. figure:: enc_cdet.png
 
    ENC against detector capacitance at tt and 27 C, with and without the shot noise of 100 pA:
-   62.1 e- at 0 fF, 72.8 e- at 450 fF and 91.3 e- at 1 pF.
+   63.7 e- at 0 fF, 75.2 e- at 450 fF and 94.6 e- at 1 pF.
 
 .. figure:: noise_spectrum.png
 
    Output noise density of OUT at tt, 450 fF and 100 pA: about 1 uV/rtHz from 10 to 500 kHz,
-   1261 uV rms in all.
+   1290 uV rms in all.
 
 .. figure:: recovery_3fc.png
 
-   OUT after 3 fC at tt and 450 fF, in % of the peak. The overshoot of 5.2 % at 1.3 us runs off
-   the scale; from 3 us the largest deviation is -0.33 %, at 6.4 us.
+   OUT after 3 fC at tt and 450 fF, in % of the peak. The overshoot near 1.3 us runs off the
+   scale; from 3 us the largest deviation is -0.28 % of the 315.8 mV peak, near 6.5 us.
 
 .. figure:: csa_core_layout.png
 
-   The drawn core, 470.9 by 264.9 um, rendered from ``build/csa_core.gds`` by KLayout.
+   The drawn core, 611.9 by 295.4 um, rendered from ``build/csa_core.gds`` by KLayout.

@@ -176,10 +176,19 @@ The ``supply`` bench steps VDD by 20 mV with a 10 ns edge, and then, in a second
 read at OUT as input charge from the run's own gain, and rows ``supply_step`` and
 ``supply_vss_step`` hold both to 400 e-. In the VSS run the detector, the injection and the load
 on OUT return to the channel's VSS, which is how the detector must be returned on the chip: the
-channel then reads 255 to 284 e- at the five corners (extraction of the former circuit, runs of
-the bench at each corner). Returned to a ground that the step does not move, the 20 mV reaches
-IN through the whole detector capacitance, about 9 fC, and OUT clips (37,600 e- at tt, hand copy
-of the deck).
+channel then reads 274.7 to 321.0 e- at the five corners, against 278.6 to 320.7 e- for the VDD
+step (fourth drawing extracted, whole run of ``.ci/run``). Returned to a ground that the step
+does not move, the 20 mV reaches IN through the whole detector capacitance, about 9 fC, and OUT
+clips (37,600 e- at tt, hand copy of the deck).
+
+Both steps come nearest their limit hot and at the low supply, so rows
+``supply_step_crossings`` and ``supply_vss_step_crossings`` hold them at 0 and 70 C and 1.08 and
+1.32 V at every corner. They read 232.4 to 401.5 e- and 223.4 to 402.9 e- (whole run): the one
+miss is ss at 70 C and 1.08 V, by 1.5 and 2.9 e-, where the schematic of the core reads 377.6 and
+384.9 e- (``supply ss --at temp=70 --at vdd=1.08 --schematic``). tt at 70 C and 1.08 V reads 373.0
+and 380.7 e- on the schematic too, so the margin there is small in the circuit itself, and the
+extraction adds about 25 e-. Both rows are on the pending list; the one attempt so far is the
+split of MC's wiring between VDD and VSS (section Core layout).
 
 Shaper
 ------
@@ -314,16 +323,21 @@ A diode-connected device has V_DS equal to its V_GS, which exceeds V_DSAT by con
 diodes (xpda, xpdb, xnna, xnld1) are printed and judged by no row. The rows run at every corner,
 at 0 and 70 C and at 1.08 and 1.32 V.
 
-Least margin over those 20 points, on the schematic of the core:
+Least margin over those 20 points, with the fourth drawing of the core extracted (``headroom`` in
+the whole run of ``.ci/run`` named in the README):
 
 =====================================  ==============  ======================  =====================
 group (row)                            least margin    where                   device
 =====================================  ==============  ======================  =====================
-T0, cascode, T1, T2, T3 (core)         100.7 mV        ff_wcs, 70 C, 1.08 V    T3
+T0, cascode, T1, T2, T3 (core)         110.4 mV        ff_wcs, 70 C, 1.08 V    T3
 shaper OTA (ota)                       110.5 mV        ff_wcs, 70 C, 1.08 V    xnld2
 G2 fold output (fold)                  29.3 mV         ff_wcs, 70 C, 1.08 V    xnnb
-sink on IN (sink)                      -66.0 mV        ff_wcs, 70 C, 1.32 V    xnst, xnk, xnkc
+sink on IN (sink)                      -79.8 mV        ff_wcs, 70 C, 1.32 V    xnst1
 =====================================  ==============  ======================  =====================
+
+The standing sink is one 200 um channel drawn as two units in series; the bench reads its drain
+half xnst1, whose V_DS is NK less the joint between the halves, so the sink's figure is lower
+than the -66.0 mV that the single device gave on the schematic.
 
 The repairs that brought the core and the OTA above 100 mV:
 
@@ -334,7 +348,10 @@ The repairs that brought the core and the OTA above 100 mV:
   of the diode lifted F with VDD through its body effect and took the supply step to 404 e- at ff.
 * T0's drain D0 now follows T0's V_DSAT (section Forward stage).
 * T3 is 112 um wide (was 80 um), with its mirror diode at 28 um. At 120 um it took 1.4 % off the
-  gain at tt for 5 mV more margin.
+  gain at tt for 5 mV more margin on the schematic. On the extraction T3 then kept 99.4 mV, and
+  120 and 128 um gave only 100.1 and 100.7 mV (``headroom ff_wcs`` at 70 C and 1.08 V on copies),
+  because T3 runs near weak inversion. VREF's ratio went from 0.43 to 0.45 instead, which lifts
+  CSA_OUT, T3's V_DS, by about 11 mV.
 * The OTA's output NMOS is 3.4 um (was 4.5 um), 1.8 times the load's current density, so D2 leaves
   the mirror load its headroom.
 * The bias cell's ref2 drain sat 120 mV below vn at ss. Its cascode now has a bias branch of its
@@ -365,21 +382,23 @@ Noise
 
 ENC is integrated from .noise of the whole channel at 450 fF. ngspice's current source is
 noiseless, so the bench gives the 100 pA leakage its shot noise from a resistor of
-2kT/(q I_leak) on IN, behind a capacitor that keeps it out of the operating point. With the third
-drawing of the core extracted (``noise`` at every corner in the whole run of ``.ci/run``):
+2kT/(q I_leak) on IN, behind a capacitor that keeps it out of the operating point. With the fourth
+drawing of the core extracted (``noise`` at every corner in the whole run of ``.ci/run`` named in
+the README; the third drawing of the former circuit in brackets):
 
-==========  ======  ======  ======  ========  ========
-ENC (e-)    tt      ss      ff      ff_wcs    ss_bcs
-==========  ======  ======  ======  ========  ========
-0 C         70.3    70.6    71.6    73.2      68.7
-70 C        77.8    78.4    79.7    80.9      77.3
-1.08 V      78.8    78.4    81.8    83.1      77.3
-==========  ======  ======  ======  ========  ========
+==========  =============  =============  =============  =============  =============
+ENC (e-)    tt             ss             ff             ff_wcs         ss_bcs
+==========  =============  =============  =============  =============  =============
+0 C         72.6 (70.3)    73.4 (70.6)    73.7 (71.6)    74.6 (73.2)    72.3 (68.7)
+70 C        80.0 (77.8)    81.0 (78.4)    81.6 (79.7)    82.5 (80.9)    80.4 (77.3)
+1.08 V      81.0 (78.8)    81.0 (78.4)    83.7 (81.8)    84.6 (83.1)    80.4 (77.3)
+==========  =============  =============  =============  =============  =============
 
 The last line is at 70 C. The worst case is fast transistors with slow passives at 1.08 V and
-70 C, 6.9 e- inside the limit. The aim of 80 e- is met at the locked corners but not at ff_wcs,
-nor at ff and 1.08 V. The first channel read 84.9 e- at ff and 70 C and 88.6 e- at ff, 1.08 V,
-70 C on the schematic.
+70 C, 5.4 e- inside the limit. The start-up and headroom changes together added 1.5 to 3.6 e-;
+the share of each change has not been separated by runs. The aim of 80 e- is missed at 70 C at every
+corner but tt. The first channel read 84.9 e- at ff and 70 C and 88.6 e- at ff, 1.08 V, 70 C on
+the schematic.
 
 The breakdown by device at ff, 1.08 V and 70 C (share of the output noise power, a hand copy of
 the noise deck on the schematic) was made twice, once for the core's repairs with the old shaper
@@ -461,8 +480,9 @@ VC                                        132.7          153.6
 With the first drawing, ``pulse tt`` gave 102.7 mV/fC and 306 ns at 450 fF against 109.0 mV/fC
 and 298 ns on the schematic, and ENC at tt and 70 C rose from 83 to 87 e-. The second drawing
 gave 104.3 mV/fC and 297 ns, and the peaking time moved by about 1 % from the schematic at
-every corner. With the third drawing and the third trim circuit, ``pulse tt`` reads 108.1 mV/fC
-and 292.8 ns at 450 fF (whole run of ``.ci/run``).
+every corner. With the third drawing and the third trim circuit, ``pulse tt`` read 108.1 mV/fC
+and 292.8 ns at 450 fF (whole run of ``.ci/run``), and with the fourth drawing and the changed
+circuit it reads 107.0 mV/fC and 298.6 ns (whole run of ``.ci/run`` named in the README).
 
 Failures met while drawing:
 
@@ -514,8 +534,16 @@ Failures met while drawing:
   VDD, so it came up with a third of VDD and took 0.7 ms to charge from the compensation device's
   100 pA. Until MC is up the compensation current does not reach IN, the servo winds up, and
   CSA_OUT ends at a rail. On the schematic MC came up with VDD through xcmc. MC's tracks now have
-  VDD on both sides, which puts 86 fF of its wiring to VDD, and the pulse reads +0.10 to +0.47 %
-  at those points.
+  VDD on both sides put 86 fF of its wiring to VDD, and the pulse read +0.10 to +0.47 % at those
+  points.
+- With VDD on both sides of MC, the supply steps read 340 to 380 e- at the five corners and up to
+  457 e- at ss, 70 C and 1.08 V (``supply`` at the crossings on that extraction). Hand copies of
+  the deck with MC's wiring to VDD moved to VSS read 305 e- at ff_wcs instead of 380 e-, and with
+  half of it moved 417 e- at ss, 70 C and 1.08 V; with all of it moved the power-up failed at ss
+  and 0 C (-20.4 %). We have not separated why MC following VDD more closely raises the step.
+  MC has VDD on one side now (45 fF of wiring to VDD): the steps read 278.6 to 320.7 e- at the
+  five corners and 232.4 to 401.5 e- at the 20 crossings, and the power-up -0.03 to +0.55 %
+  (``supply`` and ``powerup`` on that extraction).
 
 Crossings
 ---------
@@ -545,9 +573,12 @@ is now a row of ``signoff/tavrel.toml`` or on the pending list.
   are the temperature crossings that rows ``peaking_trimmed_low`` and ``peaking_trimmed_high``
   judge at the trim code. The target exits with an error on those misses after running both
   parts.
-- ``make baseline-300`` (300 samples at tt, final design): baseline spread 6.26 mV sigma, and
-  CSA_OUT at rest with no leakage 168 to 323 mV over the samples (rows ``baseline_spread`` and
-  ``csa_rest_mismatch`` met). The 30 samples of CI read 4.91 mV.
+- ``make baseline-300`` (300 samples at tt, final design, fourth drawing extracted): baseline
+  spread 6.38 mV sigma, and CSA_OUT at rest with no leakage 170.1 to 343.4 mV over the samples
+  (rows ``baseline_spread`` and ``csa_rest_mismatch`` met, the latter 6.6 mV inside its top).
+  The 30 samples of CI read 6.68 mV. With the former circuit and the third drawing the 300
+  samples read 6.26 mV and 168 to 323 mV; VREF's new ratio lifts the rest level by about 10 mV
+  at the corners (rows ``csa_rest_0na`` and ``csa_rest_1na``).
 - ``noise ff,ff_wcs --at temp=70 --at vdd=1.08,1.32 --schematic``: 77.5 and 79.3 e- at ff,
   80.4 and 82.2 e- at ff_wcs (1.32 and 1.08 V). The aim of 80 e- on the schematic is missed at
   ff_wcs by 0.4 and 2.2 e-.
@@ -586,6 +617,9 @@ decks one after another, so its rows stand ahead of the project's other rows. Th
 the short benches step at most 5 ns, which moves the peak by under 0.03 %. The ``powerup`` bench
 steps at most 100 ns for its first millisecond and 2.5 ns from 0.2 us before its hit, set by the
 edges of a 5 ns clock source. With 100 ns through the hit the peak read 1.8 % high at tt.
+Each of its ten runs takes about 150 s on the extracted channel, and a step of at most 1 us in
+the first millisecond took as long at ss and ff and 0 C, with the same figures, so the circuit
+and not the bound sets the step. The whole run of ``.ci/run`` took 1094 s (README).
 
 Model
 -----

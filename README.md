@@ -32,35 +32,50 @@ configurations); the bench is named beside each figure.
 
 | row | limit | worst | at | range | bench |
 |---|---|---|---|---|---|
-| sensitivity (mV/fC) | 80 to 130 | 120.0 | ss_bcs, 250 fF | 100.1 to 120.0 | `pulse` |
-| ENC at 450 fF, 100 pA (e- rms) | at most 90 | 80.9 | ff_wcs, 70 C | 68.7 to 80.9 | `noise` |
-| ENC at 1.08 V, 70 C (e- rms) | at most 90 | 83.1 | ff_wcs | 77.3 to 83.1 | `noise` |
-| peaking time, untrimmed (ns) | 250 to 350 | 258.1 | ff, 250 fF | 258.1 to 339.7 | `pulse` |
-| peaking time at 0 and 70 C, trimmed (ns) | 250 to 350 | 282.1 | ff | 282.1 to 320.2 | `trim` |
-| trim pin below VDD at the chosen code (mV) | at least 300 | 746 | ss | 746 to 1025 | `trim` |
-| supply step of 20 mV (e-) | at most 400 | 263 | ss | 178 to 263 | `supply` |
-| spread of the CSA discharge time constant (%) | at most 10 | 1.97 | ff, 450 fF | 0.84 to 1.97 | `recovery` |
-| residual 3 us after 3 fC (% of peak) | at most 1 | 0.48 | ss_bcs, 450 fF | 0.32 to 0.48 | `recovery` |
-| CSA_OUT at rest, 0 and 1 nA (mV) | 200 to 300 | 229 | ff_wcs, 0 C | 229 to 267 | `leakage` |
-| baseline spread, 30 samples (mV sigma) | at most 10 | 4.9 | tt | | `baseline` |
-| baseline spread, 300 samples (mV sigma), not in CI | at most 10 | 6.26 | tt | | `make baseline-300` |
+| sensitivity (mV/fC) | 80 to 130 | 117.4 | ss_bcs, 250 fF | 99.7 to 117.4 | `pulse` |
+| ENC at 450 fF, 100 pA (e- rms) | at most 90 | 82.5 | ff_wcs, 70 C | 72.3 to 82.5 | `noise` |
+| ENC at 1.08 V, 70 C (e- rms) | at most 90 | 84.6 | ff_wcs | 80.4 to 84.6 | `noise` |
+| peaking time, untrimmed (ns) | 250 to 350 | 342.3 | ss, 450 fF | 261.1 to 342.3 | `pulse` |
+| peaking time at 0 and 70 C, trimmed (ns) | 250 to 350 | 325.8 | ss_bcs | 283.8 to 325.8 | `trim` |
+| trim pin below VDD at the chosen code (mV) | at least 300 | 741.8 | ss | 741.8 to 1025.2 | `trim` |
+| pulse 1 ms after power-up against the settled pulse, 0 and 70 C (%) | -2 to 2 | 0.55 | ss, 70 C | -0.03 to 0.55 | `powerup` |
+| VDD step of 20 mV (e-) | at most 400 | 320.7 | ff_wcs | 278.6 to 320.7 | `supply` |
+| VSS step of 20 mV, detector on VSS (e-) | at most 400 | 321.0 | ff_wcs | 274.7 to 321.0 | `supply` |
+| VDD and VSS steps at 0 and 70 C, 1.08 and 1.32 V (e-), pending | at most 400 | 402.9 | ss, 70 C, 1.08 V | 223.4 to 402.9 | `supply` |
+| least V_DS above V_DSAT, T0 to T3 (mV) | at least 100 | 110.4 | ff_wcs, 70 C, 1.08 V (T3) | 110.4 to 150.6 | `headroom` |
+| least V_DS above V_DSAT, shaper OTA (mV) | at least 100 | 110.5 | ff_wcs, 70 C, 1.08 V | 110.5 to 267.8 | `headroom` |
+| least V_DS above V_DSAT, sink on IN (mV), pending | at least 100 | -79.8 | ff_wcs, 70 C, 1.32 V | -79.8 to -44.6 | `headroom` |
+| least V_DS above V_DSAT, G2 fold output (mV), pending | at least 100 | 29.3 | ff_wcs, 70 C, 1.08 V | 29.3 to 212.5 | `headroom` |
+| spread of the CSA discharge time constant (%) | at most 10 | 1.57 | tt, 250 fF | 0.32 to 1.57 | `recovery` |
+| residual 3 us after 3 fC (% of peak) | at most 1 | 0.38 | ss, 450 fF | 0.26 to 0.38 | `recovery` |
+| CSA_OUT at rest, 0 and 1 nA (mV) | 200 to 300 | 277.3 | ss_bcs, 70 C | 238.6 to 277.3 | `leakage` |
+| baseline spread, 30 samples (mV sigma) | at most 10 | 6.68 | tt | | `baseline` |
+| baseline spread, 300 samples (mV sigma), not in CI | at most 10 | 6.38 | tt | | `make baseline-300` |
 | power (mW) | at most 0.4 | 0.219 | tt | | `power` |
-| charge-loop phase margin, core alone (deg) | at least 60 | 83.9 | ff, 250 fF | 83.9 to 92.8 | `core_loop` |
-| model pulse at 1640 e- against the channel (%) | at most 5 | 0.73 | ss_bcs | 0.26 to 0.73 | `model` |
-| stretch: ENC (e- rms) | at most 60 | 80.9 | ff_wcs, 70 C | missed | `noise` |
+| charge-loop phase margin, core alone (deg) | at least 60 | 85.3 | ss, 250 fF | 85.3 to 90.1 | `core_loop` |
+| model pulse at 1640 e- against the channel (%) | at most 5 | 1.65 | ss_bcs | 0.84 to 1.65 | `model` |
+| stretch: ENC (e- rms) | at most 60 | 82.5 | ff_wcs, 70 C | missed | `noise` |
 
 TRIM_TP is a current input for the chip's DAC: 63 steps of 100 nA (0.1 to 6.3 uA), default
 1 uA (code 10), sunk into a diode to VSS at 0.29 to 0.40 V (hand copies of the trim deck at
 the five corners, design notes). The `trim` bench finds the code once
-per corner at 1.2 V and 27 C (codes 5 to 22 at the five corners) and judges 0 and 70 C at that
+per corner at 1.2 V and 27 C (codes 5 to 24 at the five corners) and judges 0 and 70 C at that
 code; every other bench runs the default code, so the untrimmed figures stand beside the trimmed
 ones above.
 
-Every row of both configurations is met, and both `signoff run signoff/tavrel.toml` and
-`signoff run signoff/csa_core.toml` end SIGNOFF PASS. The stretch ENC row (at most 60 e-) is
-missed and gates nothing; it is the one entry of `signoff/pending`. The design notes
+The channel starts by itself from every node at zero and works within 1 ms of the supply ramp;
+its start-up timer then turns itself off. The detector must return to the channel's VSS.
+
+`signoff run signoff/csa_core.toml` ends SIGNOFF PASS. `signoff run signoff/tavrel.toml` ends
+SIGNOFF OPEN: every row of the specification and every other row of the project is met, and what
+fails is on `signoff/pending` with its best figure. Two saturation-margin rows are out of reach
+in this architecture after the attempts that the design notes record: the sink on IN, whose two
+weak-inversion devices share IN's DC level less their raised source, and the G2 fold's output
+NMOS, whose wider versions moved the peaking time or the residual. The supply-step rows at the
+crossings miss by 1.5 and 2.9 e- at ss, 70 C and 1.08 V, a point outside the locked corners.
+The stretch ENC row (at most 60 e-) is missed and gates nothing. The design notes
 (`doc/design_notes.rst`) give the reasons behind the sizes and every design failure met; the
-review table (`doc/design_review.rst`) gives each case with its fix and result.
+review tables (`doc/design_review.rst`) give each case with its fix and result.
 
 ## Model
 
@@ -75,8 +90,9 @@ train-check` compares the model with the channel on transistors in periodic trai
 they agree for the first 40 us, and after that the channel's leakage servo, which the model
 lacks, holds the heights lower (datasheet, Records from the model).
 
-The drawn core is 124,700 um2 (figure `csa_core.area_um2` of `signoff run
-signoff/csa_core.toml`), DRC-clean and LVS-matched.
+The drawn core is 178,910 um2 (figure `csa_core.area_um2` of `signoff run
+signoff/csa_core.toml`), DRC-clean and LVS-matched. It draws the circuit with its start-up and is
+not yet compacted.
 
 ![core layout](doc/csa_core_layout.png)
 
@@ -119,14 +135,13 @@ one unit short in the layout script (caught by LVS). The channel has no logic, s
 logic fault and no flow.
 
 The whole run of `.ci/run` on a fresh clone, with `../shared` beside it and an empty HOME, took
-919 s (15 minutes) on 8 cores for commit 3ed5cab, the last change to the circuits, benches,
-model and scripts. It ended SIGNOFF PASS on `signoff/tavrel.toml` and SIGNOFF PASS on
+1094 s (18 minutes) on 8 cores for commit 3f72cad, the last change to the circuits, the layout,
+the benches, the configurations and the scripts. It ended SIGNOFF OPEN on `signoff/tavrel.toml`,
+with the four pending rows above as its only failures, and SIGNOFF PASS on
 `signoff/csa_core.toml` (DRC, LVS, extraction, the core's loop margin at tt, ss and ff, and the
-planted layout fault). The figures above and in the datasheet are from that run. Earlier runs
-of commits 16534d6, 6a00900 and e2820d6 took 908, 938 and 866 s; they differ from it only in
-the discharge spread, the residual and the two-hit figure, because the shared rest level then
-took in a few samples of the injection edge (design notes). The commits after 3ed5cab change
-only documents.
+planted layout fault). The figures above and in the datasheet are from that run. An earlier run
+of commit 3d33730, with VDD lines on both sides of MC, took 1001 s. The commits after 3f72cad
+change only documents and the wording of `signoff/pending`.
 
 The sign-off table labels every figure of `signoff/tavrel.toml` as met on the schematic,
 because the shaper and the bias are schematics. The core in every one of those runs is its
