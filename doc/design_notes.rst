@@ -159,8 +159,8 @@ holds it within 2 % at 0 and 70 C at every corner. Runs outside CI, on the schem
   after the ramp. With the hit 3 ms after the ramp it reads 0.00 %, +0.17 % and 0.00 % (tt, ss
   and ff at their corner temperatures). The boosted feedback units cannot carry IN's charge and
   1 nA together at ss, and the servo then needs its normal speed for a decade of current.
-* On the fourth drawing extracted, ``make crossings`` reads -0.02 to +0.47 % at ss and ff, 0 and
-  70 C, 1.08 and 1.32 V, and +0.03 to +0.41 % at ff_wcs and ss_bcs at 0 and 70 C. The first cuts
+* On the fourth drawing extracted, ``make crossings`` reads -0.03 to +0.55 % at ss and ff, 0 and
+  70 C, 1.08 and 1.32 V, and -0.03 to +0.33 % at ff_wcs and ss_bcs at 0 and 70 C. The first cuts
   of that drawing failed at every point, through the wiring of the slow nodes (section Core
   layout).
 * An overload of 20 fC: the standard pulse is within 1.5 % of its settled size again 100 us later
@@ -433,10 +433,10 @@ at a time, in three rows with a wiring channel under each. Every transistor gets
 bar, its source and drain go to two Metal2 buses, every terminal drops on Metal3 to a Metal4 track
 of its net, and the tracks end on Metal3 trunks at the left edge in a fixed order that puts supply
 shields on both sides of IN, F, OUT, VCAS and G1, and VSS lines between the slow nodes of the
-feedback stage (NK, IR, IS, IF) and every other net. MC alone has VDD lines on both sides. The
-fourth drawing, which follows the start-up and headroom changes, is 178,910 um2 (``signoff run
-signoff/csa_core.toml``, figure ``csa_core.area_um2``; the third was 124,700 um2). It draws the
-circuit as it is and is not compacted.
+feedback stage (NK, IR, IS, IF) and every other net. MC has a VDD line on one side and VSS on
+the other. The fourth drawing, which follows the start-up and headroom changes, is 178,910 um2
+(``signoff run signoff/csa_core.toml``, figure ``csa_core.area_um2``; the third was 124,700
+um2). It draws the circuit as it is and is not compacted.
 
 - The feedback unit xnf sits between 20 and 20 of the 40 xnr units, and xnk in the middle of the
   xnrk units, so the pole-zero ratio follows the unit ratio. Both arrays sit on NSB. Tie columns
@@ -457,24 +457,24 @@ circuit as it is and is not compacted.
 - Every device on IN sits at the left of the bottom row, so IN has one short track.
 
 Wiring capacitance of the extraction (total on the net, or between two nets), from the extracted
-netlists of ``signoff run signoff/csa_core.toml`` for each drawing:
+netlist of each drawing (for the fourth, that of the final commit):
 
 =========  =============  ==============  =============  ==============
 net (fF)   first drawing  second drawing  third drawing  fourth drawing
 =========  =============  ==============  =============  ==============
 IN         38.2           25.6            24.8           25.6
 IN-VDD                    4.16            1.92           1.93
-OUT        56.4           71.9            76.4           75.2
-PZ         91.6           31.7            34.1           35.1
-F          58.9           75.2            78.4           76.1
-VCAS       71.8           90.8            94.8           90.4
+OUT        56.4           71.9            76.4           75.4
+PZ         91.6           31.7            34.1           35.2
+F          58.9           75.2            78.4           76.2
+VCAS       71.8           90.8            94.8           90.6
 NK-D1                     31.9            3.88           5.26
 IN-OUT     0.71           0.61            0.61           0.67
-NK                                        106.8          113.0
-MC                                        145.6          109.1
-MC-VDD                                    3.76           86.1
-IS                                        103.0          122.9
-VC                                        132.7          153.6
+NK                                        106.8          113.2
+MC                                        145.6          109.5
+MC-VDD                                    3.76           45.5
+IS                                        103.0          123.1
+VC                                        132.7          153.7
 =========  =============  ==============  =============  ==============
 
 With the first drawing, ``pulse tt`` gave 102.7 mV/fC and 306 ns at 450 fF against 109.0 mV/fC
@@ -561,13 +561,17 @@ is now a row of ``signoff/tavrel.toml`` or on the pending list.
   ``enc_low_supply``).
 - ``supply``, ``loop``, ``boost``, ``shaper_loop``, ``startup``, ``two_hit``, ``leakage`` and
   ``recovery`` at all five corners (the whole CI run, extracted core).
+- ``supply`` at ss and ff at 0 and 70 C and 1.08 and 1.32 V, and at ff_wcs, ss_bcs and tt at 0
+  and 70 C, on the fourth drawing: the steps came nearest 400 e- hot at the low supply, so they
+  are now rows ``supply_step_crossings`` and ``supply_vss_step_crossings`` of the whole run, with
+  the one miss at ss, 70 C and 1.08 V on the pending list (section Supply and ground steps).
 - ``make crossings`` runs startup, the three loops, the pulse and the power-up at ss and ff at 0
   and 70 C and 1.08 and 1.32 V, and at ff_wcs and ss_bcs at 0 and 70 C, all at the default trim
   code. On the final design (fourth drawing extracted, with the start-up) every row is met at all
   12 points but the untrimmed peaking row: charge-loop phase margin 85.0 to 90.4 deg, shaper loop
-  83.4 to 98.0 deg, booster loop 68.9 to 72.4 deg (74.0 to 77.3 deg with the former booster),
-  start-up current 3.11 to 4.97 uA, sensitivity 97.4 to 121.6 mV/fC, power-up pulse -0.02 to
-  +0.47 % of the settled one. Untrimmed, the peaking time spans 241.8 to 365.9 ns. It misses at
+  83.4 to 98.0 deg, booster loop 68.9 to 72.3 deg (74.0 to 77.3 deg with the former booster),
+  start-up current 3.11 to 4.97 uA, sensitivity 97.4 to 121.6 mV/fC, power-up pulse -0.03 to
+  +0.55 % of the settled one. Untrimmed, the peaking time spans 241.8 to 365.9 ns. It misses at
   ff, 0 C and 1.32 V (241.8 and 245.4 ns) and at ss and 70 C (361.4 and 365.9 ns at 1.08 V,
   351.1 ns at 1.32 V and 450 fF), and holds at ff_wcs and ss_bcs (261.8 to 339.9 ns). Those cases
   are the temperature crossings that rows ``peaking_trimmed_low`` and ``peaking_trimmed_high``
