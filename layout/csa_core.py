@@ -391,11 +391,14 @@ def unit_array(row, pcell, length, units, y_bottom):
         low, high = strips[0], strips[-1]
         xs = low.center().x
         poly = boxes(cell, "GatPoly", trans)[0]
-        if unit[0] == "dummy":
+        dummy = unit[0] == "dummy"
+        gate = None if dummy else unit[1]
+        yg = gate_y if dummy or gate[0] == "!" else levels[("g", gate)]
+        rect("GatPoly", poly.right - 0.05, yg - 0.15, xu + 0.67, yg + 0.15)
+        square("Cont", xu + 0.52, yg, 0.16)
+        rect("M1", xu + 0.37, yg - 0.2, xu + 0.67, yg + 0.2)
+        if dummy:
             # tied to the tie column beside it
-            rect("GatPoly", poly.right - 0.05, gate_y - 0.15, xu + 0.67, gate_y + 0.15)
-            square("Cont", xu + 0.52, gate_y, 0.16)
-            rect("M1", xu + 0.37, gate_y - 0.2, xu + 0.67, gate_y + 0.2)
             side = unit[1]
             edge = xu - 0.8 if side < 0 else xu + UNIT + 0.25
             rect("M1", min(edge, xu + 0.02), low.bottom, max(edge, xu + 0.28), low.top)
@@ -403,10 +406,6 @@ def unit_array(row, pcell, length, units, y_bottom):
             rect("M1", min(edge, xu + 0.37), gate_y - 0.2, max(edge, xu + 0.67), gate_y + 0.2)
             continue
         name, gate, drain, source = unit
-        yg = gate_y if gate[0] == "!" else levels[("g", gate)]
-        rect("GatPoly", poly.right - 0.05, yg - 0.15, xu + 0.67, yg + 0.15)
-        square("Cont", xu + 0.52, yg, 0.16)
-        rect("M1", xu + 0.37, yg - 0.2, xu + 0.67, yg + 0.2)
         square("V1", xu + 0.52, yg, 0.19)
         square("M2", xu + 0.52, yg, 0.4)
         if gate[0] == "!":
@@ -542,11 +541,11 @@ unit_array(row, "nmos", 100, ns_units, base)
 # The servo reference diode and the compensation device are the same 0.15 um by 50 um PMOS unit,
 # in one n-well on VDD.
 row.x += 2.0
-pmos_start = row.x
+pmos_start, pmos_length = row.x, SIZES["xmc"][2]
 pmos_units = ([("tap", "VDD"), ("dummy", -1)] + [("xmvr", "VR", "VR", "VDD")] * 10
               + [("xmc", "!VC", "!MC", "VDD"), ("dummy", 1), ("tap", "VDD")])
-unit_array(row, "pmos", 50, pmos_units, base)
-rect("NWell", pmos_start - 1.0, base - 2.6, row.x, base + 50 + 4.0)
+unit_array(row, "pmos", pmos_length, pmos_units, base)
+rect("NWell", pmos_start - 1.0, base - 2.6, row.x, base + pmos_length + 4.0)
 row.x += 2.0
 
 # The capacitors of the slow feedback nodes sit beside their devices, so that the tracks of MC,
@@ -558,7 +557,6 @@ for name, top_net, bottom_net in (("xcmc", "VDD", "MC"), ("xcnk", "NK", "VSS"), 
 end, row.x = row.x, caps_start
 mim(row, "xcint", "VR", "VC", base + 38.0)
 row.x = max(end, row.x)
-
 
 # RESISTORS
 row.x += 2.0
