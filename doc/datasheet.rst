@@ -734,15 +734,16 @@ model-rate``, both with the parameters that ``model`` finds at tt (table above).
 checked against transistors beyond what the table's rows cover.
 
 The transfer record hits one channel of the model per charge, from 0.1 to 10 fC in steps of
-0.05 fC. The model is linear, 108.55 mV/fC, up to the bottom of OUT's swing at 5 mV, which it
-reaches at 6.03 fC. The peak is 1 % below the line at 6.09 fC and 5 % below at 6.35 fC, and
-stays at 654.8 mV above that. On transistors the linearity row reaches only 3 fC (INL at most
-0.367 %), so the model's transfer from 3 to 6 fC is not checked, and the channel's own
-compression there may come earlier than the model's hard limit.
+0.05 fC. The model is linear, 108.23 mV/fC, up to the bottom of OUT's swing at 7 mV, which it
+reaches at 6.01 fC. The peak is 1 % below the line at 6.07 fC and 5 % below at 6.32 fC, and
+stays at 650.0 mV above that (``make model-transfer`` on the final design). On transistors the
+linearity row reaches only 3 fC (INL at most 0.436 %), so the model's transfer from 3 to 6 fC is
+not checked, and the channel's own compression there may come earlier than the model's hard
+limit.
 
 The rate record sends 2000 hits of 1640 electrons at random (Poisson, fixed seed) at each rate,
 with the noise off, and takes each height as OUT at rest minus the lowest OUT up to twice the
-peaking time after the hit.
+peaking time after the hit (``make model-rate`` on the final design).
 
 .. list-table::
    :header-rows: 1
@@ -758,39 +759,39 @@ peaking time after the hit.
    * - 3.73 k
      - 100.3
      - 4.1
-     - 0.40 %
+     - 0.45 %
    * - 13.9 k
-     - 101.7
+     - 101.8
      - 9.1
-     - 1.8 %
+     - 1.85 %
    * - 51.8 k
-     - 105.4
-     - 16.6
-     - 4.9 %
+     - 105.6
+     - 16.7
+     - 5.0 %
    * - 193 k
-     - 120.8
-     - 30.6
-     - 92.2 %
+     - 121.6
+     - 30.8
+     - 92.5 %
    * - 720 k
-     - 129.4
-     - 51.1
-     - 95.6 %
+     - 101.5
+     - 45.9
+     - 92.9 %
    * - 2.68 M
-     - 77.3
-     - 50.5
-     - 97.9 %
+     - 63.3
+     - 51.7
+     - 98.9 %
    * - 10 M
-     - 83.1
-     - 138.2
-     - 99.95 %
+     - 71.9
+     - 139.2
+     - 100 %
 
 Up to about 14 kHz a hit keeps its height within 5 % except when another hit falls within its
 pulse. From about 50 kHz the heights grow, because every hit leaves a positive area at OUT
 (its charge and the replica's error through the shaper's DC gain), and the record measures
-from OUT at rest. Above about 1 MHz CSA_OUT reaches the top of its swing, and the heights
-collapse. The channel has a leakage servo that the model lacks. It follows a mean current at
+from OUT at rest. From about 700 kHz CSA_OUT reaches the top of its swing, and the heights
+fall back and then collapse. The channel has a leakage servo that the model lacks. It follows a mean current at
 IN over tens of microseconds, as the discharge that speeds up from 131 us early to 68 us over 80
-to 20 % of the step suggests, so the channel may hold its baseline better at high rates than the
+to 20 % of the step suggests (recovery fits of the former circuit), so the channel may hold its baseline better at high rates than the
 model. The record is a figure of the model alone.
 
 ``make train-check`` checks that on transistors. It sends periodic trains of the standard
@@ -805,22 +806,23 @@ and takes each height from OUT at rest before the train.
      - channel, last height
      - model, last height
    * - 500 kHz, 60 hits
-     - 106.71 at hit 37 (74 us)
-     - 105.87
-     - 112.96
+     - 105.10 at hit 29 (58 us)
+     - 102.94
+     - 112.26
    * - 200 kHz, 30 hits
-     - 102.63 at hit 16 (80 us)
-     - 102.04
-     - 105.62
+     - 101.85 at hit 12 (60 us)
+     - 100.52
+     - 105.34
    * - 50 kHz, 20 hits
-     - 100.53 at hit 4 (80 us)
-     - 99.56
-     - 101.87
+     - 100.34 at hit 3 (60 us)
+     - 99.14
+     - 102.00
 
-The model follows the channel within 0.5 % of the first height for the first 40 us of each train.
-After about 80 us the channel's heights fall back while the model's keep rising, so the model's
-heights in long trains above about 50 kHz are high, by 7.1 % of the first height at 500 kHz after 118 us. This
-is a miss of the model, and the rate record above carries it.
+The model follows the channel within 0.71 % of the first height for the first 40 us of each
+train (``make train-check`` on the final design). After about 60 us the channel's heights fall
+back while the model's keep rising, so the model's heights in long trains above about 50 kHz are
+high, by 9.3 % of the first height at 500 kHz after 118 us. This is a miss of the model, and the
+rate record above carries it.
 
 Plots
 -----

@@ -623,7 +623,8 @@ steps at most 100 ns for its first millisecond and 2.5 ns from 0.2 us before its
 edges of a 5 ns clock source. With 100 ns through the hit the peak read 1.8 % high at tt.
 Each of its ten runs takes about 150 s on the extracted channel, and a step of at most 1 us in
 the first millisecond took as long at ss and ff and 0 C, with the same figures, so the circuit
-and not the bound sets the step. The whole run of ``.ci/run`` took 1094 s (README).
+and not the bound sets the step. Two whole runs of ``.ci/run`` on the same design took 1094 and
+1306 s (README), against an aim of 20 minutes.
 
 Model
 -----

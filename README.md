@@ -67,8 +67,9 @@ The channel starts by itself from every node at zero and works within 1 ms of th
 its start-up timer then turns itself off. The detector must return to the channel's VSS.
 
 `signoff run signoff/csa_core.toml` ends SIGNOFF PASS. `signoff run signoff/tavrel.toml` ends
-SIGNOFF OPEN: every row of the specification and every other row of the project is met, and what
-fails is on `signoff/pending` with its best figure. Two saturation-margin rows are out of reach
+SIGNOFF OPEN: every row of the locked limits is met but the stretch ENC row, and four of the
+project's own rows fail; those four stand on `signoff/pending` with their best figures, and no
+other row fails. Two saturation-margin rows are out of reach
 in this architecture after the attempts that the design notes record: the sink on IN, whose two
 weak-inversion devices share IN's DC level less their raised source, and the G2 fold's output
 NMOS, whose wider versions moved the peaking time or the residual. The supply-step rows at the
@@ -87,8 +88,9 @@ the core and the shaper and from the channel's `.noise`, and compares the model'
 whole channel's. `make model-test` runs its self-checking testbench in Icarus Verilog, and
 `make model-transfer` and `make model-rate` make the long records of the datasheet. `make
 train-check` compares the model with the channel on transistors in periodic trains of hits:
-they agree for the first 40 us, and after that the channel's leakage servo, which the model
-lacks, holds the heights lower (datasheet, Records from the model).
+they agree within 0.71 % of the first height for the first 40 us, and after that the channel's
+heights fall back while the model's keep rising, up to 9.3 % apart at 500 kHz after 118 us
+(`make train-check` on the final design; datasheet, Records from the model).
 
 The drawn core is 178,910 um2 (figure `csa_core.area_um2` of `signoff run
 signoff/csa_core.toml`), DRC-clean and LVS-matched. It draws the circuit with its start-up and is
@@ -134,14 +136,15 @@ the channel within 0.41 %, in a run of the `model` bench on a patched copy), and
 one unit short in the layout script (caught by LVS). The channel has no logic, so there is no
 logic fault and no flow.
 
-The whole run of `.ci/run` on a fresh clone, with `../shared` beside it and an empty HOME, took
-1094 s (18 minutes) on 8 cores for commit 3f72cad, the last change to the circuits, the layout,
-the benches, the configurations and the scripts. It ended SIGNOFF OPEN on `signoff/tavrel.toml`,
+The whole run of `.ci/run` on a fresh clone of commit 517a874, with `../shared` beside it and an
+empty HOME, took 1306 s (22 minutes) on 8 cores. It ended SIGNOFF OPEN on `signoff/tavrel.toml`,
 with the four pending rows above as its only failures, and SIGNOFF PASS on
 `signoff/csa_core.toml` (DRC, LVS, extraction, the core's loop margin at tt, ss and ff, and the
-planted layout fault). The figures above and in the datasheet are from that run. An earlier run
-of commit 3d33730, with VDD lines on both sides of MC, took 1001 s. The commits after 3f72cad
-change only documents and the wording of `signoff/pending`.
+planted layout fault). The figures above and in the datasheet are from that run. A run of
+commit 3f72cad, with the same circuits and the same drawn GDS, gave the same figures in 1094 s
+(18 minutes), so the run time varies by a fifth on this machine and the 20-minute aim is not
+always kept. An earlier run of commit 3d33730, with VDD lines on both sides of MC, took 1001 s.
+The commits after 517a874 change only documents.
 
 The sign-off table labels every figure of `signoff/tavrel.toml` as met on the schematic,
 because the shaper and the bias are schematics. The core in every one of those runs is its
