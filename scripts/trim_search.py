@@ -1,6 +1,8 @@
 """Peaking-time trim: the TRIM_TP code that centres the peaking time at 27 C, then the crossings at that code."""
 import os
+import re
 
+import enc
 import pulse_shape
 import spice_run
 import waves
@@ -21,6 +23,13 @@ CROSSINGS = [(0, "250f"), (0, "450f"), (70, "250f"), (70, "450f")]
 
 DECK = os.path.join(ROOT, "benches", "trim.sp")
 WAVE = "trim_wave.txt"
+
+# NOISE AT THE CHOSEN CODE
+# The noise bench as it stands, with the trim current of the chosen code, at 450 fF and 100 pA.
+NOISE_DECK = os.path.join(ROOT, "benches", "noise.sp")
+NOISE_CROSSINGS = [(0, 1.08), (0, 1.32), (70, 1.08), (70, 1.32)]
+NOISE_FILES = ("noise_pulse.txt", "noise_spectrum.txt", "noise_noleak.txt")
+CELL_INCLUDE = re.compile(r"^\.include\s+\S*spice/\S+\.spice\s*$", re.I | re.M)
 
 ELECTRONS = 1640
 CHARGE_FC = ELECTRONS * 1.602177e-4
@@ -67,6 +76,39 @@ def simulate(folder, header, netlist, temp, cdet, code, vdd=None):
     if not peaking < time[-1] - waves.injection(time, inject, SCRIPT) - 10e-9:
         fail(f"the pulse of {name} peaks at the end of its record")
     return peaking, peak / CHARGE_FC, headroom
+
+
+def noise_deck(text, header, netlist, temp, vdd, code):
+    """The noise bench deck at one temperature and supply with the trim current of `code`.
+
+    The deck's own includes of the cells give way to the corner's netlist, as signoff's do.
+    """
+    if len(CELL_INCLUDE.findall(text)) != 2:
+        fail("the noise deck does not include the core and the channel once each")
+    text = CELL_INCLUDE.sub("", text)
+    includes = [netlist, os.path.join(ROOT, "spice", "channel.spice")]
+    overrides = [f'.include "{header}"', f".temp {temp}", f".param vdd={vdd}",
+                 f".param cdet=450f ileak=100p itrim={code_current(code):.6g}"]
+    return spice_run.compose(text, includes, overrides, SCRIPT)
+
+
+def noise(folder, header, netlist, temp, vdd, code):
+    """ENC in electrons rms of the noise bench at one temperature and supply, at `code`."""
+    try:
+        with open(NOISE_DECK) as stream:
+            text = stream.read()
+    except OSError as error:
+        fail(f"cannot read the noise deck: {error}")
+    name = f"noise_{temp}c_{round(vdd * 1000)}mv_{code}"
+    for wave in NOISE_FILES:
+        path = os.path.join(folder, wave)
+        if os.path.exists(path):
+            os.remove(path)
+    spice_run.run(folder, name, noise_deck(text, header, netlist, temp, vdd, code), NOISE_FILES[-1], SCRIPT)
+    pulse, spectrum, _ = (os.path.join(folder, wave) for wave in NOISE_FILES)
+    time, (out, inject, electrons) = waves.load_columns(pulse, 3, SCRIPT)
+    frequency, (density,) = waves.load_columns(spectrum, 1, SCRIPT)
+    return enc.output_noise(frequency, density) / enc.gain_per_electron(time, out, inject, electrons)
 
 
 def search(peaking, target=TARGET, codes=CODES):
@@ -135,6 +177,13 @@ def main():
     print(f"trimmed_gain_min_mv_fc = {min(gains):.2f}")
     print(f"trimmed_gain_max_mv_fc = {max(gains):.2f}")
     print(f"pin_headroom_mv = {min(headrooms):.1f}")
+
+    # NOISE AT THE CHOSEN CODE, AT THE SUPPLY AND TEMPERATURE CROSSINGS
+    encs = []
+    for temp, vdd in NOISE_CROSSINGS:
+        encs.append(noise(folder, header, netlist, temp, vdd, code))
+        print(f"trimmed_enc_{temp}c_{round(vdd * 1000)}mv_e = {encs[-1]:.2f}")
+    print(f"trimmed_enc_max_e = {max(encs):.2f}")
 
 
 if __name__ == "__main__":

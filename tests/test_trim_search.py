@@ -116,6 +116,26 @@ def test_bench_feeds_the_pin_from_a_mirror():
     assert "print peak_mv pin_headroom_mv" in text
 
 
+def test_noise_deck_takes_the_corner_netlist_and_the_code():
+    with open(trim_search.NOISE_DECK) as stream:
+        text = trim_search.noise_deck(stream.read(), "/h.spice", "/n.spice", 70, 1.08, 5)
+    assert "csa_core.spice" not in text
+    assert text.count("channel.spice") == 1
+    assert text.index('.include "/n.spice"') < text.index(".include benches/channel_setup.inc")
+    assert text.index("itrim=1u") < text.index('.include "/h.spice"') < text.index(".temp 70")
+    assert text.index(".param vdd=1.08") < text.index(".param cdet=450f ileak=100p itrim=5e-07")
+    assert text.index("itrim=5e-07") < text.index(".control")
+
+
+def test_noise_deck_without_its_cell_includes_fails():
+    with pytest.raises(SystemExit, match="core and the channel"):
+        trim_search.noise_deck("* noise\n.control\n.endc\n", "/h.spice", "/n.spice", 0, 1.32, 10)
+
+
+def test_noise_crossings_take_in_every_supply_and_temperature_end():
+    assert sorted(trim_search.NOISE_CROSSINGS) == [(0, 1.08), (0, 1.32), (70, 1.08), (70, 1.32)]
+
+
 # COMMAND LINE
 def run(env):
     return subprocess.run([sys.executable, SCRIPT], env=env, capture_output=True, text=True)
