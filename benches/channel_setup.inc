@@ -25,4 +25,4 @@ cload out 0 100f
 * stepping leaves gmin on every node for the analyses that follow, so gmin is 1e-15 S, which moves
 * the operating point by under 1 uV. dyngmin leaves out the true gmin stepping, which never found
 * this point. A failed search stops the run.
-.option noopiter gminsteps=1 srcsteps=1 itl2=200 gmin=1e-15 dyngmin
+.option noopiter gminsteps=1 srcsteps=1 itl2=300 gmin=1e-15 dyngmin

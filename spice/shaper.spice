@@ -22,7 +22,7 @@ xntrim TRIM_TP TRIM_TP VSS VSS sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=
 xntm1 TD TRIM_TP VSS VSS sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=9.36u ps=9.36u
 xptd TD TD VDD VDD sg13_lv_pmos w=16u l=2u ng=4 ad=5.44p as=5.44p pd=33.36u ps=33.36u $ wide, so xptg stays saturated with TG at 0.97 V
 xptg TG TD VDD VDD sg13_lv_pmos w=16u l=2u ng=4 ad=5.44p as=5.44p pd=33.36u ps=33.36u
-xngd TG TG TS VSS sg13_lv_nmos w=1.7u l=3u ng=1 ad=0.578p as=0.578p pd=4.08u ps=4.08u $ moderate inversion at 1 uA, same size as the shunt
+xngd TG TG TS VSS sg13_lv_nmos w=1.7u l=3u ng=1 ad=0.578p as=0.578p pd=4.08u ps=4.08u $ moderate inversion at 1 uA, same length as the shunt
 xntsrc TS TS VSS VSS sg13_lv_nmos w=2.5u l=0.5u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u $ same as xngref
 
 * OTA FIRST STAGE
@@ -33,8 +33,8 @@ xnld1 D1 D1 VSS VSS sg13_lv_nmos w=1.5u l=1u ng=1 ad=0.51p as=0.51p pd=3.68u ps=
 xnld2 D2 D1 VSS VSS sg13_lv_nmos w=1.5u l=1u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ mirror load
 
 * OTA SECOND STAGE
-xpout OUT VBP VDD VDD sg13_lv_pmos w=12u l=1u ng=6 ad=4.08p as=4.08p pd=28.08u ps=28.08u $ 6 uA output load
-xnout OUT D2 VSS VSS sg13_lv_nmos w=3.4u l=1u ng=2 ad=1.156p as=1.156p pd=8.16u ps=8.16u $ 1.8 times the load's density, so D2 leaves xnld2 its headroom
+xpout OUT VBP VDD VDD sg13_lv_pmos w=24u l=1u ng=12 ad=8.16p as=8.16p pd=56.16u ps=56.16u $ 12 uA output load, so its noise at OUT above the loop's unity gain is half that at 6 uA
+xnout OUT D2 VSS VSS sg13_lv_nmos w=6.8u l=1u ng=4 ad=2.312p as=2.312p pd=16.32u ps=16.32u $ 1.8 times the load's density, so D2 leaves xnld2 its headroom
 xrz D2 CZ VSS rppd w=0.5u l=10u b=0 $ nulling resistor, about 1/gm of the output stage
 xcc CZ OUT cap_cmim w=14.1u l=14.1u $ Miller cap
 
@@ -49,14 +49,14 @@ xrw VDD VW VSS rhigh w=0.5u l=1470u b=0 $ about 4 MOhm, carries only the gate cu
 xcw VW VSS cap_cmim w=58u l=58u $ 5 pF
 xr1 PZ R1T VSS rppd w=0.5u l=45u b=0 $ fixed part of R1, about 23 kOhm, shortest tau_i at full trim
 xr1b R1T VG VSS rppd w=0.5u l=700u b=0 $ trimmed part, about 360 kOhm, longest tau_i at code 1
-xrtrim R1T TG VG VSS sg13_lv_nmos w=1.7u l=3u ng=1 ad=0.578p as=0.578p pd=4.08u ps=4.08u $ matched to xngd, width centres the untrimmed span
-xc2 OUT VG cap_cmim w=11.4u l=11.4u $ integrating cap, 195 fF, sets the gain
+xrtrim R1T TG VG VSS sg13_lv_nmos w=2.2u l=3u ng=1 ad=0.748p as=0.748p pd=5.08u ps=5.08u $ length matched to xngd, width centres the untrimmed span
+xc2 OUT VG cap_cmim w=11.7u l=11.7u $ integrating cap, 205 fF, sets the gain with C1
 
 * G2 TRANSCONDUCTOR
 xg2a DA VBL SA VSS sg13_lv_nmos w=10u l=1u ng=2 ad=3.4p as=3.4p pd=21.36u ps=21.36u $ low Vgs so the OUT side keeps headroom
 xg2b DB OUT SB VSS sg13_lv_nmos w=10u l=1u ng=2 ad=3.4p as=3.4p pd=21.36u ps=21.36u $ matched to the VBL side
-xrs1 SA SM VSS rppd w=0.5u l=365u b=0 $ degeneration, half
-xrs2 SM SB VSS rppd w=0.5u l=365u b=0 $ degeneration, half
+xrs1 SA SM VSS rppd w=0.5u l=438u b=0 $ degeneration, half, sets tau_2 with C2
+xrs2 SM SB VSS rppd w=0.5u l=438u b=0 $ degeneration, half
 * Each tail is 0.75 uA, so the fold outputs carry 125 nA. Less would lower their noise, but the
 * pair's linear range is the fold current over G2, and at 0.5 uA the INL reached 2.4 % at ss_bcs.
 xtba SA IB_SH VSS VSS sg13_lv_nmos w=2u l=12u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ one 0.5 uA unit, 24 um2 so tail mismatch stays small
