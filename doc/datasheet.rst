@@ -3,14 +3,14 @@ Tavrel readout channel
 
 Tavrel is one charge-sensitive readout channel for a hybrid pixel tracker, on IHP SG13G2 with
 sg13_lv devices. A charge amplifier with linearized transconductance feedback integrates the
-detector charge on a MIM capacitor and discharges it over 70 to 130 us (the recovery bench's fit
+detector charge on a MIM capacitor and discharges it over 67 to 172 us (the recovery bench's fit
 from 80 to 20 % of a 3 fC step and the model bench's fit over 2 to 11 us after the standard
 signal, both at tt in the CI run). A CR-RC shaper with a pole-zero replica of the feedback turns
 the step into a unipolar pulse with a peaking time of about 300 ns and a small overshoot. A
 beta-multiplier generates every bias current inside the channel, so the channel needs only its
 supply, the detector and the trim current. The channel has no logic and no digital control.
 
-The standard signal is 1640 electrons (0.263 fC, the 5.9 keV line). It gives a pulse of about 28
+The standard signal is 1640 electrons (0.263 fC, the 5.9 keV line). It gives a pulse of about 29
 mV at OUT (row ``function_tt``). We designed the channel for detector capacitances of 250 and
 450 fF and leakage currents up to 1 nA.
 
@@ -28,7 +28,7 @@ another run is named.
      - description
    * - VDD, VSS
      - supply
-     - 1.08 to 1.32 V. The channel draws 0.182 mA at tt (0.219 mW at 1.2 V, row ``power``),
+     - 1.08 to 1.32 V. The channel draws 0.189 mA at tt (0.227 mW at 1.2 V, row ``power``),
        bias included. It starts by itself from every node at zero and works within 1 ms of the
        supply reaching its value (row ``powerup_pulse``); its start-up timer then turns itself
        off and leaves no current and no noise. The detector and the OUT load return to the
@@ -40,8 +40,8 @@ another run is named.
        near the V_GS of the input device (0.304 V at its 107 uA, ``device tt``, design notes).
    * - OUT
      - output
-     - Shaper output. It rests at the internal baseline VBL (660 mV at tt, ``model`` bench) and
-       falls by about 111 mV/fC (row ``sensitivity``). It is designed for a load of 100 fF, the
+     - Shaper output. It rests at the internal baseline VBL (657 mV at tt, ``model`` bench) and
+       falls by about 112 mV/fC (row ``sensitivity``). It is designed for a load of 100 fF, the
        discriminator's input.
    * - CSA_OUT
      - output
@@ -55,21 +55,22 @@ another run is named.
 Peaking-time trim
 ~~~~~~~~~~~~~~~~~
 
-TRIM_TP takes a current of 0.1 to 6.3 uA in 63 steps of 100 nA (codes 1 to 63). The default is
-code 10 (1 uA). The pin rests at 0.29 to 0.40 V (hand copies of the trim deck at the five
-corners, design notes), so the DAC's output device keeps more than 0.3 V across it (741.8 mV at
-the worst corner at the chosen code, row ``trim_pin_headroom``). A higher code shortens the
+TRIM_TP takes a current of 0.1 to 6.3 uA in 63 steps of 100 nA (codes 1 to 63). The default is code
+10 (1 uA). The pin rests at 0.08 V (code 1, ff, 70 C) to 0.40 V (code 63, ss, 0 C) (hand copies of
+the trim deck, design notes), so the DAC's output device keeps more than 0.3 V across it (733.6 mV
+at the worst corner at the chosen code, row ``trim_pin_headroom``). A higher code shortens the
 peaking time and raises the gain.
 
-The passives alone spread the peaking time by a factor of 1.35 over their corners, and it rises
-by 3 to 5 % from 0 to 70 C (design notes, Peaking-time trim). At the default code the peaking
-time stays within 250 to 350 ns over the process and supply corners at their own temperature
-(261.1 to 342.3 ns, row ``peaking``), but not at every crossing of process and temperature
-(241.8 ns at ff, 0 C and 1.32 V, 365.9 ns at ss, 70 C and 1.08 V, from ``make crossings``). We set the
-code once per chip at 27 C and 1.2 V for 300 ns, by a six-step bisection. With that code the
-peaking time stays within 283.8 to 325.8 ns from 0 to 70 C at both detector capacitances (codes
-5 to 24 over the corners, ``trim`` bench). The untrimmed and trimmed figures both stand in the
-table below (rows ``peaking`` and ``peaking_trimmed_*``).
+The passives alone spread the peaking time by a factor of 1.35 over their corners, and it rises by 3
+to 5 % from 0 to 70 C (design notes, Peaking-time trim). At the default code the peaking time stays
+within 250 to 350 ns over the process and supply corners at their own temperature (263.2 to 344.1
+ns, row ``peaking``), but not at every crossing of process and temperature (243.9 ns at ff, 0 C and
+1.32 V, 368.4 ns at ss, 70 C and 1.08 V, from ``make crossings``). We set the code once per chip at
+27 C and 1.2 V for 300 ns, by a six-step bisection. With that code the peaking time stays within
+277.8 to 319.8 ns from 0 to 70 C at both detector capacitances (codes 6 to 28 over the corners,
+``trim`` bench), and the ENC within 77.2 to 87.4 e- at 0 and 70 C and 1.08 and 1.32 V (row
+``enc_trimmed``). The untrimmed and trimmed figures both stand in the table below (rows ``peaking``
+and ``peaking_trimmed_*``).
 
 Operating conditions
 --------------------
@@ -90,7 +91,7 @@ Operating conditions
    * - OUT load
      - 100 fF
    * - input charge
-     - linear to 3 fC; in the model OUT reaches the bottom of its swing near 6 fC
+     - linear to 3 fC; in the model OUT reaches the bottom of its swing near 5.8 fC
 
 The rows of the channel are checked at five corners: tt (1.2 V, 27 C), ss (slow transistors and
 passives, 1.08 V, 0 C), ff (fast transistors and passives, 1.32 V, 70 C), and the project's own
@@ -131,126 +132,126 @@ and gate nothing.
      - run
    * - shaper pulse for 1640 electrons on 450 fF, whole channel on transistors
      - ``function_tt``
-     - 28.13
-     - 28.13
-     - 28.13
+     - 29.05
+     - 29.05
+     - 29.05
      - mV
      - 21 to 34.2
      - extracted core
      - tavrel
    * - shaper pulse for 1640 electrons on 450 fF, whole channel on transistors
      - ``function``
-     - 26.2
-     - 28.13
-     - 29.67
+     - 26.95
+     - 29.05
+     - 30.87
      - mV
      - 21 to 34.2
      - extracted core
      - tavrel
    * - charge sensitivity at the shaper output
      - ``sensitivity``
-     - 99.72
-     - 107 to 111
-     - 117.4
+     - 102.6
+     - 110.5 to 114.6
+     - 122.2
      - mV/fC
      - 80 to 130
      - extracted core
      - tavrel
    * - ENC integrated from .noise, 450 fF and 100 pA
      - ``enc``
-     - 72.32
-     - 72.61 to 80.03
-     - 82.51
+     - 71.36
+     - 72.17 to 78.97
+     - 82.07
      - e- rms
      - at most 90
      - extracted core
      - tavrel
    * - peaking time at the shaper output
      - ``peaking``
-     - 261.1
-     - 294.6 to 298.6
-     - 342.3
+     - 263.1
+     - 296.7 to 301.2
+     - 344.1
      - ns
      - 250 to 350
      - extracted core
      - tavrel
    * - largest shaper deviation from baseline from 3 us after a 3 fC injection on
      - ``recovery``
-     - 0.2636
-     - 0.2636 to 0.2838
-     - 0.3833
+     - 0.2563
+     - 0.2928 to 0.3151
+     - 0.3886
      - % of peak
      - at most 1
      - extracted core
      - tavrel
    * - shaper baseline shift as leakage rises from 0 to 1 nA
      - ``baseline_shift``
-     - 0.1044
-     - 0.1319
-     - 0.1945
+     - 0.12
+     - 0.1523
+     - 0.225
      - mV
      - at most 20
      - extracted core
      - tavrel
    * - shaper baseline spread before any trim, 30 mismatch samples
      - ``baseline_spread``
-     - 6.678
-     - 6.678
-     - 6.678
+     - 7.155
+     - 7.155
+     - 7.155
      - mV
      - at most 10
      - extracted core
      - tavrel
    * - whole channel, bias included, from a transient
      - ``power``
-     - 0.219
-     - 0.219
-     - 0.219
+     - 0.2266
+     - 0.2266
+     - 0.2266
      - mW
      - at most 0.4
      - extracted core
      - tavrel
    * - ENC integrated from .noise, 450 fF and 100 pA (stretch, gates nothing)
      - ``enc_stretch``
-     - 72.32
-     - 72.61 to 80.03
-     - 82.51
+     - 71.36
+     - 72.17 to 78.97
+     - 82.07
      - e- rms
      - at most 60
      - extracted core
      - tavrel
    * - integral nonlinearity of the shaper peak up to 3 fC (stretch, gates nothing)
      - ``inl``
-     - 0.261
-     - 0.342
-     - 0.436
+     - 0.18
+     - 0.236
+     - 0.326
      - % of full scale
      - at most 2
      - extracted core
      - tavrel
    * - phase margin of the charge-amplifier loop
      - ``charge_loop_pm``
-     - 85.25
-     - 85.33 to 89.46
-     - 90.39
+     - 85.96
+     - 86.06 to 90.27
+     - 91.22
      - deg
      - at least 60
      - extracted core
      - tavrel
    * - phase margin of the shaper loop
      - ``shaper_loop_pm``
-     - 86.46
-     - 91.45
-     - 95.15
+     - 101.3
+     - 106.1
+     - 109.6
      - deg
      - at least 60
      - extracted core
      - tavrel
    * - phase margin of the cascode gain-boost loop
      - ``boost_loop_pm``
-     - 69.65
-     - 70.1
-     - 70.55
+     - 69.67
+     - 70.12
+     - 70.57
      - deg
      - at least 60
      - extracted core
@@ -266,9 +267,9 @@ and gate nothing.
      - tavrel
    * - model pulse amplitude at 1640 electrons against the transistors
      - ``model_agreement``
-     - 0.838
-     - 1.105
-     - 1.645
+     - 0.816
+     - 1.123
+     - 1.622
      - %
      - at most 5
      - model
@@ -285,7 +286,7 @@ and gate nothing.
    * - least V_DS above V_DSAT of the shaper OTA's tail, pair, load and output stage at rest
      - ``headroom_ota``
      - 110.5
-     - 158.9 to 216.5
+     - 159 to 216.5
      - 267.8
      - mV
      - at least 100
@@ -311,65 +312,74 @@ and gate nothing.
      - tavrel
    * - charge sensitivity of the model at 450 fF, from its block parameters
      - ``model_gain``
-     - 100.6
-     - 108.2
-     - 114.8
+     - 103.4
+     - 111.8
+     - 119.4
      - mV/fC
      - 80 to 130
      - model
      - tavrel
    * - peaking time of the model at 450 fF, from its block parameters
      - ``model_peaking``
-     - 266
-     - 299.7
-     - 343.5
+     - 268.9
+     - 302.4
+     - 345.3
      - ns
      - 250 to 350
      - model
      - tavrel
    * - shortest peaking time at 0 and 70 C, 250 and 450 fF, with TRIM_TP set at 27 C
      - ``peaking_trimmed_low``
-     - 283.8
-     - 285.2
-     - 297
+     - 277.8
+     - 287
+     - 294.4
      - ns
      - at least 250
      - extracted core
      - tavrel
    * - longest peaking time at 0 and 70 C, 250 and 450 fF, with TRIM_TP set at 27 C
      - ``peaking_trimmed_high``
-     - 306.8
-     - 310
-     - 325.8
+     - 306.5
+     - 313.1
+     - 319.8
      - ns
      - at most 350
      - extracted core
      - tavrel
    * - VDD minus TRIM_TP at the chosen code, at 27 C and 1.2 V and at 0 and 70 C at the corner's supply
      - ``trim_pin_headroom``
-     - 741.8
+     - 733.6
      - 941.8
-     - 1025
+     - 1018
      - mV
      - at least 300
      - extracted core
      - tavrel
    * - lowest charge sensitivity at 0 and 70 C, 250 and 450 fF, with TRIM_TP set at 27 C
      - ``sensitivity_trimmed_low``
-     - 88.22
-     - 104.9
-     - 111.9
+     - 100.6
+     - 108.6
+     - 113.2
      - mV/fC
      - at least 80
      - extracted core
      - tavrel
    * - highest charge sensitivity at 0 and 70 C, 250 and 450 fF, with TRIM_TP set at 27 C
      - ``sensitivity_trimmed_high``
-     - 97.29
-     - 113.4
-     - 118
+     - 110.6
+     - 116.6
+     - 118.7
      - mV/fC
      - at most 130
+     - extracted core
+     - tavrel
+   * - highest ENC at the code that the trim sets, at 0 and 70 C and 1.08 and 1.32 V, 450 fF and 100 pA
+     - ``enc_trimmed``
+     - 77.2
+     - 79.96
+     - 87.43
+     - e- rms
+     - at most 90
      - extracted core
      - tavrel
    * - 1 when 300 ns at 27 C lies beyond code 1 or code 63
@@ -383,27 +393,27 @@ and gate nothing.
      - tavrel
    * - charge sensitivity at 450 fF with no detector leakage
      - ``leakage_gain_0na``
-     - 97.4
-     - 104.3 to 108.9
-     - 117.1
+     - 101
+     - 108.1 to 112.1
+     - 120.5
      - mV/fC
      - 80 to 130
      - extracted core
      - tavrel
    * - charge sensitivity at 450 fF with 1 nA of detector leakage
      - ``leakage_gain_1na``
-     - 97.43
-     - 104.3 to 108.9
-     - 117.1
+     - 101
+     - 108.2 to 112.1
+     - 120.5
      - mV/fC
      - 80 to 130
      - extracted core
      - tavrel
    * - spread of the CSA discharge time constant over a small, a 3 fC and a near-full-swing charge
      - ``discharge_exponential``
-     - 0.32
-     - 1.15 to 1.57
-     - 1.57
+     - 0.39
+     - 0.82 to 1.25
+     - 1.25
      - %
      - at most 10
      - extracted core
@@ -428,36 +438,36 @@ and gate nothing.
      - tavrel
    * - largest shaper deviation from baseline from 3 us after the second of two 3 fC hits 10 us apart
      - ``two_hit_recovery``
-     - 0.4142
-     - 0.488
-     - 0.5779
+     - 0.4637
+     - 0.5427
+     - 0.6358
      - % of peak
      - at most 1
      - extracted core
      - tavrel
    * - ENC integrated from .noise, 450 fF and 100 pA, at 1.08 V and 70 C
      - ``enc_low_supply``
-     - 80.41
-     - 81.03
-     - 84.61
+     - 78.98
+     - 79.96
+     - 84.18
      - e- rms
      - at most 90
      - extracted core
      - tavrel
    * - shaper pulse for 1640 electrons on 450 fF, every mismatch sample, 30 mismatch samples
      - ``function_mismatch``
-     - 27.19
-     - 28.17 (mean)
-     - 29.07
+     - 28.29
+     - 29.06 (mean)
+     - 29.77
      - mV
      - 21 to 34.2
      - extracted core
      - tavrel
    * - residual 3 us after 3 fC, every mismatch sample, 30 mismatch samples
      - ``recovery_mismatch``
-     - 0.2245
-     - 0.2885 (mean)
-     - 0.3634
+     - 0.2498
+     - 0.3235 (mean)
+     - 0.4171
      - % of peak
      - at most 1
      - extracted core
@@ -473,61 +483,61 @@ and gate nothing.
      - tavrel
    * - largest shaper excursion after a 20 mV, 10 ns step on VDD, as input charge from the run's own gain
      - ``supply_step``
-     - 278.6
-     - 303.9
-     - 320.7
+     - 274.2
+     - 300.5
+     - 318
      - e-
      - at most 400
      - extracted core
      - tavrel
    * - largest shaper excursion after a 20 mV, 10 ns step on VSS, as input charge from the run's own gain
      - ``supply_vss_step``
-     - 274.7
-     - 302.8
-     - 321
+     - 270.9
+     - 299.1
+     - 317.2
      - e-
      - at most 400
      - extracted core
      - tavrel
    * - largest shaper excursion after a 20 mV, 10 ns step on VDD, at 0 and 70 C and 1.08 and 1.32 V
      - ``supply_step_crossings``
-     - 232.4
-     - 249.5 to 390.5
-     - 401.5
+     - 229.4
+     - 246.1 to 386.9
+     - 397.4
      - e-
      - at most 400
      - extracted core
      - tavrel
    * - largest shaper excursion after a 20 mV, 10 ns step on VSS, at 0 and 70 C and 1.08 and 1.32 V
      - ``supply_vss_step_crossings``
-     - 223.4
-     - 246 to 393.1
-     - 402.9
+     - 220.1
+     - 242.7 to 388.7
+     - 398.5
      - e-
      - at most 400
      - extracted core
      - tavrel
    * - standard pulse 1 ms after a 10 us supply ramp from zero against the settled pulse, 450 fF
      - ``powerup_pulse``
-     - -0.02731
-     - 0.04581 to 0.4007
-     - 0.5541
+     - -0.02819
+     - 0.04754 to 0.4044
+     - 0.5623
      - %
      - -2 to 2
      - extracted core
      - tavrel
    * - phase margin of the charge-amplifier loop, extracted core with the shaper input as its load
      - ``core_loop_pm``
-     - 85.31
-     - 85.33 to 89.46
-     - 90.06
+     - 86.06
+     - 86.06 to 90.27
+     - 90.76
      - deg
      - at least 60
      - extracted layout
      - csa_core
 
-The stretch ENC row is missed: 82.51 e- rms at ff_wcs and 70 C against 60 e-, the best corner
-reaching 72.32 e-. The stretch linearity row is met (0.436 % of full scale at worst). Four rows
+The stretch ENC row is missed: 82.07 e- rms at ff_wcs and 70 C against 60 e-, the best corner
+reaching 71.36 e-. The stretch linearity row is met (0.326 % of full scale at worst). Two rows
 are missed and stand on the pending list, each with its best figure:
 
 * ``headroom_sink``, -79.8 mV at ff_wcs, 70 C and 1.32 V: the sink on IN has IN's DC level less
@@ -535,16 +545,13 @@ are missed and stand on the pending list, each with its best figure:
   V_GS, after three recorded attempts (design notes, Saturation margin).
 * ``headroom_fold``, 29.3 mV at ff_wcs, 70 C and 1.08 V: the G2 fold's output NMOS. Its wider
   versions reached 80.5 to 94.5 mV but moved the peaking time or the residual (design notes).
-* ``supply_step_crossings`` and ``supply_vss_step_crossings``, 401.5 and 402.9 e- at ss, 70 C and
-  1.08 V, a crossing outside the locked corners, against 400 e-. The other 19 crossings and the
-  five corners hold (``supply_step`` 278.6 to 320.7 e-).
 
 Beyond the table:
 
-* The drawn core is 178,910 um2, clean in DRC and matched in LVS (run ``csa_core``). It draws the
+* The drawn core is 180,731 um2, clean in DRC and matched in LVS (run ``csa_core``). It draws the
   circuit with its start-up and is not yet compacted.
-* The baseline spread over 300 mismatch samples at tt is 6.38 mV sigma (``make baseline-300`` on
-  the final design), against 6.68 mV over the 30 samples of the CI run. Over those 300 samples
+* The baseline spread over 300 mismatch samples at tt is 6.84 mV sigma (``make baseline-300`` on
+  the final design), against 7.16 mV over the 30 samples of the CI run. Over those 300 samples
   CSA_OUT rests at 170.1 to 343.4 mV with no leakage (row ``csa_rest_mismatch``, 150 to 350 mV).
 * At the temperature crossings, the untrimmed peaking time leaves its window as given under the
   trim, and every other short bench holds its rows (``make crossings``, design notes).
@@ -599,8 +606,8 @@ one noise analysis:
   discharge, fast edge and late share, the replica's charge against C1's, and the top of the
   swing from a 20 fC charge;
 * the shaper driven by a step of the core's height through 1 kOhm, with the core at rest beside
-  it: the baseline, the peak per charge, the pole and pole pair fitted to the pulse's shape (0.3
-  to 0.44 % rms misfit over the corners in the CI run), and the bottom of OUT's swing from a
+  it: the baseline, the peak per charge, the pole and pole pair fitted to the pulse's shape (0.41
+  to 0.82 % rms misfit over the corners in the CI run), and the bottom of OUT's swing from a
   0.8 V step;
 * ``.noise`` of the channel at 450 fF with the shot noise of 100 pA: the output rms, divided by
   the model's own gain per electron, gives ENC_E.
@@ -619,51 +626,51 @@ model-transfer`` makes first, which writes them to its ``model_params.txt``.
      - tt
    * - CSA_REST_V
      - CSA_OUT at rest
-     - 243.3 mV
+     - 254.2 mV
    * - CSA_V_PER_E
      - CSA step per electron, 450 fF
-     - 5.699 uV
+     - 5.616 uV
    * - CSA_TOP_V
      - top of CSA_OUT's swing
-     - 915 mV
+     - 916 mV
    * - TAU_F_S
      - CSA discharge, fitted 2 to 11 us after the hit
-     - 131.2 us
+     - 171.6 us
    * - CSA_RISE_S
      - the step's fast edge, one pole
-     - 9.42 ns
+     - 10.87 ns
    * - CSA_SETTLE_SHARE, CSA_SETTLE_S
      - the step's late share and its time constant
-     - 5.53 %, 245 ns
+     - 5.70 %, 228 ns
    * - CIN_F
      - charge into the shaper per volt of step (C1)
-     - 1002.9 fF
+     - 1000.6 fF
    * - PZ_RATIO
      - replica charge over C1's, 2 to 11 us
-     - 1.834
+     - 1.924
    * - TAU_1_S
      - shaper real pole
-     - 9.79 ns
+     - 3.63 ns
    * - TAU_0_S, SHAPER_Q
      - shaper pole pair
-     - 236.2 ns, Q = 0.753
+     - 253.6 ns, Q = 0.693
    * - SHAPER_V_PER_C
      - OUT peak per charge into the shaper
-     - 3.120 mV/fC
+     - 3.263 mV/fC
    * - OUT_REST_V
      - OUT at rest
-     - 660.3 mV
+     - 657.0 mV
    * - OUT_LOW_V
      - bottom of OUT's swing
-     - 5.5 mV
+     - 7.3 mV
    * - ENC_E
      - added noise at 450 fF and 100 pA
-     - 70.7 e- rms
+     - 72.0 e- rms
    * - STEP_S, SEED
      - output step and noise seed
      - 1 ns, 1
 
-At every corner the model's pulse stands within 0.73 % of the channel's, and peaks within 0.6 ns
+At every corner the model's pulse stands within 1.62 % of the channel's, and peaks within 1.6 ns
 of it (``model`` bench in the same run, 1640 electrons on 450 fF):
 
 .. list-table::
@@ -676,35 +683,35 @@ of it (``model`` bench in the same run, 1640 electrons on 450 fF):
      - channel peaking (ns)
      - model peaking (ns)
    * - tt
-     - 28.40
-     - 28.52
-     - 0.44
-     - 292.8
-     - 293.0
+     - 29.05
+     - 29.37
+     - 1.12
+     - 301.2
+     - 302.4
    * - ss
-     - 27.03
-     - 27.12
-     - 0.36
-     - 339.7
-     - 340.3
+     - 27.35
+     - 27.59
+     - 0.90
+     - 344.1
+     - 345.3
    * - ff
-     - 29.49
-     - 29.67
-     - 0.62
-     - 261.5
-     - 261.6
+     - 30.41
+     - 30.89
+     - 1.61
+     - 268.0
+     - 269.5
    * - ff_wcs
-     - 26.31
-     - 26.38
-     - 0.26
-     - 336.0
-     - 336.2
+     - 26.95
+     - 27.17
+     - 0.82
+     - 343.6
+     - 344.5
    * - ss_bcs
-     - 30.42
-     - 30.65
-     - 0.73
-     - 262.4
-     - 262.6
+     - 30.87
+     - 31.37
+     - 1.62
+     - 267.3
+     - 268.9
 
 The model's testbench (``model/tb_tavrel_channel.sv``, ``make model-test``) checks its peak and
 peaking time, two hits that pile up, the late share and fast edge, a ringing pole pair, the
@@ -714,15 +721,15 @@ runs it before the sign-off.
 
 Limits of the model:
 
-* It is linear up to its swing limits. On transistors the INL is at most 0.367 % up to 3 fC (row
+* It is linear up to its swing limits. On transistors the INL is at most 0.326 % up to 3 fC (row
   ``inl``). Beyond 3 fC the channel was not simulated on transistors, so the model's transfer
   there is not checked.
-* The charge amplifier's discharge is one exponential fitted from 2 to 11 us after the hit (131
-  us at tt). The recovery bench fits 80 to 20 % of a 3 fC step and finds 68 us at tt (both in
+* The charge amplifier's discharge is one exponential fitted from 2 to 11 us after the hit (172
+  us at tt). The recovery bench fits 80 to 20 % of a 3 fC step and finds 67 us at tt (both in
   the CI run), so the model's CSA_OUT returns more slowly than the channel's after tens of
   microseconds.
 * It has no leakage servo. In long trains above about 50 kHz its heights run high against the
-  channel's, by 7.1 % at 500 kHz after 118 us (records below).
+  channel's, by 10.7 % at 500 kHz after 118 us (records below).
 * The noise has the channel's rms but a white spectrum at the shaper input.
 * Supply, temperature and mismatch enter only through the parameters of a corner.
 
@@ -734,10 +741,10 @@ model-rate``, both with the parameters that ``model`` finds at tt (table above).
 checked against transistors beyond what the table's rows cover.
 
 The transfer record hits one channel of the model per charge, from 0.1 to 10 fC in steps of
-0.05 fC. The model is linear, 108.23 mV/fC, up to the bottom of OUT's swing at 7 mV, which it
-reaches at 6.01 fC. The peak is 1 % below the line at 6.07 fC and 5 % below at 6.32 fC, and
-stays at 650.0 mV above that (``make model-transfer`` on the final design). On transistors the
-linearity row reaches only 3 fC (INL at most 0.436 %), so the model's transfer from 3 to 6 fC is
+0.05 fC. The model is linear, 111.78 mV/fC, up to the bottom of OUT's swing at 7 mV, which it
+reaches at 5.81 fC. The peak is 1 % below the line at 5.87 fC and 5 % below at 6.12 fC, and
+stays at 649.7 mV above that (``make model-transfer`` on the final design). On transistors the
+linearity row reaches only 3 fC (INL at most 0.326 %), so the model's transfer from 3 to 6 fC is
 not checked, and the channel's own compression there may come earlier than the model's hard
 limit.
 
@@ -754,45 +761,45 @@ peaking time after the hit (``make model-rate`` on the final design).
      - hits off by more than 5 %
    * - 1 k
      - 100.1
-     - 2.3
-     - 0.10 %
+     - 2.4
+     - 0.15 %
    * - 3.73 k
-     - 100.3
-     - 4.1
-     - 0.45 %
+     - 100.4
+     - 4.2
+     - 0.35 %
    * - 13.9 k
-     - 101.8
-     - 9.1
-     - 1.85 %
+     - 102.0
+     - 9.5
+     - 2.00 %
    * - 51.8 k
-     - 105.6
-     - 16.7
-     - 5.0 %
+     - 106.3
+     - 17.1
+     - 5.75 %
    * - 193 k
-     - 121.6
-     - 30.8
-     - 92.5 %
+     - 124.2
+     - 31.8
+     - 98.85 %
    * - 720 k
-     - 101.5
-     - 45.9
-     - 92.9 %
+     - 106.1
+     - 45.8
+     - 93.75 %
    * - 2.68 M
-     - 63.3
-     - 51.7
-     - 98.9 %
+     - 69.0
+     - 54.7
+     - 99.10 %
    * - 10 M
-     - 71.9
-     - 139.2
+     - 79.5
+     - 149.9
      - 100 %
 
-Up to about 14 kHz a hit keeps its height within 5 % except when another hit falls within its
-pulse. From about 50 kHz the heights grow, because every hit leaves a positive area at OUT
-(its charge and the replica's error through the shaper's DC gain), and the record measures
-from OUT at rest. From about 700 kHz CSA_OUT reaches the top of its swing, and the heights
-fall back and then collapse. The channel has a leakage servo that the model lacks. It follows a mean current at
-IN over tens of microseconds, as the discharge that speeds up from 131 us early to 68 us over 80
-to 20 % of the step suggests (recovery fits of the former circuit), so the channel may hold its baseline better at high rates than the
-model. The record is a figure of the model alone.
+Up to about 14 kHz a hit keeps its height within 5 % except when another hit falls within its pulse.
+From about 50 kHz the heights grow, because every hit leaves a positive area at OUT (its charge and
+the replica's error through the shaper's DC gain), and the record measures from OUT at rest. From
+about 700 kHz CSA_OUT reaches the top of its swing, and the heights fall back and then collapse. The
+channel has a leakage servo that the model lacks. It follows a mean current at IN over tens of
+microseconds, as the discharge that speeds up from 172 us early to 67 us over 80 to 20 % of the step
+suggests (the model's and the recovery bench's fits at tt in the CI run), so the channel may hold
+its baseline better at high rates than the model. The record is a figure of the model alone.
 
 ``make train-check`` checks that on transistors. It sends periodic trains of the standard
 signal into the channel at tt, 450 fF and 100 pA, and into the model with the parameters above,
@@ -806,22 +813,22 @@ and takes each height from OUT at rest before the train.
      - channel, last height
      - model, last height
    * - 500 kHz, 60 hits
-     - 105.10 at hit 29 (58 us)
-     - 102.94
-     - 112.26
+     - 104.88 at hit 28 (56 us)
+     - 102.37
+     - 113.11
    * - 200 kHz, 30 hits
-     - 101.85 at hit 12 (60 us)
-     - 100.52
-     - 105.34
+     - 102.02 at hit 12 (60 us)
+     - 100.50
+     - 105.98
    * - 50 kHz, 20 hits
-     - 100.34 at hit 3 (60 us)
-     - 99.14
-     - 102.00
+     - 100.37 at hit 3 (60 us)
+     - 99.03
+     - 102.24
 
-The model follows the channel within 0.71 % of the first height for the first 40 us of each
+The model follows the channel within 0.95 % of the first height for the first 40 us of each
 train (``make train-check`` on the final design). After about 60 us the channel's heights fall
 back while the model's keep rising, so the model's heights in long trains above about 50 kHz are
-high, by 9.3 % of the first height at 500 kHz after 118 us. This is a miss of the model, and the
+high, by 10.7 % of the first height at 500 kHz after 118 us. This is a miss of the model, and the
 rate record above carries it.
 
 Plots
@@ -834,23 +841,23 @@ unless stated: ``signoff sim signoff/tavrel.toml pulse --corner tt,ss,ff --at cd
 
 .. figure:: pulse_corners.png
 
-   OUT for 1640 electrons on 450 fF at tt, ss and ff: 28.13, 26.53 and 29.32 mV, peaking at 299,
-   342 and 265 ns.
+   OUT for 1640 electrons on 450 fF at tt, ss and ff: 29.05, 27.35 and 30.41 mV, peaking at 301,
+   344 and 268 ns.
 
 .. figure:: enc_cdet.png
 
    ENC against detector capacitance at tt and 27 C, with and without the shot noise of 100 pA:
-   63.7 e- at 0 fF, 75.2 e- at 450 fF and 94.6 e- at 1 pF.
+   63.3 e- at 0 fF, 74.5 e- at 450 fF and 93.6 e- at 1 pF.
 
 .. figure:: noise_spectrum.png
 
-   Output noise density of OUT at tt, 450 fF and 100 pA: about 1 uV/rtHz from 10 to 500 kHz,
-   1290 uV rms in all.
+   Output noise density of OUT at tt, 450 fF and 100 pA: about 1.2 uV/rtHz from 10 to 500 kHz,
+   1320 uV rms in all.
 
 .. figure:: recovery_3fc.png
 
    OUT after 3 fC at tt and 450 fF, in % of the peak. The overshoot near 1.3 us runs off the
-   scale; from 3 us the largest deviation is -0.28 % of the 315.8 mV peak, near 6.5 us.
+   scale; from 3 us the largest deviation is -0.32 % of the 327.7 mV peak, near 6.5 us.
 
 .. figure:: csa_core_layout.png
 

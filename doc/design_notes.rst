@@ -176,31 +176,38 @@ The ``supply`` bench steps VDD by 20 mV with a 10 ns edge, and then, in a second
 read at OUT as input charge from the run's own gain, and rows ``supply_step`` and
 ``supply_vss_step`` hold both to 400 e-. In the VSS run the detector, the injection and the load
 on OUT return to the channel's VSS, which is how the detector must be returned on the chip: the
-channel then reads 274.7 to 321.0 e- at the five corners, against 278.6 to 320.7 e- for the VDD
+channel then reads 270.9 to 317.2 e- at the five corners, against 274.2 to 318.0 e- for the VDD
 step (fourth drawing extracted, whole run of ``.ci/run``). Returned to a ground that the step
 does not move, the 20 mV reaches IN through the whole detector capacitance, about 9 fC, and OUT
 clips (37,600 e- at tt, hand copy of the deck).
 
 Both steps come nearest their limit hot and at the low supply, so rows
 ``supply_step_crossings`` and ``supply_vss_step_crossings`` hold them at 0 and 70 C and 1.08 and
-1.32 V at every corner. They read 232.4 to 401.5 e- and 223.4 to 402.9 e- (whole run): the one
-miss is ss at 70 C and 1.08 V, by 1.5 and 2.9 e-, where the schematic of the core reads 377.6 and
-384.9 e- (``supply ss --at temp=70 --at vdd=1.08 --schematic``). tt at 70 C and 1.08 V reads 373.0
-and 380.7 e- on the schematic too, so the margin there is small in the circuit itself, and the
-extraction adds about 25 e-. Both rows are on the pending list; the one attempt so far is the
-split of MC's wiring between VDD and VSS (section Core layout).
+1.32 V at every corner. They read 229.4 to 397.4 e- and 220.1 to 398.5 e- (whole run), nearest
+the limit at ss, 70 C and 1.08 V, 2.6 and 1.5 e- inside it. The margin there is small in the
+circuit itself: on the schematic of the core, with the former shaper, that point read 377.6 and
+384.9 e- and the extraction added about 25 e-.
 
 Shaper
 ------
 
-The shaper is a CR-RC stage around a two-stage Miller OTA. C1 (1 pF MIM) couples CSA_OUT to PZ,
-where the replica adds N G_f times the CSA signal, and R1 (about 54 plus 130 kOhm of rppd)
-carries the charge into the virtual ground VG. C2 (195 fF of MIM) integrates it onto OUT. G2, an
-NMOS pair with its own 0.75 uA tails and 730 kOhm of rppd between the sources, compares OUT with
-VBL and feeds VG through a fold mirror that divides by 6, so OUT rests at VBL and a pulse goes
-down from it. The fold mirror has 600 kOhm of rppd in each NMOS source, which divides its
-mismatch by about 3. The non-inverting OTA input is a filtered copy of the CSA input device, so
-VG sits at the DC level of IN and the replica sees the terminal voltages of the feedback pair.
+The shaper is a CR-RC stage around a two-stage Miller OTA, whose output stage runs at 12 uA. C1
+(1 pF MIM) couples CSA_OUT to PZ, where the replica adds N G_f times the CSA signal, and R1
+(section Peaking-time trim) carries the charge into the virtual ground VG; the differentiating
+time constant tau_i is R1 times C1 and the gate capacitance below. C2 (205 fF of MIM) integrates
+the charge onto OUT. G2, an NMOS pair with its own 0.75 uA tails and 876 um of rppd (about
+455 kOhm) between the sources, compares OUT with VBL and feeds VG through a fold mirror that
+divides by 6, so OUT rests at VBL and a pulse goes down from it. C2 over G2's transconductance is
+the integrating time constant tau_2. The fold mirror has 300 kOhm of rppd in each NMOS source,
+which divides its mismatch by about 2. The non-inverting OTA input is a filtered copy of the CSA
+input device, so VG sits at the DC level of IN and the replica sees the terminal voltages of the
+feedback pair.
+
+The trim moves tau_i alone, and both time constants follow the passives, so fast passives put
+tau_2 at its shortest and the trim then stretches tau_i past it. The pulse falls faster than the
+noise as the two part (design failures, ENC at the trimmed code), so tau_2 is set long enough
+that fast passives need little stretching, and G2's degeneration and C2 were sized together to
+keep the gain near the middle of its row.
 
 A plain CR-RC of rppd and MIM follows the kit's RC corners. rppd moves by +9.5 % (ss, 0 C) and
 -9.2 % (ff, 70 C) and the MIM capacitor by +9.9 % and -9.9 %, so both poles move by about 19 %
@@ -228,36 +235,42 @@ with the pin at its default of 1 uA (code 10). The temperature crossings are jud
 setting.
 
 R1 is 23 kOhm of rppd (xr1, 45 um) in series with 360 kOhm (xr1b, 700 um), which a triode NMOS
-(xrtrim, 1.7 um / 3 um) shunts. TRIM_TP feeds only an NMOS diode to VSS, so the pin rests at 0.29
-to 0.40 V (hand copies of the trim deck over the code range at the five corners). Its current is mirrored through a PMOS pair onto TG, where it crosses xngd, a diode of
-the shunt's own size that stands on TS, so the shunt's threshold cancels. TS is a copy of T0 that
-carries only the trim current. It sits 24 to 62 mV below VG at the default code, more when fast
-and hot, which weakens the shunt at ff and 70 C about as much as the process strengthens it. More
-trim current gives a shorter tau_i and a higher gain. The pin is a DAC input of 63 steps of
+(xrtrim, 2.2 um / 3 um) shunts. TRIM_TP feeds only an NMOS diode to VSS, so the pin rests at 0.08 V
+(code 1, ff, 70 C, 1.08 and 1.32 V) to 0.40 V (code 63, ss, 0 C, 1.08 V) (hand copies of the trim
+deck, below). Its current is mirrored through a PMOS pair onto TG, where it crosses xngd, a diode of
+the shunt's length (1.7 um / 3 um) that stands on TS, so the shunt's threshold cancels. TS is a copy
+of T0 that carries only the trim current. It sits 24 to 62 mV below VG at the default code, more
+when fast and hot, which weakens the shunt at ff and 70 C about as much as the process strengthens
+it. More trim current gives a shorter tau_i and a higher gain. The pin is a DAC input of 63 steps of
 100 nA (0.1 to 6.3 uA).
 
-The peaking time follows R1 only as about R1 to the power 0.28, so the trim moves R1 over about
-5 to 1. The law is steep at the low codes (about 14 ns per code near code 5 at ff) and flat at
-the top (0.13 ns per code at code 63, ss, 0 C, 1.08 V). At 27 C and 1.2 V on the extraction, code
-63 reaches 278.1 ns at ss and code 1 reaches 347.7 ns at ff (hand copies of the trim deck).
+The peaking time follows R1 only weakly (as about R1 to the power 0.28 with the former shaper), so
+the trim moves R1 over about 5 to 1. The law is steep at the low codes (15.3 ns per code at code 6,
+ff, 27 C, 1.2 V) and flat at the top (0.12 ns per code at code 63, ss, 0 C, 1.08 V). At 27 C and 1.2
+V, code 63 reaches 286.8 ns at ss and code 1 reaches 392.7 ns at ff. At code 63, ss, 0 C and 1.08 V
+the pin keeps 682.5 mV below VDD (it sits at 0.40 V), and at code 1, ff and 70 C it sits at 0.08 V
+at either supply. (Hand copies of the trim deck on the netlists of the whole run named in the
+README.)
 
-The ``trim`` bench bisects the code nearest 300 ns at 1.2 V, 27 C and 450 fF in exactly six
-runs, then runs 0 and 70 C at 250 and 450 fF at that code and the corner's supply. A PMOS
-mirror on VDD feeds the pin, as the DAC does. The untrimmed figures at the crossings come from
-``pulse`` at 0 and 70 C (section Crossings).
+The ``trim`` bench bisects the code nearest 300 ns at 1.2 V, 27 C and 450 fF in exactly six runs,
+then runs 0 and 70 C at 250 and 450 fF at that code and the corner's supply, and the noise deck at
+that code at 0 and 70 C and 1.08 and 1.32 V. A PMOS mirror on VDD feeds the pin, as the DAC does;
+the noise deck takes the trim current from its ideal source. The untrimmed figures at the crossings
+come from ``pulse`` at 0 and 70 C (section Crossings).
 
-==========  ====  ==========  ====================  ============  =============
-corner      code  27 C (ns)   0 and 70 C (ns)       gain (mV/fC)  headroom (mV)
-==========  ====  ==========  ====================  ============  =============
-ss          21    300.3       297.5 to 313.8        111 to 118    749
-ff          5     295.3       279.6 to 307.8        88 to 97      1025
-ff_wcs      15    299.3       284.2 to 309.2        108 to 115    978
-ss_bcs      6     294.5       291.0 to 319.1        93 to 101     802
-==========  ====  ==========  ====================  ============  =============
+==========  ====  ==========  ====================  ============  =============  ========
+corner      code  27 C (ns)   0 and 70 C (ns)       gain (mV/fC)  headroom (mV)  ENC (e-)
+==========  ====  ==========  ====================  ============  =============  ========
+tt          10    299.7       287.0 to 313.1        109 to 117    942            80.0
+ss          28    300.1       294.4 to 314.6        113 to 119    734            77.2
+ff          6     296.4       277.8 to 306.5        101 to 111    1018           87.4
+ff_wcs      20    300.6       284.8 to 307.1        111 to 117    963            81.9
+ss_bcs      7     294.3       288.7 to 319.8        103 to 112    796            82.0
+==========  ====  ==========  ====================  ============  =============  ========
 
-The table is from ``trim CORNER`` on the second drawing extracted. Untrimmed, that extraction read
-257.1 to 338.4 ns (``pulse CORNER`` at 250 and 450 fF), against 254.9 to 347.7 ns with the
-former trim circuit. The pin keeps at least 683 mV below VDD at code 63, ss, 0 C and 1.08 V.
+The table is from ``trim`` in the whole run of ``.ci/run`` named in the README; the ENC is the
+highest of 0 and 70 C and 1.08 and 1.32 V at the code (row ``enc_trimmed``). Untrimmed, the same
+run reads 263.2 to 344.1 ns (``pulse`` at 250 and 450 fF).
 
 Bias
 ----
@@ -299,17 +312,18 @@ the charge loop closed, which gave 75.1 deg at ss against 86.2 deg with the stan
 Operating point over the corners
 --------------------------------
 
-From the pulse bench at 450 fF and 100 pA (runs ``pulse tt``, ``pulse ss``, ``pulse ff``):
+From the pulse bench at 450 fF and 100 pA, at the default code (``pulse`` at tt, ss and ff in the
+whole run of ``.ci/run`` named in the README):
 
 =================================  ========  ========  ========
 figure                             tt        ss        ff
 =================================  ========  ========  ========
-CSA_OUT at rest (mV)               245       232       235
-OUT at rest (mV)                   661       666       659
-peak at 1640 e- (mV)               28.6      26.1      31.6
-sensitivity (mV/fC)                109.0     99.5      120.2
-peaking time (ns)                  298       348       256
-replica NMOS V_DS (mV)             225       297       145
+CSA_OUT at rest (mV)               254       252       262
+OUT at rest (mV)                   657       680       636
+peak at 1640 e- (mV)               29.0      27.3      30.4
+sensitivity (mV/fC)                110.5     104.1     115.7
+peaking time (ns)                  301       344       268
+replica PMOS V_SD (mV)             880       706       1057
 =================================  ========  ========  ========
 
 Saturation margin
@@ -352,8 +366,8 @@ The repairs that brought the core and the OTA above 100 mV:
   120 and 128 um gave only 100.1 and 100.7 mV (``headroom ff_wcs`` at 70 C and 1.08 V on copies),
   because T3 runs near weak inversion. VREF's ratio went from 0.43 to 0.45 instead, which lifts
   CSA_OUT, T3's V_DS, by about 11 mV.
-* The OTA's output NMOS is 3.4 um (was 4.5 um), 1.8 times the load's current density, so D2 leaves
-  the mirror load its headroom.
+* The OTA's output NMOS runs at 1.8 times the load's current density (6.8 um at the present
+  12 uA; at 6 uA it went from 4.5 to 3.4 um), so D2 leaves the mirror load its headroom.
 * The bias cell's ref2 drain sat 120 mV below vn at ss. Its cascode now has a bias branch of its
   own that repeats the reference branch at one unit, so ref2 has ref1's V_DS, 72 mV or more above
   its gate at every point.
@@ -383,22 +397,43 @@ Noise
 ENC is integrated from .noise of the whole channel at 450 fF. ngspice's current source is
 noiseless, so the bench gives the 100 pA leakage its shot noise from a resistor of
 2kT/(q I_leak) on IN, behind a capacitor that keeps it out of the operating point. With the fourth
-drawing of the core extracted (``noise`` at every corner in the whole run of ``.ci/run`` named in
-the README; the third drawing of the former circuit in brackets):
+drawing of the core extracted (``noise`` at every corner at the default code, and ``trim`` for
+the trimmed line, in the whole run of ``.ci/run`` named in the README):
 
-==========  =============  =============  =============  =============  =============
-ENC (e-)    tt             ss             ff             ff_wcs         ss_bcs
-==========  =============  =============  =============  =============  =============
-0 C         72.6 (70.3)    73.4 (70.6)    73.7 (71.6)    74.6 (73.2)    72.3 (68.7)
-70 C        80.0 (77.8)    81.0 (78.4)    81.6 (79.7)    82.5 (80.9)    80.4 (77.3)
-1.08 V      81.0 (78.8)    81.0 (78.4)    83.7 (81.8)    84.6 (83.1)    80.4 (77.3)
-==========  =============  =============  =============  =============  =============
+==========  ======  ======  ======  ======  ======
+ENC (e-)    tt      ss      ff      ff_wcs  ss_bcs
+==========  ======  ======  ======  ======  ======
+0 C         72.2    73.0    73.2    74.7    71.4
+70 C        79.0    80.0    80.6    82.1    79.0
+1.08 V      80.0    80.0    82.6    84.2    79.0
+trimmed     80.0    77.2    87.4    81.9    82.0
+==========  ======  ======  ======  ======  ======
 
-The last line is at 70 C. The worst case is fast transistors with slow passives at 1.08 V and
-70 C, 5.4 e- inside the limit. The start-up and headroom changes together added 1.5 to 3.6 e-;
-the share of each change has not been separated by runs. The aim of 80 e- is missed at 70 C at every
-corner but tt. The first channel read 84.9 e- at ff and 70 C and 88.6 e- at ff, 1.08 V, 70 C on
-the schematic.
+The 1.08 V line is at 70 C. The trimmed line is row ``enc_trimmed``: the ``trim`` bench runs the
+noise deck at the code it sets (codes 10, 28, 6, 20 and 7) at 0 and 70 C and 1.08 and 1.32 V, and
+gives the highest, which is at 70 C and 1.08 V at every corner. At the default code the worst
+case is fast transistors with slow passives at 1.08 V and 70 C, 5.8 e- inside the limit; at the
+trimmed code it is ff, 2.6 e- inside. The aim of 80 e- is missed at 70 C at ff and ff_wcs. The
+first channel read 84.9 e- at ff and 70 C and 88.6 e- at ff, 1.08 V, 70 C on the schematic.
+
+At the trimmed code the output noise of ff, 70 C and 1.08 V splits as below, as electrons of ENC
+from each group's noise power, which add in quadrature (a hand copy of the trim bench's noise deck
+at code 6 with the contribution of every device, integrated from 10 Hz to 1 GHz):
+
+===============================  =====
+group                            e-
+===============================  =====
+core (every device)              62.8
+G2 pair, tails and fold mirror   39.7
+shaper OTA and its bias          33.5
+R1 and its shunt                 22.9
+leakage shot noise               16.7
+bias cell                        10.6
+VG reference copy and filter     8.8
+trim mirror                      3.6
+PZ gate capacitance and VW       2.1
+total                            87.4
+===============================  =====
 
 The breakdown by device at ff, 1.08 V and 70 C (share of the output noise power, a hand copy of
 the noise deck on the schematic) was made twice, once for the core's repairs with the old shaper
@@ -434,9 +469,11 @@ bar, its source and drain go to two Metal2 buses, every terminal drops on Metal3
 of its net, and the tracks end on Metal3 trunks at the left edge in a fixed order that puts supply
 shields on both sides of IN, F, OUT, VCAS and G1, and VSS lines between the slow nodes of the
 feedback stage (NK, IR, IS, IF) and every other net. MC has a VDD line on one side and VSS on
-the other. The fourth drawing, which follows the start-up and headroom changes, is 178,910 um2
-(``signoff run signoff/csa_core.toml``, figure ``csa_core.area_um2``; the third was 124,700
-um2). It draws the circuit as it is and is not compacted.
+the other. The fourth drawing, which follows the start-up and headroom changes, is 180,731 um2,
+its bounding box of 611.92 by 295.35 um (``signoff run signoff/csa_core.toml`` in the whole run
+named in the README, figure ``csa_core.area_um2``; the third was 124,700 um2). The sign-off run
+of the same layout script before the shaper change printed 178,910 um2; the reason for the
+difference was not looked into. It draws the circuit as it is and is not compacted.
 
 - The feedback unit xnf sits between 20 and 20 of the 40 xnr units, and xnk in the middle of the
   xnrk units, so the pole-zero ratio follows the unit ratio. Both arrays sit on NSB. Tie columns
@@ -543,7 +580,7 @@ Failures met while drawing:
   and 0 C (-20.4 %). We have not separated why MC following VDD more closely raises the step.
   MC has VDD on one side now (45 fF of wiring to VDD): the steps read 278.6 to 320.7 e- at the
   five corners and 232.4 to 401.5 e- at the 20 crossings, and the power-up -0.03 to +0.55 %
-  (``supply`` and ``powerup`` on that extraction).
+  (``supply`` and ``powerup`` on that extraction, with the former shaper).
 
 Crossings
 ---------
@@ -563,26 +600,27 @@ is now a row of ``signoff/tavrel.toml`` or on the pending list.
   ``recovery`` at all five corners (the whole CI run, extracted core).
 - ``supply`` at ss and ff at 0 and 70 C and 1.08 and 1.32 V, and at ff_wcs, ss_bcs and tt at 0
   and 70 C, on the fourth drawing: the steps came nearest 400 e- hot at the low supply, so they
-  are now rows ``supply_step_crossings`` and ``supply_vss_step_crossings`` of the whole run, with
-  the one miss at ss, 70 C and 1.08 V on the pending list (section Supply and ground steps).
-- ``make crossings`` runs startup, the three loops, the pulse and the power-up at ss and ff at 0
-  and 70 C and 1.08 and 1.32 V, and at ff_wcs and ss_bcs at 0 and 70 C, all at the default trim
-  code. On the final design (fourth drawing extracted, with the start-up) every row is met at all
-  12 points but the untrimmed peaking row: charge-loop phase margin 85.0 to 90.4 deg, shaper loop
-  83.4 to 98.0 deg, booster loop 68.9 to 72.3 deg (74.0 to 77.3 deg with the former booster),
-  start-up current 3.11 to 4.97 uA, sensitivity 97.4 to 121.6 mV/fC, power-up pulse -0.03 to
-  +0.55 % of the settled one. Untrimmed, the peaking time spans 241.8 to 365.9 ns. It misses at
-  ff, 0 C and 1.32 V (241.8 and 245.4 ns) and at ss and 70 C (361.4 and 365.9 ns at 1.08 V,
-  351.1 ns at 1.32 V and 450 fF), and holds at ff_wcs and ss_bcs (261.8 to 339.9 ns). Those cases
-  are the temperature crossings that rows ``peaking_trimmed_low`` and ``peaking_trimmed_high``
-  judge at the trim code. The target exits with an error on those misses after running both
-  parts.
+  are now rows ``supply_step_crossings`` and ``supply_vss_step_crossings`` of the whole run, both
+  met (section Supply and ground steps).
+- ``make crossings`` runs startup, the three loops, the pulse and the power-up at ss and ff at 0 and
+  70 C and 1.08 and 1.32 V, and at ff_wcs and ss_bcs at 0 and 70 C, all at the default trim code. On
+  the final design (fourth drawing extracted, with the present shaper) every row is met at all 12
+  points but the untrimmed peaking row: charge-loop phase margin 85.8 to 91.2 deg, shaper loop 99.0
+  to 111.4 deg, booster loop 68.9 to 72.3 deg (74.0 to 77.3 deg with the former booster), start-up
+  current 3.11 to 4.97 uA, sensitivity 101.0 to 125.1 mV/fC, power-up pulse -0.03 to +0.56 % of the
+  settled one. Untrimmed, the peaking time spans 243.9 to 368.4 ns. It misses at ff, 0 C and 1.32 V
+  (243.9 and 247.9 ns) and at ss and 70 C (363.5 and 368.4 ns at 1.08 V, 353.7 ns at 1.32 V and 450
+  fF), and holds at ff_wcs and ss_bcs (263.2 to 343.6 ns). Those cases are the temperature crossings
+  that rows ``peaking_trimmed_low`` and ``peaking_trimmed_high`` judge at the trim code. The target
+  exits with an error on those misses after running both parts.
 - ``make baseline-300`` (300 samples at tt, final design, fourth drawing extracted): baseline
-  spread 6.38 mV sigma, and CSA_OUT at rest with no leakage 170.1 to 343.4 mV over the samples
+  spread 6.84 mV sigma, and CSA_OUT at rest with no leakage 170.1 to 343.4 mV over the samples
   (rows ``baseline_spread`` and ``csa_rest_mismatch`` met, the latter 6.6 mV inside its top).
-  The 30 samples of CI read 6.68 mV. With the former circuit and the third drawing the 300
-  samples read 6.26 mV and 168 to 323 mV; VREF's new ratio lifts the rest level by about 10 mV
-  at the corners (rows ``csa_rest_0na`` and ``csa_rest_1na``).
+  The 30 samples of CI read 7.16 mV. With the former shaper the 300 samples read 6.38 mV; G2's
+  longer degeneration turns its tails' mismatch into more offset, which we take to be the cause,
+  though no run separated it. With the former circuit and
+  the third drawing they read 6.26 mV and 168 to 323 mV; VREF's new ratio lifts the rest level
+  by about 10 mV at the corners (rows ``csa_rest_0na`` and ``csa_rest_1na``).
 - ``noise ff,ff_wcs --at temp=70 --at vdd=1.08,1.32 --schematic``: 77.5 and 79.3 e- at ff,
   80.4 and 82.2 e- at ff_wcs (1.32 and 1.08 V). The aim of 80 e- on the schematic is missed at
   ff_wcs by 0.4 and 2.2 e-.
@@ -593,8 +631,8 @@ Operating point and bench run time
 Every deck of the channel includes ``benches/channel_setup.inc``, which holds the detector, the
 injection, the trim source, the 100 fF load and the one operating-point search, with its reason.
 The plain Newton attempt never converges on the pA nodes of the feedback stage, so the search is
-dynamic gmin stepping with 200 iterations a step, then source stepping, with gmin at 1e-15 S
-(``.option noopiter gminsteps=1 srcsteps=1 itl2=200 gmin=1e-15 dyngmin``). A failed search stops
+dynamic gmin stepping with 300 iterations a step, then source stepping, with gmin at 1e-15 S
+(``.option noopiter gminsteps=1 srcsteps=1 itl2=300 gmin=1e-15 dyngmin``). A failed search stops
 the run (``optran 1 1 1 0 0 0`` in the configuration).
 
 While the diagonal gmin outweighs the pA currents into IN, it holds IN low, so T0 draws less than
@@ -604,14 +642,20 @@ bench with ``set ngdebug``). More iterations or finer steps only succeed by chan
 Source stepping finds the right point, but ngspice then leaves gmin on the diagonal of every node
 for the analyses that follow. At 1e-12 S that made the transient after it drift (0.25 mV on OUT
 in 0.5 us at ff and 0 C), which was the source of the drifts noted below. At 1e-15 S the point
-moves by under 0.5 uV. Over the 63 points of the five corners, 0 and 70 C, 1.08 and 1.32 V and
-0, 100 pA and 1 nA, every search converges, one of them by source stepping, and OUT drifts by at
-most 0.2 uV in 0.5 us. Mismatch samples converge with other seeds too: ``baseline --seed 2
---samples 30`` at tt and five samples of baseline, pulse and residual at ff, where the former
-search failed sample 20005.
+moves by under 0.5 uV. With the former shaper and 200 iterations a step, over the 63 points of
+the five corners, 0 and 70 C, 1.08 and 1.32 V and 0, 100 pA and 1 nA, every search converged,
+one of them by source stepping, and OUT drifted by at most 0.2 uV in 0.5 us. Mismatch samples
+converged with other seeds too: ``baseline --seed 2 --samples 30`` at tt and five samples of
+baseline, pulse and residual at ff, where the search before that failed sample 20005. These
+were not run again with the present shaper.
 
-The search costs 2.0 s at tt, 2.1 s at ff and 70 C and 5.4 s at ff and 0 C for one operating
-point of the extracted channel, against 8.2, 12.3 and 17.0 s with 1000 iterations a step. The
+With 200 iterations a step, the search cost 2.0 s at tt, 2.1 s at ff and 70 C and 5.4 s at ff
+and 0 C for one operating point of the extracted channel, against 8.2, 12.3 and 17.0 s with 1000
+iterations a step. Once the shaper's time constants changed (design failures, ENC at the trimmed
+code), 200 iterations failed at ss_bcs, 0 C and 1.32 V, where both gmin and source stepping gave
+up. With 300 every one of the 20 points of the five corners at 0 and 70 C and 1.08 and 1.32 V
+converges, and the 20 took 197 s against 165 s (hand copies of the ``supply`` deck's operating
+point, eight at a time). The
 same benches at tt and ff took 3339 CPU s before and 2108 CPU s after, with every figure within
 0.05 %, except the trim at ff and 0 C (282.1 to 281.2 ns, whose former point came from source
 stepping) and the discharge spread (0.03 to 0.05 points).
@@ -643,14 +687,17 @@ source step through 1 kOhm, with the core at rest beside it, so the replica's st
 reaches PZ as in the channel. The ``.noise`` run is of the whole channel, because the noise of
 the core and the shaper add at OUT; only its rms is used.
 
-At tt (``model tt``, extracted core) the fits give a step of 9.35 mV for 1640 electrons, a
-discharge of 131 us over 2 to 11 us, a fast edge of 9.4 ns and a late share of 5.5 % over
-245 ns. The shaper fits a real pole of 9.8 ns and a pair of 236 ns with Q = 0.753, to 0.44 % rms.
-The replica gives 1.83 times the charge that C1 loses over 2 to 11 us. Because the discharge is
-131 us long against a 300 ns pulse, that error leaves a tail of about 0.3 % of the peak, as the
-recovery bench shows. The model's pulse lies within 0.35 mV of the channel's from the edge to
-2 us after it, and overshoots by 1.5 mV at 1.3 us as the channel does (hand run of the model
-with the bench's parameters against ``pulse tt``).
+At tt (``model`` at tt in the whole run named in the README, extracted core) the fits give a
+step of 9.21 mV for 1640 electrons, a discharge of 172 us over 2 to 11 us, a fast edge of
+10.9 ns and a late share of 5.7 % over 228 ns. The shaper fits a real pole of 3.6 ns and a pair
+of 254 ns with Q = 0.693, to 0.82 % rms, against 0.44 % with the former
+shaper. The replica gives 1.92 times the
+charge that C1 loses over 2 to 11 us. Because the discharge is 172 us long against a 300 ns
+pulse, that error leaves a tail of about 0.3 % of the peak, as the recovery bench shows (0.32 %
+at tt and 450 fF). With the former shaper the model's pulse lay within 0.35 mV of the channel's
+from the edge to 2 us after it, and overshot by 1.5 mV at 1.3 us as the channel did (hand run
+of the model with the bench's parameters against ``pulse tt``); that comparison was not made
+again.
 
 Design failures
 ---------------
@@ -880,3 +927,38 @@ Design failures
   and the fold mirror with less degeneration, each under 1 % of the output noise power.
 * At ff and 0 C the gmin path of every operating point ended in a fold, and source stepping left
   gmin on every node (section Operating point and bench run time).
+* ENC at the trimmed code: at ff, 70 C and 1.08 V the trim's code 5 gave 92.4 e-, where the
+  default code 10 gave 83.7 e- (``noise ff --at temp=70 --at vdd=1.08 --at itrim=0.5u`` and
+  ``1u`` at commit 01baa43). The trim moves tau_i alone, and fast passives shorten tau_2 with it, so the trim
+  stretched tau_i well past tau_2: from code 10 to code 5 the pulse fell by 22 % and the output
+  noise by 14 %, since the noise that G2's fold mirror puts into VG and the OTA's noise above
+  10 MHz do not fall with the code. By groups (section Noise), code 5 read 62.4 e- from the core,
+  43.9 e- from G2 and its fold, 38.8 e- from the OTA and 26.6 e- from R1 and its shunt. The ENC
+  rows ran only at the default code, and the trim bench judged no noise. Row ``enc_trimmed`` now
+  runs the noise deck at the trim's code. Attempts, at ff, 70 C and 1.08 V on hand copies of the
+  shaper with the extracted core:
+
+  - The Miller capacitor doubled cut the OTA's noise band, but the slower loop (unity gain 8.5
+    against 17.7 MHz) took the peaking time at code 5 to 359 ns, and the ENC read 91.6 e-.
+  - The OTA's tail doubled with its loads took the shaper loop's phase margin to 55 deg (92.9 e- at
+    code 5); with the Miller capacitor doubled as well, 91.3 e-.
+  - Source resistors in the fold's PMOS mirror (600 kOhm for a unit) gave 89.0 e- at code 5, but
+    their drop (75 mV at 125 nA) comes off DA, where G2's pair has 81 mV of margin at ss, 0 C and 1.08 V. At
+    1.2 MOhm G2 fell and the peaking time went to 459 ns at ff, which we take for the pair
+    leaving saturation; its operating point was not read. Left out.
+  - C2 20 % larger, with the shunt recentred: 92.6 e- at the trim's code, as the lower gain gave
+    back what the longer tau_2 won.
+  - G2's degeneration 20 % and 40 % longer, with the shunt recentred: 87.8 and 88.3 e- at the
+    trim's code (``trim ff``), but the trimmed sensitivity reached 124.2 and 128.6 mV/fC at ss.
+
+  The kept change lengthens tau_2 by G2's degeneration (365 to 438 um a half) and C2 (195 to 205 fF)
+  together, widens the shunt from 1.7 to 2.2 um so that tt stays near 300 ns at the default code,
+  and doubles the OTA's output stage to 12 uA (91.1 e- at code 5 alone, phase margin 87 deg).
+  ``enc_trimmed`` reads 77.2 to 87.4 e- (CI; 77.2 to 92.4 e- before), the codes rise to 6 to 28, and
+  the ENC at the default code falls by up to 1.4 e- (0.1 e- higher at ff_wcs and 0 C). The 3 fC
+  recovery at ff, 0 C and 1.08 V at the new code 6 reads 0.967 % of the peak at 450 fF (``recovery
+  ff --at temp=0 --at vdd=1.08 --at itrim=0.6u``), against 0.974 % at code 5 with the former shaper
+  (the same run with ``itrim=0.5u`` on a copy of commit 01baa43). The supply-step rows at the
+  crossings, which missed by 1.5 and 2.9 e-, now read 397.4 and 398.5 e- at ss, 70 C and 1.08 V
+  (CI). The untrimmed peaking time at ss reads 344.1 ns (342.3 ns before) and the baseline spread
+  7.16 mV sigma over 30 samples (6.68 mV before).

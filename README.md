@@ -32,51 +32,49 @@ configurations); the bench is named beside each figure.
 
 | row | limit | worst | at | range | bench |
 |---|---|---|---|---|---|
-| sensitivity (mV/fC) | 80 to 130 | 117.4 | ss_bcs, 250 fF | 99.7 to 117.4 | `pulse` |
-| ENC at 450 fF, 100 pA (e- rms) | at most 90 | 82.5 | ff_wcs, 70 C | 72.3 to 82.5 | `noise` |
-| ENC at 1.08 V, 70 C (e- rms) | at most 90 | 84.6 | ff_wcs | 80.4 to 84.6 | `noise` |
-| peaking time, untrimmed (ns) | 250 to 350 | 342.3 | ss, 450 fF | 261.1 to 342.3 | `pulse` |
-| peaking time at 0 and 70 C, trimmed (ns) | 250 to 350 | 325.8 | ss_bcs | 283.8 to 325.8 | `trim` |
-| trim pin below VDD at the chosen code (mV) | at least 300 | 741.8 | ss | 741.8 to 1025.2 | `trim` |
-| pulse 1 ms after power-up against the settled pulse, 0 and 70 C (%) | -2 to 2 | 0.55 | ss, 70 C | -0.03 to 0.55 | `powerup` |
-| VDD step of 20 mV (e-) | at most 400 | 320.7 | ff_wcs | 278.6 to 320.7 | `supply` |
-| VSS step of 20 mV, detector on VSS (e-) | at most 400 | 321.0 | ff_wcs | 274.7 to 321.0 | `supply` |
-| VDD and VSS steps at 0 and 70 C, 1.08 and 1.32 V (e-), pending | at most 400 | 402.9 | ss, 70 C, 1.08 V | 223.4 to 402.9 | `supply` |
+| sensitivity (mV/fC) | 80 to 130 | 122.2 | ss_bcs, 250 fF | 102.6 to 122.2 | `pulse` |
+| ENC at 450 fF, 100 pA (e- rms) | at most 90 | 82.1 | ff_wcs, 70 C | 71.4 to 82.1 | `noise` |
+| ENC at 1.08 V, 70 C (e- rms) | at most 90 | 84.2 | ff_wcs | 79.0 to 84.2 | `noise` |
+| ENC at the trimmed code, 0 and 70 C, 1.08 and 1.32 V (e- rms) | at most 90 | 87.4 | ff, 70 C, 1.08 V | 77.2 to 87.4 | `trim` |
+| peaking time, untrimmed (ns) | 250 to 350 | 344.1 | ss, 450 fF | 263.2 to 344.1 | `pulse` |
+| peaking time at 0 and 70 C, trimmed (ns) | 250 to 350 | 319.8 | ss_bcs | 277.8 to 319.8 | `trim` |
+| trim pin below VDD at the chosen code (mV) | at least 300 | 733.6 | ss | 733.6 to 1018.0 | `trim` |
+| pulse 1 ms after power-up against the settled pulse, 0 and 70 C (%) | -2 to 2 | 0.56 | ss, 70 C | -0.03 to 0.56 | `powerup` |
+| VDD step of 20 mV (e-) | at most 400 | 318.0 | ff_wcs | 274.2 to 318.0 | `supply` |
+| VSS step of 20 mV, detector on VSS (e-) | at most 400 | 317.2 | ff_wcs | 270.9 to 317.2 | `supply` |
+| VDD and VSS steps at 0 and 70 C, 1.08 and 1.32 V (e-) | at most 400 | 398.5 | ss, 70 C, 1.08 V | 220.1 to 398.5 | `supply` |
 | least V_DS above V_DSAT, T0 to T3 (mV) | at least 100 | 110.4 | ff_wcs, 70 C, 1.08 V (T3) | 110.4 to 150.6 | `headroom` |
 | least V_DS above V_DSAT, shaper OTA (mV) | at least 100 | 110.5 | ff_wcs, 70 C, 1.08 V | 110.5 to 267.8 | `headroom` |
 | least V_DS above V_DSAT, sink on IN (mV), pending | at least 100 | -79.8 | ff_wcs, 70 C, 1.32 V | -79.8 to -44.6 | `headroom` |
 | least V_DS above V_DSAT, G2 fold output (mV), pending | at least 100 | 29.3 | ff_wcs, 70 C, 1.08 V | 29.3 to 212.5 | `headroom` |
-| spread of the CSA discharge time constant (%) | at most 10 | 1.57 | tt, 250 fF | 0.32 to 1.57 | `recovery` |
-| residual 3 us after 3 fC (% of peak) | at most 1 | 0.38 | ss, 450 fF | 0.26 to 0.38 | `recovery` |
+| spread of the CSA discharge time constant (%) | at most 10 | 1.25 | tt, 250 fF | 0.39 to 1.25 | `recovery` |
+| residual 3 us after 3 fC (% of peak) | at most 1 | 0.39 | ss_bcs, 450 fF | 0.26 to 0.39 | `recovery` |
 | CSA_OUT at rest, 0 and 1 nA (mV) | 200 to 300 | 277.3 | ss_bcs, 70 C | 238.6 to 277.3 | `leakage` |
-| baseline spread, 30 samples (mV sigma) | at most 10 | 6.68 | tt | | `baseline` |
-| baseline spread, 300 samples (mV sigma), not in CI | at most 10 | 6.38 | tt | | `make baseline-300` |
-| power (mW) | at most 0.4 | 0.219 | tt | | `power` |
-| charge-loop phase margin, core alone (deg) | at least 60 | 85.3 | ss, 250 fF | 85.3 to 90.1 | `core_loop` |
-| model pulse at 1640 e- against the channel (%) | at most 5 | 1.65 | ss_bcs | 0.84 to 1.65 | `model` |
-| stretch: ENC (e- rms) | at most 60 | 82.5 | ff_wcs, 70 C | missed | `noise` |
+| baseline spread, 30 samples (mV sigma) | at most 10 | 7.16 | tt | | `baseline` |
+| baseline spread, 300 samples (mV sigma), not in CI | at most 10 | 6.84 | tt | | `make baseline-300` |
+| power (mW) | at most 0.4 | 0.227 | tt | | `power` |
+| charge-loop phase margin, core alone (deg) | at least 60 | 86.1 | tt, 250 fF | 86.1 to 90.8 | `core_loop` |
+| model pulse at 1640 e- against the channel (%) | at most 5 | 1.62 | ss_bcs | 0.82 to 1.62 | `model` |
+| stretch: ENC (e- rms) | at most 60 | 82.1 | ff_wcs, 70 C | missed | `noise` |
 
-TRIM_TP is a current input for the chip's DAC: 63 steps of 100 nA (0.1 to 6.3 uA), default
-1 uA (code 10), sunk into a diode to VSS at 0.29 to 0.40 V (hand copies of the trim deck at
-the five corners, design notes). The `trim` bench finds the code once
-per corner at 1.2 V and 27 C (codes 5 to 24 at the five corners) and judges 0 and 70 C at that
-code; every other bench runs the default code, so the untrimmed figures stand beside the trimmed
-ones above.
+TRIM_TP is a current input for the chip's DAC: 63 steps of 100 nA (0.1 to 6.3 uA), default 1 uA
+(code 10), sunk into a diode to VSS at 0.08 to 0.40 V from code 1 to code 63 (hand copies of the
+trim deck, design notes). The `trim` bench finds the code once per corner at 1.2 V and 27 C (codes 6
+to 28 at the five corners) and judges 0 and 70 C at that code, where it also holds the ENC; every
+other bench runs the default code, so the untrimmed figures stand beside the trimmed ones above.
 
 The channel starts by itself from every node at zero and works within 1 ms of the supply ramp;
 its start-up timer then turns itself off. The detector must return to the channel's VSS.
 
 `signoff run signoff/csa_core.toml` ends SIGNOFF PASS. `signoff run signoff/tavrel.toml` ends
-SIGNOFF OPEN: every row of the locked limits is met but the stretch ENC row, and four of the
-project's own rows fail; those four stand on `signoff/pending` with their best figures, and no
-other row fails. Two saturation-margin rows are out of reach
-in this architecture after the attempts that the design notes record: the sink on IN, whose two
-weak-inversion devices share IN's DC level less their raised source, and the G2 fold's output
-NMOS, whose wider versions moved the peaking time or the residual. The supply-step rows at the
-crossings miss by 1.5 and 2.9 e- at ss, 70 C and 1.08 V, a point outside the locked corners.
-The stretch ENC row (at most 60 e-) is missed and gates nothing. The design notes
-(`doc/design_notes.rst`) give the reasons behind the sizes and every design failure met; the
-review tables (`doc/design_review.rst`) give each case with its fix and result.
+SIGNOFF OPEN: every row of the locked limits is met but the stretch ENC row, and two of the
+project's own rows fail; those two stand on `signoff/pending` with their best figures, and no other
+row fails. Both are saturation-margin rows, out of reach in this architecture after the attempts
+that the design notes record: the sink on IN, whose two weak-inversion devices share IN's DC level
+less their raised source, and the G2 fold's output NMOS, whose wider versions moved the peaking time
+or the residual. The stretch ENC row (at most 60 e-) is missed and gates nothing. The design notes
+(`doc/design_notes.rst`) give the reasons behind the sizes and every design failure met; the review
+tables (`doc/design_review.rst`) give each case with its fix and result.
 
 ## Model
 
@@ -88,11 +86,11 @@ the core and the shaper and from the channel's `.noise`, and compares the model'
 whole channel's. `make model-test` runs its self-checking testbench in Icarus Verilog, and
 `make model-transfer` and `make model-rate` make the long records of the datasheet. `make
 train-check` compares the model with the channel on transistors in periodic trains of hits:
-they agree within 0.71 % of the first height for the first 40 us, and after that the channel's
-heights fall back while the model's keep rising, up to 9.3 % apart at 500 kHz after 118 us
+they agree within 0.95 % of the first height for the first 40 us, and after that the channel's
+heights fall back while the model's keep rising, up to 10.7 % apart at 500 kHz after 118 us
 (`make train-check` on the final design; datasheet, Records from the model).
 
-The drawn core is 178,910 um2 (figure `csa_core.area_um2` of `signoff run
+The drawn core is 180,731 um2 (figure `csa_core.area_um2` of `signoff run
 signoff/csa_core.toml`), DRC-clean and LVS-matched. It draws the circuit with its start-up and is
 not yet compacted.
 
@@ -129,22 +127,21 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is on the pending l
 
 `.ci/run` installs numpy and pytest (and make, ngspice, python3, KLayout or Icarus Verilog from
 Debian where one is missing) and runs `make test`. `signoff` and the IHP SG13G2 PDK under
-`$PDK_ROOT` must be on the machine. The planted faults are a slipped Miller capacitor in the
-shaper (caught by the shaper loop margin), the shaper's integrating capacitor drawn at half its
-area (caught by the model's gain row: at tt the model reads 167.3 mV/fC and still agrees with
-the channel within 0.41 %, in a run of the `model` bench on a patched copy), and a replica array
-one unit short in the layout script (caught by LVS). The channel has no logic, so there is no
-logic fault and no flow.
+`$PDK_ROOT` must be on the machine. The planted faults are a slipped Miller capacitor in the shaper
+(caught by the shaper loop margin), the shaper's integrating capacitor drawn at half its area
+(caught by the model's gain row, which reads 164.4 to 188.8 mV/fC over the corners in the fault run
+of the CI run below), and a replica array one unit short in the layout script (caught by LVS). The
+channel has no logic, so there is no logic fault and no flow.
 
-The whole run of `.ci/run` on a fresh clone of commit 517a874, with `../shared` beside it and an
-empty HOME, took 1306 s (22 minutes) on 8 cores. It ended SIGNOFF OPEN on `signoff/tavrel.toml`,
-with the four pending rows above as its only failures, and SIGNOFF PASS on
-`signoff/csa_core.toml` (DRC, LVS, extraction, the core's loop margin at tt, ss and ff, and the
-planted layout fault). The figures above and in the datasheet are from that run. A run of
-commit 3f72cad, with the same circuits and the same drawn GDS, gave the same figures in 1094 s
-(18 minutes), so the run time varies by a fifth on this machine and the 20-minute aim is not
-always kept. An earlier run of commit 3d33730, with VDD lines on both sides of MC, took 1001 s.
-The commits after 517a874 change only documents.
+The whole run of `.ci/run` on a fresh clone of commit f99509e, with `../shared` beside it and an
+empty HOME, took 1282 s (21 minutes) on 8 cores. It ended SIGNOFF OPEN on `signoff/tavrel.toml`,
+with the two pending rows above as its only failures, and SIGNOFF PASS on `signoff/csa_core.toml`
+(DRC, LVS, extraction, the core's loop margin at tt, ss and ff, and the planted layout fault). The
+figures above and in the datasheet are from that run. A run of commit 8338486, with the same
+circuits, gave the same figures in its sign-off of `signoff/tavrel.toml` and stopped at the fault
+check, as the integrating-capacitor patch no longer applied to the changed shaper; the next commit
+refreshed both shaper patches. The 20-minute aim is not kept: earlier states took 1094 to 1306 s.
+The commits after f99509e change only documents and the wording of one reason on the pending list.
 
 The sign-off table labels every figure of `signoff/tavrel.toml` as met on the schematic,
 because the shaper and the bias are schematics. The core in every one of those runs is its
