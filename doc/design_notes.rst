@@ -962,3 +962,11 @@ Design failures
   crossings, which missed by 1.5 and 2.9 e-, now read 397.4 and 398.5 e- at ss, 70 C and 1.08 V
   (CI). The untrimmed peaking time at ss reads 344.1 ns (342.3 ns before) and the baseline spread
   7.16 mV sigma over 30 samples (6.68 mV before).
+* With the shaper above, the operating point of the ``supply`` deck failed at ss_bcs, 0 C and
+  1.32 V: dynamic gmin stepping and then source stepping gave up at 200 iterations a step, where
+  the former shaper converged. The changed time constants alone, and the doubled output stage
+  alone, each converged there (hand copies of the deck's operating point), so the cause is the
+  search's sensitivity near the fold of its gmin path (section Operating point and bench run
+  time), not a fault of the circuit. The search takes 300 iterations a step now, and all 20
+  points of the five corners at 0 and 70 C and 1.08 and 1.32 V converge. The search itself is not
+  made robust.

@@ -42,9 +42,15 @@ def gain_per_electron(time, out, inject, electrons):
     return height / charge
 
 
-def load_spectrum(name):
-    frequency, (density,) = waves.load_columns(waves.run_file(name), 1, SCRIPT)
+def load_spectrum(path):
+    frequency, (density,) = waves.load_columns(path, 1, SCRIPT)
     return frequency, density
+
+
+def gain_and_noise(pulse, spectrum):
+    """Gain in volts per electron and rms output noise in volts from the noise bench's files."""
+    time, (out, inject, electrons) = waves.load_columns(pulse, 3, SCRIPT)
+    return gain_per_electron(time, out, inject, electrons), output_noise(*load_spectrum(spectrum))
 
 
 def main():
@@ -52,10 +58,8 @@ def main():
     spectrum = sys.argv[2] if len(sys.argv) > 2 else "noise_spectrum.txt"
     quiet = sys.argv[3] if len(sys.argv) > 3 else "noise_noleak.txt"
 
-    time, (out, inject, electrons) = waves.load_columns(waves.run_file(pulse), 3, SCRIPT)
-    gain = gain_per_electron(time, out, inject, electrons)
-    noise = output_noise(*load_spectrum(spectrum))
-    noise_noleak = output_noise(*load_spectrum(quiet))
+    gain, noise = gain_and_noise(waves.run_file(pulse), waves.run_file(spectrum))
+    noise_noleak = output_noise(*load_spectrum(waves.run_file(quiet)))
 
     print(f"gain_uv_e = {gain * 1e6:.4f}")
     print(f"out_noise_uv = {noise * 1e6:.2f}")

@@ -30,21 +30,24 @@ def compose(deck_text, includes, overrides, script):
 def run(folder, name, text, output, script, init=None):
     """Write the deck name.sp in folder, run ngspice on it and return its log.
 
-    `init` names a folder whose .spiceinit ngspice reads, where the environment does not set
-    one. A non-zero exit, an error in the log or a missing output file fails the script.
+    `output` is the file, or a tuple of the files, that the deck writes; each is removed first,
+    so none can be left from an earlier run. `init` names a folder whose .spiceinit ngspice reads,
+    where the environment does not set one. A non-zero exit, an error in the log or a missing
+    output file fails the script.
     """
     with open(os.path.join(folder, f"{name}.sp"), "w") as stream:
         stream.write(text)
-    path = os.path.join(folder, output)
-    if os.path.exists(path):
-        os.remove(path)
+    paths = [os.path.join(folder, file) for file in ((output,) if isinstance(output, str) else output)]
+    for path in paths:
+        if os.path.exists(path):
+            os.remove(path)
     env = None if init is None else dict(os.environ, SPICE_USERINIT_DIR=init)
     result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True, env=env)
     log = result.stdout + result.stderr
     with open(os.path.join(folder, f"{name}.log"), "w") as stream:
         stream.write(log)
     errors = [match.group(0).strip() for match in FAILED.finditer(log)]
-    if result.returncode != 0 or errors or not os.path.exists(path):
+    if result.returncode != 0 or errors or not all(os.path.exists(path) for path in paths):
         raise SystemExit(f"{script}: the simulation failed (exit {result.returncode}, {errors[:3]}), "
                          f"see {name}.log")
     return log

@@ -1,8 +1,8 @@
 """Peaking-time trim: the TRIM_TP code that centres the peaking time at 27 C, then the crossings at that code."""
 import os
-import re
 
 import enc
+import model_bench
 import pulse_shape
 import spice_run
 import waves
@@ -29,7 +29,6 @@ WAVE = "trim_wave.txt"
 NOISE_DECK = os.path.join(ROOT, "benches", "noise.sp")
 NOISE_CROSSINGS = [(0, 1.08), (0, 1.32), (70, 1.08), (70, 1.32)]
 NOISE_FILES = ("noise_pulse.txt", "noise_spectrum.txt", "noise_noleak.txt")
-CELL_INCLUDE = re.compile(r"^\.include\s+\S*spice/\S+\.spice\s*$", re.I | re.M)
 
 ELECTRONS = 1640
 CHARGE_FC = ELECTRONS * 1.602177e-4
@@ -83,13 +82,13 @@ def noise_deck(text, header, netlist, temp, vdd, code):
 
     The deck's own includes of the cells give way to the corner's netlist, as signoff's do.
     """
-    if len(CELL_INCLUDE.findall(text)) != 2:
+    stripped = model_bench.strip_cells(text)
+    if len(text.splitlines()) - len(stripped.splitlines()) != 2:
         fail("the noise deck does not include the core and the channel once each")
-    text = CELL_INCLUDE.sub("", text)
     includes = [netlist, os.path.join(ROOT, "spice", "channel.spice")]
     overrides = [f'.include "{header}"', f".temp {temp}", f".param vdd={vdd}",
                  f".param cdet=450f ileak=100p itrim={code_current(code):.6g}"]
-    return spice_run.compose(text, includes, overrides, SCRIPT)
+    return spice_run.compose(stripped, includes, overrides, SCRIPT)
 
 
 def noise(folder, header, netlist, temp, vdd, code):
@@ -100,15 +99,9 @@ def noise(folder, header, netlist, temp, vdd, code):
     except OSError as error:
         fail(f"cannot read the noise deck: {error}")
     name = f"noise_{temp}c_{round(vdd * 1000)}mv_{code}"
-    for wave in NOISE_FILES:
-        path = os.path.join(folder, wave)
-        if os.path.exists(path):
-            os.remove(path)
-    spice_run.run(folder, name, noise_deck(text, header, netlist, temp, vdd, code), NOISE_FILES[-1], SCRIPT)
-    pulse, spectrum, _ = (os.path.join(folder, wave) for wave in NOISE_FILES)
-    time, (out, inject, electrons) = waves.load_columns(pulse, 3, SCRIPT)
-    frequency, (density,) = waves.load_columns(spectrum, 1, SCRIPT)
-    return enc.output_noise(frequency, density) / enc.gain_per_electron(time, out, inject, electrons)
+    spice_run.run(folder, name, noise_deck(text, header, netlist, temp, vdd, code), NOISE_FILES, SCRIPT)
+    gain, noise_v = enc.gain_and_noise(*(os.path.join(folder, wave) for wave in NOISE_FILES[:2]))
+    return noise_v / gain
 
 
 def search(peaking, target=TARGET, codes=CODES):

@@ -110,3 +110,11 @@ def test_command_line_without_a_spectrum_fails(tmp_path):
     result = run_script(tmp_path)
     assert result.returncode != 0
     assert "enc_e" not in result.stdout
+
+
+def test_gain_and_noise_from_the_files(tmp_path):
+    frequency, density = shot_spectrum()
+    write_run(tmp_path, frequency, density, pulse())
+    gain, noise = enc.gain_and_noise(str(tmp_path / "noise_pulse.txt"), str(tmp_path / "noise_spectrum.txt"))
+    assert noise / gain == pytest.approx(18.6, rel=0.02)
+    assert gain == pytest.approx(Q * GAIN / np.e, rel=0.01)

@@ -29,3 +29,21 @@ def test_failure_names_the_figure(log):
     with pytest.raises(SystemExit, match="pin_headroom_mv"):
         spice_run.figure(log, "pin_headroom_mv", "x", "test")
 
+
+
+# RUNS
+DECK = "* two outputs\nr1 a 0 1k\ni1 0 a 1m\n.control\nop\nwrdata {0} v(a)\nwrdata {1} v(a)\n.endc\n.end\n"
+
+
+def test_run_checks_every_output(tmp_path):
+    (tmp_path / "second.txt").write_text("stale\n")
+    text = DECK.format("first.txt", "other.txt")
+    with pytest.raises(SystemExit, match="see two.log"):
+        spice_run.run(str(tmp_path), "two", text, ("first.txt", "second.txt"), "test")
+    assert not (tmp_path / "second.txt").exists()
+
+
+def test_run_with_every_output_written(tmp_path):
+    text = DECK.format("first.txt", "second.txt")
+    spice_run.run(str(tmp_path), "two", text, ("first.txt", "second.txt"), "test")
+    assert (tmp_path / "first.txt").exists() and (tmp_path / "second.txt").exists()
