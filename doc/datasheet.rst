@@ -91,7 +91,8 @@ Operating conditions
    * - OUT load
      - 100 fF
    * - input charge
-     - linear to 3 fC; in the model OUT reaches the bottom of its swing near 5.8 fC
+     - linear to 3 fC; in the model OUT reaches the bottom of its swing near 5.8 fC (``make
+       model-transfer``)
 
 The rows of the channel are checked at five corners: tt (1.2 V, 27 C), ss (slow transistors and
 passives, 1.08 V, 0 C), ff (fast transistors and passives, 1.32 V, 70 C), and the project's own
