@@ -29,9 +29,11 @@ another run is named.
    * - VDD, VSS
      - supply
      - 1.08 to 1.32 V. The channel draws 0.189 mA at tt (0.227 mW at 1.2 V, row ``power``),
-       bias included. It starts by itself from every node at zero and works within 1 ms of the
-       supply reaching its value (row ``powerup_pulse``); its start-up timer then turns itself
-       off and leaves no current and no noise. The detector and the OUT load return to the
+       bias included. It starts by itself from every node at zero and works within 1 ms after a
+       10 us supply ramp (row ``powerup_pulse``). After a 1 ms ramp it does not yet work 1 ms
+       later at tt and 0 C, at ss and 70 C and at ss_bcs, and works 3 ms after the ramp (100 pA,
+       hand runs of the ``powerup`` bench, design notes, Start-up). Its start-up timer then turns
+       itself off and leaves no current and no noise. The detector and the OUT load return to the
        channel's VSS: returned to another ground, a step between the two grounds reaches IN
        through the whole detector capacitance.
    * - IN
@@ -71,6 +73,18 @@ ns, row ``peaking``), but not at every crossing of process and temperature (243.
 ``trim`` bench), and the ENC within 77.2 to 87.4 e- at 0 and 70 C and 1.08 and 1.32 V (row
 ``enc_trimmed``). The untrimmed and trimmed figures both stand in the table below (rows ``peaking``
 and ``peaking_trimmed_*``).
+
+The peaking time is given for 1640 electrons. It lengthens with the charge. At 3 fC and the default
+code it is above 350 ns at ss (374.5 to 377.1 ns) and at ff_wcs (363.8 to 367.0 ns), and 291.1 to
+329.1 ns at tt, ff and ss_bcs (each corner at its own supply and temperature). At the code that
+the trim sets it is 300.6 to 347.4 ns at 0 and 70 C, but 354.0 to 355.4 ns at ss_bcs and 70 C.
+These are hand runs of the ``pulse`` bench at 250 and 450 fF (design notes, Peaking-time trim).
+
+The ENC figures hold at the default code and at the code that the trim sets. A lower code lengthens
+the peaking time and raises the ENC. At ff, 70 C and 1.08 V the ENC is 82.6 e- at code 10 (row
+``enc_low_supply``) and 87.4 e- at code 6, the trim's code (row ``enc_trimmed``), and above 90 e-
+from code 5 down: 90.03 e- at code 5, 93.6 e- at code 4 and 98.0 e- at code 3 (hand runs of the
+``noise`` bench, design notes).
 
 Operating conditions
 --------------------
@@ -117,7 +131,8 @@ All figures come from ``.ci/run`` on a clean clone, which runs ``signoff run`` o
 ``signoff/tavrel.toml`` (run ``tavrel``) and ``signoff/csa_core.toml`` (run ``csa_core``). The
 README names the clean-clone runs of this state. The table is printed by
 ``scripts/datasheet_table.py`` from the two runs' ``spec/values.csv``. Stretch rows are printed
-and gate nothing.
+and gate nothing. The sensitivity and peaking-time rows are for the standard 1640 electrons, which
+the ``pulse`` and ``trim`` benches inject.
 
 .. list-table::
    :header-rows: 1
@@ -329,7 +344,7 @@ and gate nothing.
      - 250 to 350
      - model
      - tavrel
-   * - shortest peaking time at 0 and 70 C, 250 and 450 fF, with TRIM_TP set at 27 C
+   * - shortest peaking time for 1640 electrons at 0 and 70 C, 250 and 450 fF, with TRIM_TP set at 27 C
      - ``peaking_trimmed_low``
      - 277.8
      - 287
@@ -338,7 +353,7 @@ and gate nothing.
      - at least 250
      - extracted core
      - tavrel
-   * - longest peaking time at 0 and 70 C, 250 and 450 fF, with TRIM_TP set at 27 C
+   * - longest peaking time for 1640 electrons at 0 and 70 C, 250 and 450 fF, with TRIM_TP set at 27 C
      - ``peaking_trimmed_high``
      - 306.5
      - 313.1

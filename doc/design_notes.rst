@@ -127,7 +127,8 @@ currents of the feedback stage can move either. Before the repair, a 1640 e- hit
 10 us supply ramp gave 0.039 mV at ss (hand copy of the ``powerup`` deck on the extraction), with
 CSA_OUT at 1.06 V and IN at 0.16 V.
 
-Three parts bring the channel up within 1 ms and leave nothing running afterwards:
+Three parts bring the channel up within 1 ms after a 10 us ramp and leave nothing running
+afterwards:
 
 * The servo capacitor returns to VR, a diode of ten copies of the compensation device carrying
   14 units (seven from each side, so the sum does not follow the steering). Every node starts at
@@ -155,6 +156,13 @@ holds it within 2 % at 0 and 70 C at every corner. Runs outside CI, on the schem
 * 0 and 100 pA at the five corners and 0 and 70 C (20 runs): -1.22 to +0.51 %.
 * A 100 us ramp at tt, ss and ff: +0.07 to +0.15 %. Six mismatch samples at tt (seed 3): +0.04
   to +0.18 %.
+* A 1 ms ramp at 100 pA on the extraction (``signoff sim signoff/tavrel.toml powerup --corner C
+  --at tramp=1m``, 0 and 70 C): 1 ms after the ramp the pulse is 0.003 mV or less, with CSA_OUT
+  still at 0 V, at tt and 0 C (1.2 and 1.32 V), ss and 70 C and ss_bcs and 70 C, and -72.9 % at
+  ss_bcs and 0 C. tt at 70 C, ss at 0 C, and ff and ff_wcs at 0 and 70 C read -0.42 to +0.29 %.
+  Hand copies of those runs with ``tdelay`` set to 3 ms (the hit 3 ms after the ramp) read -0.11
+  to +0.25 % at the five points that failed, and tt at 0 C and 1.2 V reads +0.05 % with the hit
+  2 ms after it. The cause was not separated by a run, and 1 nA was not run with a 1 ms ramp.
 * 1 nA at tt, ss and ff and 70 C: missed at tt and ss, where CSA_OUT is still at its top 1 ms
   after the ramp. With the hit 3 ms after the ramp it reads 0.00 %, +0.17 % and 0.00 % (tt, ss
   and ff at their corner temperatures). The boosted feedback units cannot carry IN's charge and
@@ -271,6 +279,32 @@ ss_bcs      7     294.3       288.7 to 319.8        103 to 112    796           
 The table is from ``trim`` in the whole run of ``.ci/run`` named in the README; the ENC is the
 highest of 0 and 70 C and 1.08 and 1.32 V at the code (row ``enc_trimmed``). Untrimmed, the same
 run reads 263.2 to 344.1 ns (``pulse`` at 250 and 450 fF).
+
+Every peaking row is for 1640 electrons. At 3 fC (``qe`` = 18725) the peaking time is longer. Hand
+runs of ``signoff sim signoff/tavrel.toml pulse --corner C --at qe=18725`` at 250 and 450 fF on the
+extraction, at the default code at each corner's own supply and temperature, and with ``--at
+itrim`` and ``--at temp`` at the trim's code from the table above, at 0 and 70 C and the corner's
+supply:
+
+==========  ====  ==============  ==============  ==============
+corner      code  code 10 (ns)    code, 0 C (ns)  code, 70 C (ns)
+==========  ====  ==============  ==============  ==============
+tt          10    326.8 to 329.1  321.5 to 323.6  337.3 to 339.8
+ss          28    374.5 to 377.1  309.1 to 313.7  317.2 to 322.1
+ff          6     291.1 to 293.1  330.1 to 330.7  346.1 to 347.4
+ff_wcs      20    363.8 to 367.0  300.6 to 304.9  314.1 to 318.6
+ss_bcs      7     301.7 to 302.8  341.2 to 341.7  354.0 to 355.4
+==========  ====  ==============  ==============  ==============
+
+At 3 fC the window is left at the default code at ss and ff_wcs, and at the trim's code at ss_bcs
+and 70 C.
+
+The ENC at codes below the trim's, from hand runs of ``signoff sim signoff/tavrel.toml noise
+--corner ff --at temp=70 --at vdd=1.08 --at itrim=I`` (450 fF, 100 pA, extraction): 90.03 e- at
+code 5, 93.59 e- at code 4 and 98.02 e- at code 3, against 87.4 e- at the trim's code 6 (row
+``enc_trimmed``) and 82.6 e- at code 10 (row ``enc_low_supply``, CI run). A lower code lengthens
+tau_i past tau_2, so the pulse falls faster than the noise (section Shaper). Other corners and 1.32
+V were not run below the trim's code.
 
 Bias
 ----

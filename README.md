@@ -36,10 +36,10 @@ configurations); the bench is named beside each figure.
 | ENC at 450 fF, 100 pA (e- rms) | at most 90 | 82.1 | ff_wcs, 70 C | 71.4 to 82.1 | `noise` |
 | ENC at 1.08 V, 70 C (e- rms) | at most 90 | 84.2 | ff_wcs | 79.0 to 84.2 | `noise` |
 | ENC at the trimmed code, 0 and 70 C, 1.08 and 1.32 V (e- rms) | at most 90 | 87.4 | ff, 70 C, 1.08 V | 77.2 to 87.4 | `trim` |
-| peaking time, untrimmed (ns) | 250 to 350 | 344.1 | ss, 450 fF | 263.2 to 344.1 | `pulse` |
-| peaking time at 0 and 70 C, trimmed (ns) | 250 to 350 | 319.8 | ss_bcs | 277.8 to 319.8 | `trim` |
+| peaking time for 1640 e-, untrimmed (ns) | 250 to 350 | 344.1 | ss, 450 fF | 263.2 to 344.1 | `pulse` |
+| peaking time for 1640 e- at 0 and 70 C, trimmed (ns) | 250 to 350 | 319.8 | ss_bcs | 277.8 to 319.8 | `trim` |
 | trim pin below VDD at the chosen code (mV) | at least 300 | 733.6 | ss | 733.6 to 1018.0 | `trim` |
-| pulse 1 ms after power-up against the settled pulse, 0 and 70 C (%) | -2 to 2 | 0.56 | ss, 70 C | -0.03 to 0.56 | `powerup` |
+| pulse 1 ms after a 10 us supply ramp against the settled pulse, 0 and 70 C (%) | -2 to 2 | 0.56 | ss, 70 C | -0.03 to 0.56 | `powerup` |
 | VDD step of 20 mV (e-) | at most 400 | 318.0 | ff_wcs | 274.2 to 318.0 | `supply` |
 | VSS step of 20 mV, detector on VSS (e-) | at most 400 | 317.2 | ff_wcs | 270.9 to 317.2 | `supply` |
 | VDD and VSS steps at 0 and 70 C, 1.08 and 1.32 V (e-) | at most 400 | 398.5 | ss, 70 C, 1.08 V | 220.1 to 398.5 | `supply` |
@@ -62,9 +62,14 @@ TRIM_TP is a current input for the chip's DAC: 63 steps of 100 nA (0.1 to 6.3 uA
 trim deck, design notes). The `trim` bench finds the code once per corner at 1.2 V and 27 C (codes 6
 to 28 at the five corners) and judges 0 and 70 C at that code, where it also holds the ENC; every
 other bench runs the default code, so the untrimmed figures stand beside the trimmed ones above.
+The ENC holds at the default code and at the trim's code; lower codes raise it, above 90 e- at ff,
+70 C and 1.08 V from code 5 down. The peaking time lengthens with the charge and leaves 350 ns at
+3 fC at some corners (hand runs of the `noise` and `pulse` benches; datasheet, Peaking-time trim).
 
-The channel starts by itself from every node at zero and works within 1 ms of the supply ramp;
-its start-up timer then turns itself off. The detector must return to the channel's VSS.
+The channel starts by itself from every node at zero and works within 1 ms after a 10 us supply
+ramp (row `powerup_pulse`). After a 1 ms ramp it does not yet work 1 ms later at some corners, and
+works 3 ms after it (hand runs of the `powerup` bench, design notes). Its start-up timer then turns
+itself off. The detector must return to the channel's VSS.
 
 `signoff run signoff/csa_core.toml` ends SIGNOFF PASS. `signoff run signoff/tavrel.toml` ends
 SIGNOFF OPEN: every row of the locked limits is met but the stretch ENC row, and two of the
