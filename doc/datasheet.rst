@@ -132,7 +132,7 @@ All figures come from ``.ci/run`` on a clean clone, which runs ``signoff run`` o
 README names the clean-clone runs of this state. The table is printed by
 ``scripts/datasheet_table.py`` from the two runs' ``spec/values.csv``. Stretch rows are printed
 and gate nothing. The sensitivity and peaking-time rows are for the standard 1640 electrons, which
-the ``pulse`` and ``trim`` benches inject.
+the ``pulse``, ``trim`` and ``model`` benches inject.
 
 .. list-table::
    :header-rows: 1

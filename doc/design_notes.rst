@@ -1004,3 +1004,11 @@ Design failures
   time), not a fault of the circuit. The search takes 300 iterations a step now, and all 20
   points of the five corners at 0 and 70 C and 1.08 and 1.32 V converge. The search itself is not
   made robust.
+* The datasheet and the README said that the channel works within 1 ms of the supply reaching its
+  value, and gave the peaking time without its charge. After a 1 ms ramp the channel did not yet
+  work 1 ms later at five of twelve points (section Start-up), and at 3 fC the peaking time left
+  350 ns at ss and ff_wcs at the default code and at ss_bcs and 70 C at the trim's code (section
+  Peaking-time trim). Cause: the claims rested on the 10 us ramp of row ``powerup_pulse`` and on
+  the standard charge alone; why the slow ramp takes longer was not separated by a run. Fix: the
+  documents state what was run, with the ENC at codes below the trim's beside it. The circuit is
+  unchanged, and no row judges either case.
