@@ -28,14 +28,16 @@ another run is named.
      - description
    * - VDD, VSS
      - supply
-     - 1.08 to 1.32 V. The channel draws 0.189 mA at tt (0.227 mW at 1.2 V, row ``power``),
-       bias included. It starts by itself from every node at zero and works within 1 ms after a
-       10 us supply ramp (row ``powerup_pulse``). After a 1 ms ramp it does not yet work 1 ms
-       later at tt and 0 C, at ss and 70 C and at ss_bcs, and works 3 ms after the ramp (100 pA,
-       hand runs of the ``powerup`` bench, design notes, Start-up). Its start-up timer then turns
-       itself off and leaves no current and no noise. The detector and the OUT load return to the
-       channel's VSS: returned to another ground, a step between the two grounds reaches IN
-       through the whole detector capacitance.
+     - 1.08 to 1.32 V. The channel draws 0.189 mA at tt (0.227 mW at 1.2 V, row ``power``), bias
+       included. It starts by itself from every node at zero. With 100 pA of leakage it works within
+       1 ms after a 10 us supply ramp (row ``powerup_pulse``); after a 1 ms ramp it does not yet
+       work 1 ms later at tt (0 and 27 C), at ss and 70 C and at ss_bcs, and works 3 ms after the
+       ramp. With 1 nA it does not yet work 1 ms after a 10 us ramp at tt, ss and ss_bcs, nor 3 ms
+       after it at ss and at ss_bcs and 70 C, and works 10 ms after it (hand runs of the ``powerup``
+       bench, design notes, Start-up). Its start-up timer then turns itself off and leaves no
+       current and no noise. The detector and the OUT load return to the channel's VSS: returned to
+       another ground, a step between the two grounds reaches IN through the whole detector
+       capacitance.
    * - IN
      - input
      - Detector input, DC coupled. The detector's leakage flows into the feedback, and IN rests
@@ -68,9 +70,12 @@ to 5 % from 0 to 70 C (design notes, Peaking-time trim). At the default code the
 within 250 to 350 ns over the process and supply corners at their own temperature (263.2 to 344.1
 ns, row ``peaking``), but not at every crossing of process and temperature (243.9 ns at ff, 0 C and
 1.32 V, 368.4 ns at ss, 70 C and 1.08 V, from ``make crossings``). We set the code once per chip at
-27 C and 1.2 V for 300 ns, by a six-step bisection. With that code the peaking time stays within
-277.8 to 319.8 ns from 0 to 70 C at both detector capacitances (codes 6 to 28 over the corners,
-``trim`` bench), and the ENC within 77.2 to 87.4 e- at 0 and 70 C and 1.08 and 1.32 V (row
+27 C and 1.2 V to the one whose peaking time is nearest 300 ns, by a six-step bisection that ends by
+comparing the two codes that bracket 300 ns. A bisection that keeps the last code above 300 ns ends
+one code lower at tt, ff and ss_bcs, whose nearest code lies below 300 ns (``trim`` bench); at ff
+that code, 5, gives 90.03 e- at 70 C and 1.08 V (below). With the nearest code the peaking time
+stays within 277.8 to 319.8 ns from 0 to 70 C at both detector capacitances (codes 6 to 28 over the
+corners, ``trim`` bench), and the ENC within 77.2 to 87.4 e- at 0 and 70 C and 1.08 and 1.32 V (row
 ``enc_trimmed``). The untrimmed and trimmed figures both stand in the table below (rows ``peaking``
 and ``peaking_trimmed_*``).
 
@@ -533,7 +538,7 @@ the ``pulse``, ``trim`` and ``model`` benches inject.
      - at most 400
      - extracted core
      - tavrel
-   * - standard pulse 1 ms after a 10 us supply ramp from zero against the settled pulse, 450 fF
+   * - standard pulse 1 ms after a 10 us supply ramp from zero against the settled pulse, 450 fF, 100 pA
      - ``powerup_pulse``
      - -0.02819
      - 0.04754 to 0.4044

@@ -127,8 +127,8 @@ currents of the feedback stage can move either. Before the repair, a 1640 e- hit
 10 us supply ramp gave 0.039 mV at ss (hand copy of the ``powerup`` deck on the extraction), with
 CSA_OUT at 1.06 V and IN at 0.16 V.
 
-Three parts bring the channel up within 1 ms after a 10 us ramp and leave nothing running
-afterwards:
+Three parts bring the channel up within 1 ms after a 10 us ramp with 100 pA of leakage, and leave
+nothing running afterwards (with 1 nA it takes longer, below):
 
 * The servo capacitor returns to VR, a diode of ten copies of the compensation device carrying
   14 units (seven from each side, so the sum does not follow the steering). Every node starts at
@@ -157,16 +157,32 @@ holds it within 2 % at 0 and 70 C at every corner. Runs outside CI, on the schem
 * A 100 us ramp at tt, ss and ff: +0.07 to +0.15 %. Six mismatch samples at tt (seed 3): +0.04
   to +0.18 %.
 * A 1 ms ramp at 100 pA on the extraction (``signoff sim signoff/tavrel.toml powerup --corner C
-  --at tramp=1m``, 0 and 70 C): 1 ms after the ramp the pulse is 0.003 mV or less, with CSA_OUT
-  still at 0 V, at tt and 0 C (1.2 and 1.32 V), ss and 70 C and ss_bcs and 70 C, and -72.9 % at
-  ss_bcs and 0 C. tt at 70 C, ss at 0 C, and ff and ff_wcs at 0 and 70 C read -0.42 to +0.29 %.
-  Hand copies of those runs with ``tdelay`` set to 3 ms (the hit 3 ms after the ramp) read -0.11
-  to +0.25 % at the five points that failed, and tt at 0 C and 1.2 V reads +0.05 % with the hit
-  2 ms after it. The cause was not separated by a run, and 1 nA was not run with a 1 ms ramp.
-* 1 nA at tt, ss and ff and 70 C: missed at tt and ss, where CSA_OUT is still at its top 1 ms
-  after the ramp. With the hit 3 ms after the ramp it reads 0.00 %, +0.17 % and 0.00 % (tt, ss
-  and ff at their corner temperatures). The boosted feedback units cannot carry IN's charge and
-  1 nA together at ss, and the servo then needs its normal speed for a decade of current.
+  --at tramp=1m``, 0 and 70 C, and at tt also ``--at temp=27``): 1 ms after the ramp the pulse is
+  0.003 mV or less, with CSA_OUT still at 0 V, at tt at 0 and 27 C (1.2 and 1.32 V), ss and 70 C
+  and ss_bcs and 70 C, and -72.9 % at ss_bcs and 0 C. tt at 70 C, ss at 0 C, and ff and ff_wcs at
+  0 and 70 C read -0.42 to +0.29 %. Hand copies of the 0 and 70 C runs with ``tdelay`` set to 3 ms
+  (the hit 3 ms after the ramp) read -0.11 to +0.25 % at the five points that failed, and tt at 0
+  C and 1.2 V reads +0.05 % with the hit 2 ms after it. At tt and 27 C hand copies read +0.001 %
+  and +0.10 % (1.2 and 1.32 V) with the hit 3 ms after the ramp, and +0.004 % and +0.34 % 2 ms
+  after it. The cause was not separated by a run, and 1 nA was not run with a 1 ms ramp.
+* 1 nA with the 10 us ramp on the extraction (``--at ileak=1n``, 0 and 70 C, and at tt also 27 C),
+  and hand copies with ``tdelay`` set to 3 and 10 ms:
+
+  ==========  ==========================  ==========================  ====================
+  corner      1 ms after the ramp         3 ms after the ramp         10 ms after the ramp
+  ==========  ==========================  ==========================  ====================
+  tt          missing at 0, 27 and 70 C   -0.0003 to +0.005 %         -0.0007 to -0.0003 %
+  ss          missing at 0 and 70 C       missing at 0 and 70 C       +0.0004 to +0.0008 %
+  ff          -0.021 to +0.002 %          not run                     not run
+  ff_wcs      -0.47 to -0.006 %           not run                     not run
+  ss_bcs      missing at 0 and 70 C       +0.03 % at 0 C, missing     -0.0003 to +0.0007 %
+                                          at 70 C
+  ==========  ==========================  ==========================  ====================
+
+  Missing means 0.0001 to 0.011 mV (0.75 mV at ss, 70 C and 3 ms) against 26.5 to 30.9 mV
+  settled, with CSA_OUT at its top (1.03 to 1.06 V) or at 0 V: the channel had not yet settled.
+  With 100 pA the ss run reads within 2 % (row ``powerup_pulse``). The cause of the longer start
+  with 1 nA was not separated by a run.
 * On the fourth drawing extracted, ``make crossings`` reads -0.03 to +0.55 % at ss and ff, 0 and
   70 C, 1.08 and 1.32 V, and -0.03 to +0.33 % at ff_wcs and ss_bcs at 0 and 70 C. The first cuts
   of that drawing failed at every point, through the wiring of the slow nodes (section Core
@@ -260,11 +276,12 @@ the pin keeps 682.5 mV below VDD (it sits at 0.40 V), and at code 1, ff and 70 C
 at either supply. (Hand copies of the trim deck on the netlists of the whole run named in the
 README.)
 
-The ``trim`` bench bisects the code nearest 300 ns at 1.2 V, 27 C and 450 fF in exactly six runs,
-then runs 0 and 70 C at 250 and 450 fF at that code and the corner's supply, and the noise deck at
-that code at 0 and 70 C and 1.08 and 1.32 V. A PMOS mirror on VDD feeds the pin, as the DAC does;
-the noise deck takes the trim current from its ideal source. The untrimmed figures at the crossings
-come from ``pulse`` at 0 and 70 C (section Crossings).
+The ``trim`` bench bisects for the code nearest 300 ns at 1.2 V, 27 C and 450 fF in exactly six
+runs, and takes the nearer of the two codes that bracket 300 ns, both among those runs, then runs 0
+and 70 C at 250 and 450 fF at that code and the corner's supply, and the noise deck at that code at
+0 and 70 C and 1.08 and 1.32 V. A PMOS mirror on VDD feeds the pin, as the DAC does; the noise deck
+takes the trim current from its ideal source. The untrimmed figures at the crossings come from
+``pulse`` at 0 and 70 C (section Crossings).
 
 ==========  ====  ==========  ====================  ============  =============  ========
 corner      code  27 C (ns)   0 and 70 C (ns)       gain (mV/fC)  headroom (mV)  ENC (e-)
@@ -1012,3 +1029,13 @@ Design failures
   the standard charge alone; why the slow ramp takes longer was not separated by a run. Fix: the
   documents state what was run, with the ENC at codes below the trim's beside it. The circuit is
   unchanged, and no row judges either case.
+* The design notes said that with 1 nA the pulse is right 3 ms after a 10 us ramp at ss (+0.17 %),
+  and the datasheet said that the channel works within 1 ms after that ramp without naming the
+  leakage. On the present core the pulse is still missing 3 ms after the ramp at ss and at ss_bcs
+  and 70 C, and is right 10 ms after it (section Start-up). The list of points that fail after a
+  1 ms ramp left out tt at its own 27 C, and the datasheet called the trim a bisection without its
+  final comparison of the two codes that bracket 300 ns. Cause: the 1 nA figures came from runs on
+  the schematic of an earlier core and were not run again after the core was changed and drawn;
+  the 1 ms ramp was run at 0 and 70 C only. Fix: runs on the extraction at 1 nA and at tt and
+  27 C, and the documents say what they show. The circuit is unchanged, and no row judges either
+  case.

@@ -39,7 +39,7 @@ configurations); the bench is named beside each figure.
 | peaking time for 1640 e-, untrimmed (ns) | 250 to 350 | 344.1 | ss, 450 fF | 263.2 to 344.1 | `pulse` |
 | peaking time for 1640 e- at 0 and 70 C, trimmed (ns) | 250 to 350 | 319.8 | ss_bcs | 277.8 to 319.8 | `trim` |
 | trim pin below VDD at the chosen code (mV) | at least 300 | 733.6 | ss | 733.6 to 1018.0 | `trim` |
-| pulse 1 ms after a 10 us supply ramp against the settled pulse, 0 and 70 C (%) | -2 to 2 | 0.56 | ss, 70 C | -0.03 to 0.56 | `powerup` |
+| pulse 1 ms after a 10 us supply ramp against the settled pulse, 0 and 70 C, 100 pA (%) | -2 to 2 | 0.56 | ss, 70 C | -0.03 to 0.56 | `powerup` |
 | VDD step of 20 mV (e-) | at most 400 | 318.0 | ff_wcs | 274.2 to 318.0 | `supply` |
 | VSS step of 20 mV, detector on VSS (e-) | at most 400 | 317.2 | ff_wcs | 270.9 to 317.2 | `supply` |
 | VDD and VSS steps at 0 and 70 C, 1.08 and 1.32 V (e-) | at most 400 | 398.5 | ss, 70 C, 1.08 V | 220.1 to 398.5 | `supply` |
@@ -59,17 +59,20 @@ configurations); the bench is named beside each figure.
 
 TRIM_TP is a current input for the chip's DAC: 63 steps of 100 nA (0.1 to 6.3 uA), default 1 uA
 (code 10), sunk into a diode to VSS at 0.08 to 0.40 V from code 1 to code 63 (hand copies of the
-trim deck, design notes). The `trim` bench finds the code once per corner at 1.2 V and 27 C (codes 6
-to 28 at the five corners) and judges 0 and 70 C at that code, where it also holds the ENC; every
-other bench runs the default code, so the untrimmed figures stand beside the trimmed ones above.
-The ENC holds at the default code and at the trim's code; lower codes raise it, above 90 e- at ff,
-70 C and 1.08 V from code 5 down. The peaking time lengthens with the charge and leaves 350 ns at
-3 fC at some corners (hand runs of the `noise` and `pulse` benches; datasheet, Peaking-time trim).
+trim deck, design notes). The `trim` bench finds the code nearest 300 ns once per corner at 1.2 V
+and 27 C, by a bisection that ends by comparing the two codes that bracket 300 ns (codes 6 to 28 at
+the five corners) and judges 0 and 70 C at that code, where it also holds the ENC; every other bench
+runs the default code, so the untrimmed figures stand beside the trimmed ones above. The ENC holds
+at the default code and at the trim's code; lower codes raise it, above 90 e- at ff, 70 C and 1.08 V
+from code 5 down. The peaking time lengthens with the charge and leaves 350 ns at 3 fC at some
+corners (hand runs of the `noise` and `pulse` benches; datasheet, Peaking-time trim).
 
-The channel starts by itself from every node at zero and works within 1 ms after a 10 us supply
-ramp (row `powerup_pulse`). After a 1 ms ramp it does not yet work 1 ms later at some corners, and
-works 3 ms after it (hand runs of the `powerup` bench, design notes). Its start-up timer then turns
-itself off. The detector must return to the channel's VSS.
+The channel starts by itself from every node at zero and, with 100 pA of leakage, works within 1 ms
+after a 10 us supply ramp (row `powerup_pulse`). After a 1 ms ramp it does not yet work 1 ms later
+at some corners, tt at 27 C among them, and works 3 ms after it with 100 pA. With 1 nA it does not
+yet work 3 ms after a 10 us ramp at ss and at ss_bcs and 70 C, and works 10 ms after it (hand runs
+of the `powerup` bench, design notes). Its start-up timer then turns itself off. The detector must
+return to the channel's VSS.
 
 `signoff run signoff/csa_core.toml` ends SIGNOFF PASS. `signoff run signoff/tavrel.toml` ends
 SIGNOFF OPEN: every row of the locked limits is met but the stretch ENC row, and two of the
