@@ -71,13 +71,13 @@ within 250 to 350 ns over the process and supply corners at their own temperatur
 ns, row ``peaking``), but not at every crossing of process and temperature (243.9 ns at ff, 0 C and
 1.32 V, 368.4 ns at ss, 70 C and 1.08 V, from ``make crossings``). We set the code once per chip at
 27 C and 1.2 V to the one whose peaking time is nearest 300 ns, by a six-step bisection that ends by
-comparing the two codes that bracket 300 ns. A bisection that keeps the last code above 300 ns ends
-one code lower at tt, ff and ss_bcs, whose nearest code lies below 300 ns (``trim`` bench); at ff
-that code, 5, gives 90.03 e- at 70 C and 1.08 V (below). With the nearest code the peaking time
-stays within 277.8 to 319.8 ns from 0 to 70 C at both detector capacitances (codes 6 to 28 over the
-corners, ``trim`` bench), and the ENC within 77.2 to 87.4 e- at 0 and 70 C and 1.08 and 1.32 V (row
-``enc_trimmed``). The untrimmed and trimmed figures both stand in the table below (rows ``peaking``
-and ``peaking_trimmed_*``).
+comparing the two codes that bracket 300 ns. A plain bisection, which keeps the code above 300 ns,
+would end one code lower at tt, ff and ss_bcs (``trim`` bench); at ff that is code 5, with 90.03 e-
+at 70 C and 1.08 V (below). With the nearest code the peaking time stays within 277.8 to 319.8 ns
+from 0 to 70 C at both detector capacitances (codes 6 to 28 over the corners, ``trim`` bench), and
+the ENC within 77.2 to 87.4 e- at 0 and 70 C and 1.08 and 1.32 V (row ``enc_trimmed``). The
+untrimmed and trimmed figures both stand in the table below (rows ``peaking`` and
+``peaking_trimmed_*``).
 
 The peaking time is given for 1640 electrons. It lengthens with the charge. At 3 fC and the default
 code it is above 350 ns at ss (374.5 to 377.1 ns) and at ff_wcs (363.8 to 367.0 ns), and 291.1 to

@@ -151,11 +151,13 @@ static gates of the NAND and the inverters are left on TMR, LATE, EARLY, RUN, ST
 The ``powerup`` bench ramps VDD and the trim current from zero in 10 us with every node at zero,
 puts in the standard 1640 e- 1 ms after the ramp, and compares the pulse with the one of the
 settled channel, started from its operating point in the same deck. The row ``powerup_pulse``
-holds it within 2 % at 0 and 70 C at every corner. Runs outside CI, on the schematic of the core:
+holds it within 2 % at 0 and 70 C at every corner. Runs outside CI, each a ``signoff sim
+signoff/tavrel.toml powerup`` on the extraction with the options named:
 
-* 0 and 100 pA at the five corners and 0 and 70 C (20 runs): -1.22 to +0.51 %.
-* A 100 us ramp at tt, ss and ff: +0.07 to +0.15 %. Six mismatch samples at tt (seed 3): +0.04
-  to +0.18 %.
+* 0 pA (``--at ileak=0``) at the five corners and 0 and 70 C: -0.43 to -0.11 %; with the 100 pA
+  of the row, -0.03 to +0.56 % (CI).
+* A 100 us ramp (``--at tramp=100u``) at tt, ss and ff, 0 and 70 C: -0.04 to +0.65 %. Six
+  mismatch samples at tt and 27 C (``--samples 6 --seed 3``): +0.07 to +0.29 %.
 * A 1 ms ramp at 100 pA on the extraction (``signoff sim signoff/tavrel.toml powerup --corner C
   --at tramp=1m``, 0 and 70 C, and at tt also ``--at temp=27``): 1 ms after the ramp the pulse is
   0.003 mV or less, with CSA_OUT still at 0 V, at tt at 0 and 27 C (1.2 and 1.32 V), ss and 70 C
@@ -1034,8 +1036,8 @@ Design failures
   leakage. On the present core the pulse is still missing 3 ms after the ramp at ss and at ss_bcs
   and 70 C, and is right 10 ms after it (section Start-up). The list of points that fail after a
   1 ms ramp left out tt at its own 27 C, and the datasheet called the trim a bisection without its
-  final comparison of the two codes that bracket 300 ns. Cause: the 1 nA figures came from runs on
-  the schematic of an earlier core and were not run again after the core was changed and drawn;
-  the 1 ms ramp was run at 0 and 70 C only. Fix: runs on the extraction at 1 nA and at tt and
-  27 C, and the documents say what they show. The circuit is unchanged, and no row judges either
-  case.
+  final comparison of the two codes that bracket 300 ns. Cause: the 1 nA figures, and those for
+  0 pA, a 100 us ramp and mismatch beside them, came from runs on the schematic of an earlier core
+  and were not run again after the core was changed and drawn; the 1 ms ramp was run at 0 and 70 C
+  only. Fix: all of them run again on the extraction, tt at 27 C added, and the documents say what
+  the runs show. The circuit is unchanged, and no row judges these cases.
