@@ -141,16 +141,17 @@ Debian where one is missing) and runs `make test`. `signoff` and the IHP SG13G2 
 of the CI run below), and a replica array one unit short in the layout script (caught by LVS). The
 channel has no logic, so there is no logic fault and no flow.
 
-The whole run of `.ci/run` on a fresh clone of commit 087d324, with `../shared` beside it and an
-empty HOME, took 1301 s (22 minutes) on 8 cores. It ended SIGNOFF OPEN on `signoff/tavrel.toml`,
+The whole run of `.ci/run` on a fresh clone of commit 14d1ddb, with `../shared` beside it and an
+empty HOME, took 1306 s (22 minutes) on 8 cores. It ended SIGNOFF OPEN on `signoff/tavrel.toml`,
 with the two pending rows above as its only failures, and SIGNOFF PASS on `signoff/csa_core.toml`
 (DRC, LVS, extraction, the core's loop margin at tt, ss and ff, and the planted layout fault). The
-figures above and in the datasheet are from that run; the clean-clone runs of fc18a56 (1236 s),
-4f22c07 (1231 s), 12f287e (1006 s) and f99509e (1282 s), with the same circuits, gave the same
-values. A run of commit 8338486 gave the same figures in its sign-off of `signoff/tavrel.toml` and
-stopped at the fault check, as the integrating-capacitor patch no longer applied to the changed
-shaper; the next commit refreshed both shaper patches. Earlier states took 1094 to 1306 s, so the
-20-minute aim is not always kept. The commits after 087d324 change only documents.
+figures above and in the datasheet are from that run; the clean-clone runs of 087d324 (1301 s),
+fc18a56 (1236 s), 4f22c07 (1231 s), 12f287e (1006 s) and f99509e (1282 s), with the same circuits,
+gave the same values. A run of commit 8338486 gave the same figures in its sign-off of
+`signoff/tavrel.toml` and stopped at the fault check, as the integrating-capacitor patch no longer
+applied to the changed shaper; the next commit refreshed both shaper patches. Earlier states took
+1094 to 1306 s, so the 20-minute aim is not always kept. The commits after 14d1ddb change only
+documents.
 
 The sign-off table labels every figure of `signoff/tavrel.toml` as met on the schematic,
 because the shaper and the bias are schematics. The core in every one of those runs is its
